@@ -4,7 +4,7 @@ BLOCK   ?= spine
 REQUEST ?= requests/$(BLOCK).req
 GRID    ?= short
 
-.PHONY: all help tables tables-full size vcvs bench layout drc lvs extract bench-post check signoff unmet test clean
+.PHONY: all help tables tables-full tables-bench agree size vcvs bench layout drc lvs extract bench-post check signoff unmet test clean
 
 all: tables size bench ## the main job on the default request: tables, sizing, pre-layout benches
 
@@ -16,6 +16,12 @@ tables: ## gm/ID tables from ngspice sweeps (GRID=short, the CI grid)
 
 tables-full: ## gm/ID tables on the full grid
 	$(NS) tables --grid full
+
+tables-bench: ## benchmark: the full grid built on every core and on one; wall times and their ratio
+	$(NS) tables-bench --grid full
+
+agree: ## the tables against independent .op decks at the committed off-grid points; report
+	$(NS) agree --grid $(GRID)
 
 size: ## size the block for REQUEST; writes the schematic and the CACE datasheet
 	$(NS) size $(REQUEST)

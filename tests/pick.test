@@ -22,4 +22,9 @@ test pick-5 "bad input is an error, never a value" -body {
     list [catch {::noble::pick::worst {} max}] [catch {::noble::pick::worst {1 x} max}] \
          [catch {::noble::pick::worst {1 2} maybe}] [catch {::noble::pick::sigma {1}}]
 } -result {1 1 1 1}
+test pick-6 "median on unequal inputs in both orders, odd and even counts; bad input is an error" -body {
+    list [::noble::pick::median {3 1 2}] [::noble::pick::median {1 2 3}] [::noble::pick::median {4 1 3 2}] \
+        [::noble::pick::median {1 2 3 4}] [::noble::pick::median {5}] [catch {::noble::pick::median {}}] [catch {::noble::pick::median {1 x}}]
+} -match float -result {2 2 2.5 2.5 5 1 1}
+
 cleanupTests

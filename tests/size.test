@@ -197,9 +197,9 @@ test size-input-nokey {a request without a required key is an error} -body {
     stub_size [::noble::env::spit [file join $::scratch nokey.req] $text]
 } -returnCodes error -match glob -result {*missing keys: c_l*}
 
-test size-input-wrong-l {an input-pair L that is not a table length is an error} -body {
-    stub_size [req_with badl [list l_in {{0.5u}}]]
-} -returnCodes error -match glob -result {*not a table length*}
+test size-input-wrong-l {an input-pair L outside the tables' lengths is an error} -body {
+    list [catch {stub_size [req_with badl [list l_in {{0.3u}}]]} a] $a [catch {stub_size [req_with badl2 [list l_in {{1u 12u}}]]} b] $b
+} -match glob -result {1 {*L = 0.3u of nmos is outside the tables' lengths*} 1 {*L = 12u of nmos is outside*}}
 
 test size-input-nokit-grid {a grid the tables do not have is an error} -body {
     stub_size [req_with nogrid [list grid nokit]]
@@ -358,14 +358,14 @@ test size-real-1 {the default request on the short tables: every corner settles,
     set out
 } -result {1 1 1 1 1 1 1 1 1}
 
-test size-real-2 {the real design: W inside the search range, L a table length, bias current and tail current consistent} -body {
+test size-real-2 {the real design: W inside the search range, L one of the request's, bias current and tail current consistent} -body {
     set req [::noble::request::load [file join $::root_dir requests spine.req]]
     set des [dict get $::real design]
     set W [dict get $::real chosen W]
     set L [dict get $des devices M1 l]
     set f [dict get $::real predicted tt]
     list [expr {$W > [dict get $req w_min] && $W < [dict get $req w_max] * 0.999}] \
-         [expr {[lsearch -real [::noble::tables::lengths short tt nmos] $L] >= 0}] \
+         [expr {[lsearch -real [dict get $req l_in] $L] >= 0}] \
          [::noble::match::close [dict get $f itail] [dict get $des itail_design] 0.01] \
          [::noble::match::close [dict get $f idd] [expr {[dict get $f itail] + [dict get $des ibias]}] 1e-12]
 } -result {1 1 1 1}
@@ -377,6 +377,26 @@ test size-real-3 {the real prediction is sane: Gm near gm/ID I_D, A0 >= a0_min a
          [expr {[dict get $f cl_eff] > 1e-12 && [dict get $f cl_eff] < 1.2e-12}] \
          [expr {[dict get $f cin] > 0 && [dict get $f cin] < 0.2e-12}]
 } -result {1 1 1 1 1}
+
+test size-real-4 {a scan of the input pair's L on a fine set, between the table lengths: it meets the request} -body {
+    # The default request with ten lengths of which five are not table lengths; the three of
+    # the default request are among them, so its design is no better than this scan's.
+    set text [::noble::env::slurp [file join $::root_dir requests spine.req]]
+    regsub -line {^l_in\s+.*$} $text {l_in {0.45u 0.55u 0.7u 0.85u 1u 1.25u 1.6u 2u 2.5u 3u}} text
+    set req [::noble::request::load [::noble::env::spit [file join $::scratch fine_l.req] $text]]
+    set r [::noble::size::size $req]
+    set Ls [lsort -unique -real [lmap row [dict get $r scan] {dict get $row L}]]
+    set off 0
+    foreach L $Ls {
+        set on 0
+        foreach t [::noble::tables::lengths short tt nmos] { if {[::noble::match::close $t $L 1e-9]} { set on 1 } }
+        if {!$on} { incr off }
+    }
+    set f [dict get $r predicted tt]
+    list [llength $Ls] $off [expr {[lsearch -real $Ls [dict get $r chosen L]] >= 0}] \
+        [expr {[dict get $f idd] <= [dict get $req i_max]}] [expr {[dict get $f settle_err] <= [dict get $req settling]}] \
+        [expr {[dict get $f idd] <= [dict get $::real predicted tt idd] * (1 + 1e-9)}]
+} -result {10 5 1 1 1 1}
 
 file delete -force $::scratch
 cleanupTests

@@ -51,4 +51,11 @@ test spice-run-missing-deck "a deck that is not there is an error" -setup {
 } -body {
     catch {::noble::spice::run $d nodeck.cir}
 } -cleanup { removeDirectory spmissing } -result 1
+test spice-pool "the pool runs any command lines, at most JOBS at once, and gives each rc and output in order" -body {
+    set cmds {}
+    foreach k {1 2 3 4} { lappend cmds [list sh -c "echo out$k; echo err$k >&2; exit [expr {$k % 2 ? 0 : 3}]"] }
+    set r [::noble::spice::pool $cmds 2]
+    lmap x $r { list [lindex $x 0] [lsort [split [string trim [lindex $x 1]] \n]] }
+} -result {{0 {err1 out1}} {3 {err2 out2}} {0 {err3 out3}} {3 {err4 out4}}}
+
 cleanupTests

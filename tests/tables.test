@@ -1,10 +1,10 @@
-# gm/ID tables: the reader and the lookup on the committed tiny case (tests/cases/tables,
-# made by `noble-settle tables --grid tiny --corners tt`), interpolation against hand values,
-# the errors (out of range, L not in the table, garbled / missing-column / non-number files,
-# missing tables), cap_cmim densities, then ngspice runs: an end-to-end build of the tiny grid
-# at tt, ss, ff into a temporary build folder, a direct .op of each device at another width and
-# finger count compared with the tables, the corner sense of the drain current, and the
-# thermal-noise factor gamma.
+# gm/ID tables: building and reading. The reader on the committed tiny case
+# (tests/cases/tables/tiny, made by `noble-settle tables --grid tiny --corners tt`), the range
+# errors of a lookup, garbled / missing-column / non-number files, missing tables, cap_cmim
+# densities, then ngspice runs: an end-to-end build of the tiny grid at tt, ss, ff into a
+# temporary build folder, a direct .op of each device at another width and finger count
+# compared with the tables, the corner sense of the drain current, and the thermal-noise
+# factor gamma. The interpolation and inverse lookups are in lookup.test.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Every table this file uses lives under one folder of the build tree; each test points
@@ -89,133 +89,7 @@ test tables-lengths-3 {a corner that was not built is a missing table} -setup { 
     ::noble::tables::lengths tiny ss nmos
 } -cleanup tb_restore -returnCodes error -match glob -result {*no gm/ID table*corner ss*noble-settle tables --grid tiny*}
 
-test tables-lengths-4 {a table file whose name does not parse fails} -setup { tb_sandbox case } -body {
-    file copy [tb_file tt $N\_L1u.tbl] [tb_file tt $N\_Lone-u.tbl]
-    ::noble::tables::lengths tiny tt nmos
-} -cleanup tb_restore -returnCodes error -match glob -result {*file name sg13_hv_nmos_Lone-u.tbl*does not parse*}
-
-# ------------------------------------------------------------------ values at grid points
-# Hand values: the rows of tests/cases/tables/tiny/tt/sg13_hv_nmos_L1u.tbl at
-# vgs 1.0 / 1.1, vds 0.8 / 1.65, vsb 0 / 0.5 (id_w, gm_id, cgg_w):
-#   1.0 0.8  0   : 7.521695  5.256676 3.562636e-09
-#   1.1 0.8  0   : 12.06217  4.249657 3.646111e-09
-#   1.0 1.65 0   : 7.887781  5.190558 3.511905e-09
-#   1.1 1.65 0   : 12.588    4.217402 3.574285e-09
-#   1.0 0.8  0.5 : 3.358727  7.422368 3.40732e-09
-#   1.0 1.65 0.5 : 3.586247  7.271637 3.376065e-09
-
-test tables-grid-1 {at a grid point the lookup returns the file's numbers} -setup { tb_sandbox case } -body {
-    lmap q {id_w gm_id cgg_w} { ::noble::tables::lookup tiny tt nmos 1e-6 1.65 0 vgs 1.0 $q }
-} -cleanup tb_restore -match float -result {7.887781 5.190558 3.511905e-09 rel 1e-9}
-
-test tables-grid-2 {every column is a quantity; the pmos table is keyed by magnitudes} -setup { tb_sandbox case } -body {
-    set t [::noble::env::slurp [tb_file tt $P\_L1u.tbl]]
-    set lines [split $t \n]
-    set row [lindex $lines [tb_row $lines 1 1.65 0]]
-    set cols [lrange [lindex $lines [lsearch -glob $lines {columns *}]] 1 end]
-    set got [lmap q $cols { ::noble::tables::lookup tiny tt pmos 1e-6 1.65 0 vgs 1 $q }]
-    list [llength $cols] [::noble::match::tcltest $row $got]
-} -cleanup tb_restore -result {16 1}
-
-# ------------------------------------------------------------------ interpolation
-
-test tables-interp-1 {along vgs: gm_id linear, id_w geometric (log-linear)} -setup { tb_sandbox case } -body {
-    list [::noble::tables::lookup tiny tt nmos 1e-6 1.65 0 vgs 1.05 gm_id] \
-         [::noble::tables::lookup tiny tt nmos 1e-6 1.65 0 vgs 1.025 id_w]
-} -cleanup tb_restore -match float -result [list [expr {(5.190558 + 4.217402) / 2}] \
-    [expr {exp(0.75 * log(7.887781) + 0.25 * log(12.588))}] rel 1e-9]
-
-test tables-interp-2 {along vds, linear} -setup { tb_sandbox case } -body {
-    ::noble::tables::lookup tiny tt nmos 1e-6 1.0 0 vgs 1.0 gm_id
-} -cleanup tb_restore -match float -result [expr {5.256676 + (1.0 - 0.8) / (1.65 - 0.8) * (5.190558 - 5.256676)}]
-
-# Rows at vds 1.65 used below (vgs vsb: id_w gm_id vth):
-#   0.9 0   : 4.386822 6.65227  0.6117858     0.9 0.5 : 1.515118 10.27628 0.7365149
-#   1.0 0   : 7.887781 5.190558 0.6123779     1.0 0.5 : 3.586247 7.271637 0.7372592
-#   1.1 0   : 12.588   4.217402 0.6129707     1.1 0.5 : 6.765263 5.561955 0.7380032
-# Between vsb 0 and 0.5, a lookup by vgs reads each neighbour at the same vgs - vth:
-# at vsb 0.25, vgs 1.0 the vth is (0.6123779 + 0.7372592)/2, so the vsb=0 curve is read at
-# vgs 0.93755935 and the vsb=0.5 curve at 1.06244065; gm_id averages, id_w averages in log.
-set ::tb_vt [expr {(0.6123779 + 0.7372592) / 2}]
-set ::tb_t0 [expr {(1.0 + 0.6123779 - $::tb_vt - 0.9) / 0.1}]
-set ::tb_t1 [expr {(1.0 + 0.7372592 - $::tb_vt - 1.0) / 0.1}]
-
-test tables-interp-3 {between vsb points: neighbours at the same vgs - vth, hand values} -setup { tb_sandbox case } -body {
-    list [::noble::tables::lookup tiny tt nmos 1e-6 1.65 0.25 vgs 1.0 gm_id] \
-         [::noble::tables::lookup tiny tt nmos 1e-6 1.65 0.25 vgs 1.0 id_w] \
-         [::noble::tables::lookup tiny tt nmos 1e-6 1.65 0.25 vgs 1.0 vgs]
-} -cleanup tb_restore -match float -result [list \
-    [expr {(6.65227 + $::tb_t0 * (5.190558 - 6.65227) + 7.271637 + $::tb_t1 * (5.561955 - 7.271637)) / 2}] \
-    [expr {exp((log(4.386822) + $::tb_t0 * (log(7.887781) - log(4.386822))
-               + log(3.586247) + $::tb_t1 * (log(6.765263) - log(3.586247))) / 2)}] \
-    1.0 rel 1e-9]
-
-test tables-interp-4 {by gm_id between vds and vsb points: bilinear weights on the four neighbours} -setup { tb_sandbox case } -body {
-    set td [expr {(1.2 - 0.8) / (1.65 - 0.8)}]
-    set tb [expr {0.3 / 0.5}]
-    set want 0.0
-    foreach {d wd} [list 0.8 [expr {1 - $td}] 1.65 $td] {
-        foreach {b wb} [list 0 [expr {1 - $tb}] 0.5 $tb] {
-            set want [expr {$want + $wd * $wb * [::noble::tables::lookup tiny tt pmos 1e-6 $d $b gm_id 8 cgg_w]}]
-        }
-    }
-    expr {[::noble::tables::lookup tiny tt pmos 1e-6 1.2 0.3 gm_id 8 cgg_w] / $want}
-} -cleanup tb_restore -match float -result {1 rel 1e-9}
-
-test tables-interp-5 {a table without a vth column cannot interpolate across vsb: it fails to read} -setup { tb_sandbox case } -body {
-    # The reader refuses the table before any lookup (every column is required).
-    tb_edit [tb_file tt $N\_L1u.tbl] {
-        set i [lsearch -glob $lines {columns *}]
-        lset lines $i [string map {" vth " " vtx "} [lindex $lines $i]]
-        set lines
-    }
-    ::noble::tables::lookup tiny tt nmos 1e-6 1.65 0.25 vgs 1.0 gm_id
-} -cleanup tb_restore -returnCodes error -match glob -result {*column vth missing*}
-
-test tables-invert-1 {by gm_id: the inverse of the linear interpolation along vgs} -setup { tb_sandbox case } -body {
-    set g [expr {(5.190558 + 4.217402) / 2}]
-    list [::noble::tables::lookup tiny tt nmos 1e-6 1.65 0 gm_id $g vgs] \
-         [::noble::tables::lookup tiny tt nmos 1e-6 1.65 0 gm_id $g id_w] \
-         [::noble::tables::lookup tiny tt nmos 1e-6 1.65 0 gm_id 5.190558 vgs]
-} -cleanup tb_restore -match float -result [list 1.05 [expr {sqrt(7.887781 * 12.588)}] 1.0 rel 1e-9]
-
-test tables-invert-2 {by id_w: the inverse of the log-linear interpolation} -setup { tb_sandbox case } -body {
-    list [::noble::tables::lookup tiny tt nmos 1e-6 1.65 0 id_w [expr {sqrt(7.887781 * 12.588)}] vgs] \
-         [::noble::tables::lookup tiny tt nmos 1e-6 1.65 0 id_w 7.887781 gm_id]
-} -cleanup tb_restore -match float -result {1.05 5.190558 rel 1e-9}
-
-test tables-invert-3 {by gm_id between vds points: each neighbour at the same gm_id, id_w combined in log} -setup { tb_sandbox case } -body {
-    set a [::noble::tables::lookup tiny tt nmos 1e-6 0.8 0 gm_id 12 id_w]
-    set b [::noble::tables::lookup tiny tt nmos 1e-6 1.65 0 gm_id 12 id_w]
-    set m [::noble::tables::lookup tiny tt nmos 1e-6 1.2 0 gm_id 12 id_w]
-    list [expr {$m / exp(log($a) + 0.4 / 0.85 * (log($b) - log($a)))}] [::noble::tables::lookup tiny tt nmos 1e-6 1.2 0 gm_id 12 gm_id]
-} -cleanup tb_restore -match float -result {1 12 rel 1e-9}
-
-test tables-invert-4 {round trips off the grid, both devices, both L} -setup { tb_sandbox case } -body {
-    set bad {}
-    foreach dev {nmos pmos} {
-        foreach L [::noble::tables::lengths tiny tt $dev] {
-            foreach {vds vsb vgs} {0.5 0.2 0.77 1.3 0.45 1.21 2.9 0.05 2.03} {
-                set g [::noble::tables::lookup tiny tt $dev $L $vds $vsb vgs $vgs gm_id]
-                set i [::noble::tables::lookup tiny tt $dev $L $vds $vsb vgs $vgs id_w]
-                # A neighbour row may fall back; bilinear mixing of the inverses is not exact,
-                # so the round trip is held to 20 mV.
-                set v1 [::noble::tables::lookup tiny tt $dev $L $vds $vsb gm_id $g vgs]
-                set v2 [::noble::tables::lookup tiny tt $dev $L $vds $vsb id_w $i vgs]
-                if {![::noble::match::close $v1 $vgs 0 0.02] || ![::noble::match::close $v2 $vgs 0 0.02]} {
-                    lappend bad "$dev $L $vds $vsb $vgs -> $v1 $v2"
-                }
-            }
-        }
-    }
-    set bad
-} -cleanup tb_restore -result {}
-
-test tables-invert-5 {on a grid column the round trip is exact} -setup { tb_sandbox case } -body {
-    set g [::noble::tables::lookup tiny tt pmos 4e-7 0.8 0.5 vgs 0.87 gm_id]
-    set i [::noble::tables::lookup tiny tt pmos 4e-7 0.8 0.5 vgs 0.87 id_w]
-    list [::noble::tables::lookup tiny tt pmos 4e-7 0.8 0.5 gm_id $g vgs] [::noble::tables::lookup tiny tt pmos 4e-7 0.8 0.5 id_w $i vgs]
-} -cleanup tb_restore -match float -result {0.87 0.87 rel 1e-9}
+# Interpolation, inverse lookups and their hand values: tests/lookup.test.
 
 # ------------------------------------------------------------------ range errors
 
@@ -226,24 +100,26 @@ foreach {n args pattern} {
     4 {nmos 1e-6 1 -0.1 vgs 1 id_w}     {*vsb -0.1 is outside*}
     5 {pmos 1e-6 1 0 vgs 3.4 id_w}      {*vgs 3.4 is outside the table's 0 .. 3.3*}
     6 {pmos 1e-6 1 0 vgs -0.2 id_w}     {*vgs -0.2 is outside*}
-    7 {nmos 1e-6 1.65 0 gm_id 40 vgs}   {*gm_id 40 is outside the monotone part*no extrapolation*}
-    8 {nmos 1e-6 1.65 0 gm_id 0.1 vgs}  {*gm_id 0.1 is outside the monotone part*}
-    9 {nmos 1e-6 1.65 0 id_w 1e4 vgs}   {*id_w 1e4 is outside the monotone part*}
-    10 {nmos 0.8e-6 1.65 0 vgs 1 id_w}  {*L=0.8e-6 is not a table length*4.5e-7, 1e-6*no interpolation in L*}
-    11 {pmos 4.5e-7 1.65 0 vgs 1 id_w}  {*L=4.5e-7 is not a table length of sg13_hv_pmos*}
+    7 {nmos 1e-6 1.65 0 gm_id 40 vgs}   {*gm_id 40 is above the peak of the gm/ID curve*}
+    8 {nmos 1e-6 1.65 0 gm_id 0.1 vgs}  {*gm_id 0.1 is below the least of the above-peak branch*no extrapolation*}
+    9 {nmos 1e-6 1.65 0 id_w 1e4 vgs}   {*id_w 1e4 is outside the curve's*no extrapolation*}
+    10 {nmos 0.4e-6 1.65 0 vgs 1 id_w}  {*L=0.4e-6 is outside the tables' lengths of sg13_hv_nmos at tt on grid tiny*no extrapolation*}
+    11 {pmos 1.2e-6 1.65 0 vgs 1 id_w}  {*L=1.2e-6 is outside the tables' lengths of sg13_hv_pmos*}
     12 {nmos 1e-6 1.65 0 vds 1 id_w}    {*lookup by 'vds': must be vgs, gm_id or id_w*}
     13 {nmos 1e-6 1.65 0 vgs 1 gm}      {*no quantity 'gm'*}
     14 {nmos 1e-6 1.65 0 vgs one id_w}  {*vgs 'one' is not a number*}
     15 {nmos 1e-6 nan 0 vgs 1 id_w}     {*vds 'nan' is not a number*}
     16 {nmos 1e-6 1.65 0.25 vgs 3.4 id_w} {*vgs 3.4 is outside the table's 0 .. 3.3*}
     17 {pmos 1e-6 1.65 0 gm_id abc vgs} {*gm_id 'abc' is not a number*}
+    18 {pmos 1e-6 1.65 0 gm_id -3 vgs}  {*gm_id -3 is not positive*}
+    19 {nmos 0.7e-6 1.65 0 vgs 1 gm}    {*no quantity 'gm'*}
 } {
     test tables-range-$n "lookup refuses: $args" -setup { tb_sandbox case } -body {
         ::noble::tables::lookup tiny tt {*}$args
     } -cleanup tb_restore -returnCodes error -match glob -result $pattern
 }
 
-test tables-range-18 {at the ends of the grid: values, not errors} -setup { tb_sandbox case } -body {
+test tables-range-20 {at the ends of the grid: values, not errors} -setup { tb_sandbox case } -body {
     list [::noble::match::is_number [::noble::tables::lookup tiny tt nmos 4.5e-7 3.3 0.5 vgs 3.3 gm_id]] \
          [::noble::match::is_number [::noble::tables::lookup tiny tt nmos 4.5e-7 0.1 0 vgs 0 id_w]]
 } -cleanup tb_restore -result {1 1}
@@ -307,25 +183,20 @@ foreach {n what script pattern} {
     } -cleanup tb_restore -returnCodes error -match glob -result $pattern
 }
 
-test tables-garbled-20 {gm_id rising at the end of the sweep: no monotone part to invert} -setup { tb_sandbox garbled } -body {
-    tb_edit [tb_file tt $N\_L1u.tbl] {
-        set i [tb_row $lines 3.3 1.65 0]
-        lset lines $i [lreplace [lindex $lines $i] 4 4 9.0]
-        set lines
-    }
-    list [::noble::tables::lookup tiny tt nmos 1e-6 1.65 0 vgs 1 gm_id] \
-        [catch {::noble::tables::lookup tiny tt nmos 1e-6 1.65 0 gm_id 5 vgs} m] $m
-} -cleanup tb_restore -match glob -result {5.190558 1 {*gm_id is not monotone near the end of the sweep*}}
-
 test tables-garbled-21 {a header L that differs from the file name fails} -setup { tb_sandbox garbled } -body {
     tb_edit [tb_file tt $N\_L1u.tbl] {lset lines [lsearch -glob $lines {L *}] {L 2e-06}; set lines}
     ::noble::tables::lookup tiny tt nmos 1e-6 1.65 0 vgs 1 id_w
 } -cleanup tb_restore -returnCodes error -match glob -result {*header L 2e-06 differs from its file name*}
 
-test tables-garbled-18 {a removed table file is a missing table, not a smaller grid} -setup { tb_sandbox garbled } -body {
+test tables-garbled-18 {a removed table file is a missing table, not a coarser set of lengths} -setup { tb_sandbox garbled } -body {
     file delete [tb_file tt $N\_L1u.tbl]
-    ::noble::tables::lookup tiny tt nmos 1e-6 1.65 0 vgs 1 id_w
-} -cleanup tb_restore -returnCodes error -match glob -result {*L=1e-6 is not a table length*}
+    list [catch {::noble::tables::lookup tiny tt nmos 0.45e-6 1.65 0 vgs 1 id_w} a] $a [catch {::noble::tables::lengths tiny tt nmos} b] $b
+} -cleanup tb_restore -match glob -result {1 {*tables of sg13_hv_nmos at corner tt on grid tiny lack L = 1u*noble-settle tables --grid tiny*} 1 {*lack L = 1u*}}
+
+test tables-garbled-20 {a table file of a length outside the grid is not used} -setup { tb_sandbox garbled } -body {
+    file copy [tb_file tt $N\_L1u.tbl] [tb_file tt $N\_L2u.tbl]
+    ::noble::tables::lengths tiny tt nmos
+} -cleanup tb_restore -match float -result {4.5e-7 1e-6 rel 1e-9}
 
 test tables-garbled-19 {the undamaged copy reads (the damage cases start from a good file)} -setup { tb_sandbox garbled } -body {
     tb_edit [tb_file tt $N\_L1u.tbl] {set lines}
@@ -485,6 +356,15 @@ test tables-result-5 {a cmim run with a garbled capacitance fails} -body {
 test tables-cli-1 {the CLI refuses an unknown option and an unknown grid} -body {
     list [catch {::noble::cli::tables --fast} a] $a [catch {::noble::cli::tables --grid huge} b] $b
 } -match glob -result {1 {*unknown '--fast'*} 1 {*unknown table grid 'huge'*}}
+
+test tables-cli-3 {one table: the worker's CLI refuses a wrong count and a length off the grid} -body {
+    list [catch {::noble::cli::table tiny tt nmos} a] $a [catch {::noble::tables::build_one tiny tt nmos 0.7e-6} b] $b
+} -match glob -result {1 {*usage: noble-settle table GRID CORNER DEVICE L*} 1 {*L=0.7e-6 is not a length of grid tiny for sg13_hv_nmos*}}
+
+test tables-cli-4 {the benchmark's CLI refuses an unknown option, a grid of another kind and a bad count} -body {
+    list [catch {::noble::cli::tables-bench --fast 1} a] $a [catch {::noble::cli::tables-bench --grid nokit} b] $b \
+        [catch {::noble::cli::tables-bench --jobs 0} c] $c
+} -match glob -result {1 {*unknown '--fast'*} 1 {*unknown table grid 'nokit'*} 1 {*--jobs needs a count*}}
 
 test tables-cli-2 {the CLI refuses a corner of another kind} -body {
     ::noble::cli::tables --grid tiny --corners tt,nokit

@@ -24,7 +24,7 @@ C {ipin.sym} -620 -430 0 0 {name=p10 lab=PHI2}
 C {ipin.sym} -620 -400 0 0 {name=p11 lab=PHI2B}
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 -560 0 1 {name=M3
 l=1u
-w=4.33u
+w=4.31u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -32,7 +32,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -560 0 0 {name=M4
 l=1u
-w=4.33u
+w=4.31u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -40,7 +40,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} -240 -400 0 0 {name=M1
 l=2u
-w=54.96u
+w=53.82u
 ng=6
 m=1
 model=sg13_hv_nmos
@@ -48,7 +48,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 40 -400 0 1 {name=M2
 l=2u
-w=54.96u
+w=53.82u
 ng=6
 m=1
 model=sg13_hv_nmos
@@ -56,7 +56,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} -120 -240 0 0 {name=M5
 l=2u
-w=5.54u
+w=5.55u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -64,7 +64,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 -240 0 1 {name=M6
 l=2u
-w=2.77u
+w=2.78u
 ng=1
 m=1
 model=sg13_hv_nmos

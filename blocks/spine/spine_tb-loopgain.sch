@@ -76,7 +76,7 @@ savecurrent=false}
 C {lab_pin.sym} -120 -330 0 0 {name=l37 sig_type=std_logic lab=phi2b}
 C {lab_pin.sym} -120 -270 0 0 {name=l38 sig_type=std_logic lab=GND}
 C {isource.sym} -400 -150 0 0 {name=Ibias
-value=3.34733u}
+value=3.33973u}
 C {lab_pin.sym} -400 -180 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -400 -120 0 0 {name=l40 sig_type=std_logic lab=ibs}
 C {vsource.sym} -280 -150 0 0 {name=Vibs

@@ -36,6 +36,16 @@ proc ::noble::pick::worst_key {d sense} {
     dict for {k v} $d { if {$v == $w} { return $k } }
 }
 
+# Median: the middle value of the sorted list, or the mean of the two middle ones.
+proc ::noble::pick::median {values} {
+    _numbers $values
+    set s [lsort -real $values]
+    set n [llength $s]
+    set h [expr {$n / 2}]
+    if {$n % 2} { return [lindex $s $h] }
+    return [expr {0.5 * ([lindex $s [expr {$h - 1}]] + [lindex $s $h])}]
+}
+
 # Mean, sample standard deviation (n-1) and |mean| + 3 sigma of a list of numbers.
 proc ::noble::pick::mean {values} {
     _numbers $values

@@ -29,7 +29,7 @@ namespace eval ::noble::request {
         i_max       {pos        "block supply current limit, bias included, A"}
         a0_min      {pos        "least open-loop DC gain A0 of the OTA that a design may have, V/V"}
         gmid_in     {list:3:pos "input pair gm/ID scan: from to step, 1/V"}
-        l_in        {list:+:pos "input pair lengths to scan (each a table L), m"}
+        l_in        {list:+:pos "input pair lengths to scan (any L inside the tables' lengths), m"}
         w_min       {pos        "input pair W search, lower bound (total width), m"}
         w_max       {pos        "input pair W search, upper bound (total width), m"}
         gmid_p      {pos        "PMOS mirror M3/M4 gm/ID, 1/V"}

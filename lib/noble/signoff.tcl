@@ -48,6 +48,7 @@ proc ::noble::cli::signoff {args} {
 proc ::noble::cli::report {args} {
     if {[llength $args] != 3 || [lindex $args 1] ne "--run"} { error "usage: noble-settle report BLOCK --run TEXT" }
     lassign $args block - run
+    if {$block eq "tables"} { return [::noble::signoff::report_tables $run] }
     # The commit of the checkout whose build folder holds the reports (the build's parent
     # folder when it is a checkout, else this project).
     set src [file dirname [::noble::env::build]]
@@ -80,6 +81,25 @@ proc ::noble::cli::report {args} {
         ::noble::env::spit [file join $dir $name] $t
         puts "report: [file join blocks $block reports $name]"
     }
+}
+
+# `noble-settle report tables --run TEXT`: the tables' agreement report of the short grid
+# (build/tables/short/agree/report.md) as reports/tables-agreement.md, naming the run and
+# the commit of the build's checkout.
+proc ::noble::signoff::report_tables {run} {
+    set src [file dirname [::noble::env::build]]
+    if {[catch {exec git -C $src rev-parse --short HEAD} commit]} {
+        set commit [exec git -C [::noble::env::root] rev-parse --short HEAD]
+    }
+    set p [::noble::env::build tables short agree report.md]
+    if {![file exists $p]} { error "noble: report $p not found (run `noble-settle agree` first)" }
+    set body [::noble::env::slurp $p]
+    set body [string map [list [::noble::env::build]/ build/ [::noble::env::root]/ {}] $body]
+    set body [regsub {^# [^\n]*\n} $body {}]
+    set t "# gm/ID tables: agreement with independent .op decks\n\nMade by $run, at commit [string trim $commit]; gathered by `noble-settle report tables`.\n$body"
+    set out [file join [::noble::env::root] reports tables-agreement.md]
+    ::noble::env::spit $out $t
+    puts "report: reports/tables-agreement.md"
 }
 
 # The measured figures of each view as one table (figure by corner), the Monte Carlo as

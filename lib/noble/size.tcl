@@ -99,13 +99,15 @@ proc ::noble::size::look {corner dev L vds vsb by value q} {
     return [::noble::tables::lookup $grid $corner $dev $L $vds $vsb $by $value $q]
 }
 
-# The table L nearest to L; an error when none is within 1e-12 m.
+# L of DEV as the sizing uses it: any L inside the tables' lengths at CORNER (lookups
+# interpolate between table lengths); outside them, an error naming the range.
 proc ::noble::size::table_l {corner dev L} {
     variable grid
-    foreach t [::noble::tables::lengths $grid $corner $dev] {
-        if {abs($t - $L) < 1e-12} { return $t }
+    set Ls [::noble::tables::lengths $grid $corner $dev]
+    if {![::noble::match::is_number $L] || $L < [lindex $Ls 0] * (1 - 1e-9) || $L > [lindex $Ls end] * (1 + 1e-9)} {
+        error "noble: L = [um $L] of $dev is outside the tables' lengths [um [lindex $Ls 0]] .. [um [lindex $Ls end]]"
     }
-    error "noble: L = [um $L] of $dev is not a table length ([join [lmap t [::noble::tables::lengths $grid $corner $dev] {um $t}] {, }])"
+    return $L
 }
 
 # VGS of a diode-connected device (VDS = VGS, VSB = 0) where BY equals VALUE.

@@ -1,6 +1,7 @@
 # Running ngspice: one run folder per run, the kit's .spiceinit copied beside each deck with
 # one thread per run, PDK set to this project's kit, and a pool that runs several decks at
-# once, limited by a count of workers. A run that exits non-zero, prints an error line or
+# once, limited by a count of workers (the pool also runs other command lines, such as the
+# table builder's one-table workers). A run that exits non-zero, prints an error line or
 # leaves no output is an error, never an empty result.
 namespace eval ::noble::spice {}
 
@@ -42,16 +43,43 @@ proc ::noble::spice::run {dir deck} {
 # Returns a list of dicts {dir deck rc output}, in the order given. Any failed run makes
 # the whole call an error (after all have ended), naming each failed folder.
 proc ::noble::spice::run_many {runs {jobs ""}} {
-    if {$jobs eq ""} { set jobs [::noble::env::jobs] }
     ::noble::env::setup
+    set cmds {}
+    foreach r $runs {
+        lassign $r dir deck
+        prepare $dir
+        lappend cmds [cmdline $dir $deck]
+    }
+    set res [pool $cmds $jobs]
+    set results {}
+    set failed {}
+    foreach r $runs pr $res {
+        lassign $r dir deck
+        lassign $pr rc out
+        set bad [error_lines $out]
+        if {$rc != 0 || [llength $bad] || [string trim $out] eq ""} {
+            lappend failed "$dir ($deck): rc=$rc [lrange $bad 0 2]"
+        }
+        ::noble::env::spit [file join $dir ngspice.log] $out
+        lappend results [dict create dir $dir deck $deck rc $rc output $out]
+    }
+    if {[llength $failed]} {
+        error "noble: ngspice failed in [llength $failed] of [llength $runs] runs:\n[join $failed \n]"
+    }
+    return $results
+}
+
+# Run a list of command lines (each a list, stdout and stderr together) with at most JOBS
+# at once (default: the worker count). Returns a list of {rc output}, in the order given;
+# the caller judges them.
+proc ::noble::spice::pool {cmds {jobs ""}} {
+    if {$jobs eq ""} { set jobs [::noble::env::jobs] }
     variable pool
     set id [incr pool(seq)]
     set pool($id,queue) {}
     set i 0
-    foreach r $runs {
-        lassign $r dir deck
-        prepare $dir
-        lappend pool($id,queue) [list $i $dir $deck]
+    foreach c $cmds {
+        lappend pool($id,queue) [list $i $c]
         set pool($id,out,$i) ""
         incr i
     }
@@ -60,30 +88,18 @@ proc ::noble::spice::run_many {runs {jobs ""}} {
     while {$pool($id,running) < $jobs && [llength $pool($id,queue)]} { _start $id }
     while {$pool($id,left) > 0} { vwait ::noble::spice::pool($id,left) }
     set results {}
-    set failed {}
     for {set k 0} {$k < $i} {incr k} {
-        lassign [lindex $runs $k] dir deck
-        set out $pool($id,out,$k)
-        set rc $pool($id,rc,$k)
-        set bad [error_lines $out]
-        if {$rc != 0 || [llength $bad] || [string trim $out] eq ""} {
-            lappend failed "$dir ($deck): rc=$rc [lrange $bad 0 2]"
-        }
-        ::noble::env::spit [file join $dir ngspice.log] $out
-        lappend results [dict create dir $dir deck $deck rc $rc output $out]
+        lappend results [list $pool($id,rc,$k) $pool($id,out,$k)]
     }
     array unset pool $id,*
-    if {[llength $failed]} {
-        error "noble: ngspice failed in [llength $failed] of $i runs:\n[join $failed \n]"
-    }
     return $results
 }
 
 proc ::noble::spice::_start {id} {
     variable pool
     set pool($id,queue) [lassign $pool($id,queue) job]
-    lassign $job k dir deck
-    set ch [open |[cmdline $dir $deck] r]
+    lassign $job k cmd
+    set ch [open |[concat $cmd [list 2>@1]] r]
     fconfigure $ch -blocking 0 -translation auto
     incr pool($id,running)
     fileevent $ch readable [list ::noble::spice::_read $id $k $ch]

@@ -2,9 +2,10 @@
 # cap_cmim densities, built from ngspice sweeps and read back by the sizing.
 #
 # Building (`noble-settle tables ?--grid short|full|tiny? ?--corners tt,ss,ff?`): one
-# ngspice process per (device, corner, L), each in its own run folder under
-# build/tables/GRID/runs/, one thread each, run in parallel through ::noble::spice::run_many.
-# Each process loops VSB and VDS in its .control block (a third dc source is ignored by
+# worker process per (device, corner, L) (`noble-settle table`), run in parallel up to the
+# worker count through ::noble::spice::pool; each runs one ngspice process (one thread) in
+# its own run folder under build/tables/GRID/runs/, then reads the sweeps and writes its
+# table. Each ngspice process loops VSB and VDS in its .control block (a third dc source is ignored by
 # ngspice) and sweeps VGS with `dc`, writing the model's own operating-point vectors (gm,
 # gds, gmb, the charge-based capacitances, sid, sfl, vth, vdss) with wrdata. cap_cmim: one
 # process per cap corner, two sizes in one deck, AC at 1 MHz, area and perimeter densities
@@ -13,10 +14,11 @@
 # Files: build/tables/GRID/CORNER/DEVICE_L<L in um>u.tbl and build/tables/GRID/cmim.tbl,
 # plain text, a keyword header then numeric rows (format below, at ::noble::tables::write_table).
 #
-# Lookup (SI units, metres):
-#   lengths GRID CORNER DEV                          -> sorted list of L (m)
-#   lookup  GRID CORNER DEV L VDS VSB BY VALUE QTY   -> number
+# Reading (SI units, metres):
+#   lengths GRID CORNER DEV                          -> sorted list of the table lengths (m)
+#   table   GRID CORNER DEV L                        -> the loaded table of one table length
 #   cmim    GRID CORNER                              -> dict {area F/m^2 perimeter F/m}
+# The lookups at any L and bias (lookup, peak) are in lookup.tcl.
 # DEV is sg13_hv_nmos or sg13_hv_pmos (nmos and pmos are accepted as short names). CORNER is
 # tt, ss or ff (mos_tt, mos_ss, mos_ff accepted). For the pmos every voltage is a magnitude:
 # vgs = VSG, vds = VSD, vsb = VBS.
@@ -38,21 +40,25 @@ namespace eval ::noble::tables {
     variable W_ref 10e-6
     variable ng_ref 2
     variable temp 27
-    # Grids. vgs is {start stop step} (one dc sweep); vds and vsb are lists of points.
-    # short: the CI grid; full: behind `make tables-full`; tiny: the tests' grid.
+    # Grids. vgs is {start stop step} (one dc sweep); vds and vsb are lists of points; L
+    # per device, from its least L to 10 um, closer at short L where the device changes
+    # fastest (lookups between lengths interpolate in ln L: lookup.tcl).
+    # short: the CI grid (about 16,000 bias points a table); full: behind `make tables-full`
+    # (denser in L, VDS and VSB); tiny: the tests' grid (committed in tests/cases/tables).
     variable grids {
         short {
-            L {sg13_hv_nmos {0.45e-6 1e-6 2e-6} sg13_hv_pmos {0.4e-6 1e-6 2e-6}}
-            vgs {0 3.3 0.05}
-            vds {0.05 0.1 0.2 0.4 0.8 1.2 1.65 2.2 2.75 3.3}
-            vsb {0 0.5 1.0 1.5}
+            L {sg13_hv_nmos {0.45e-6 0.5e-6 0.6e-6 0.7e-6 0.8e-6 1e-6 1.5e-6 2e-6 3e-6 5e-6 10e-6}
+               sg13_hv_pmos {0.4e-6 0.5e-6 0.6e-6 0.7e-6 0.8e-6 1e-6 1.5e-6 2e-6 3e-6 5e-6 10e-6}}
+            vgs {0 3.3 0.025}
+            vds {0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.8 1.0 1.2 1.5 1.8 2.1 2.4 2.7 3.0 3.3}
+            vsb {0 0.25 0.5 0.75 1.0 1.25 1.5}
         }
         full {
-            L {sg13_hv_nmos {0.45e-6 0.6e-6 0.8e-6 1e-6 1.5e-6 2e-6 3e-6 5e-6}
-               sg13_hv_pmos {0.4e-6 0.6e-6 0.8e-6 1e-6 1.5e-6 2e-6 3e-6 5e-6}}
+            L {sg13_hv_nmos {0.45e-6 0.5e-6 0.55e-6 0.6e-6 0.7e-6 0.8e-6 0.9e-6 1e-6 1.2e-6 1.5e-6 2e-6 2.5e-6 3e-6 5e-6 7e-6 10e-6}
+               sg13_hv_pmos {0.4e-6 0.45e-6 0.5e-6 0.55e-6 0.6e-6 0.7e-6 0.8e-6 1e-6 1.2e-6 1.5e-6 2e-6 2.5e-6 3e-6 5e-6 7e-6 10e-6}}
             vgs {0 3.3 0.025}
-            vds {0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6 0.8 1.0 1.2 1.4 1.65 1.9 2.2 2.5 2.8 3.1 3.3}
-            vsb {0 0.25 0.5 0.75 1.0 1.5 2.0}
+            vds {0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.2 1.4 1.65 1.9 2.2 2.5 2.8 3.1 3.3}
+            vsb {0 0.2 0.4 0.6 0.8 1.0 1.2 1.4 1.6 1.8 2.0}
         }
         tiny {
             L {sg13_hv_nmos {0.45e-6 1e-6} sg13_hv_pmos {0.4e-6 1e-6}}
@@ -68,9 +74,6 @@ namespace eval ::noble::tables {
         cgg_w F/m  cgs_w F/m  cgd_w F/m  cgb_w F/m  cdd_w F/m
         sid_w A^2/Hz/m  sfl_w A^2/Hz/m  vth V  vdsat V
     }
-    # Interpolated along vgs, and combined across vds and vsb, in their logarithm (they grow
-    # about exponentially in weak inversion).
-    variable log_columns {id_w sid_w sfl_w}
     # Model vectors written by each sweep, after the three terminal voltages.
     variable vectors {ids gm gds gmb cgg cgs cgd cdd cgsol cgdol lp_cgbov cjd sid sfl vth vdss}
     # cap_cmim sizes (w l, metres): a square small one and a large one, so that area and
@@ -84,6 +87,8 @@ namespace eval ::noble::tables {
     variable cache [dict create]
     variable memo
     array set memo {}
+    # Lookup count: within one lookup each table file is checked for changes once.
+    variable epoch 0
 }
 
 # ---------------------------------------------------------------- names and grids
@@ -452,12 +457,18 @@ proc ::noble::tables::read_table {file} {
 proc ::noble::tables::table {grid corner dev L} {
     variable cache
     variable memo
-    # Fast path: the same request again, its file unchanged.
+    # Fast paths: the same request within one lookup (its file checked once a lookup), or
+    # again later with its file unchanged.
     set req [list table $grid $corner $dev $L]
+    variable epoch
+    if {[info exists memo(checked,$req)] && $memo(checked,$req) == $epoch && [info exists memo($req)]} {
+        return [dict get $cache $memo($req) data]
+    }
     if {[info exists memo($req)]} {
         set file $memo($req)
         if {[file exists $file] && [dict exists $cache $file]
             && [dict get $cache $file stamp] eq [list [file mtime $file] [file size $file]]} {
+            set memo(checked,$req) $epoch
             return [dict get $cache $file data]
         }
     }
@@ -497,6 +508,7 @@ proc ::noble::tables::table {grid corner dev L} {
     }
     dict set cache $file [dict create stamp $stamp data $t]
     set memo($req) $file
+    set memo(checked,$req) $epoch
     return $t
 }
 
@@ -513,191 +525,48 @@ proc ::noble::tables::reference {} {
 proc ::noble::tables::forget {} {
     variable cache
     variable memo
+    variable solved
     set cache [dict create]
     array unset memo
     array set memo {}
+    array unset solved
+    array set solved {}
+    incr_epoch
+}
+
+# A new lookup: each table file and folder is checked again (once) for changes.
+proc ::noble::tables::incr_epoch {} {
+    variable epoch
+    incr epoch
 }
 
 # ---------------------------------------------------------------- lookup API
 
-# Sorted L (m) of the tables of DEV at CORNER on GRID; an error when there are none.
+# Sorted L (m) of the tables of DEV at CORNER on GRID: the grid's lengths, each of which
+# must have its table file (a missing one is an error naming the command that builds it,
+# never a coarser set of lengths). Files of lengths outside the grid are not used.
 proc ::noble::tables::lengths {grid corner dev} {
+    variable memo
+    variable epoch
+    set key [list lengths $grid $corner $dev]
+    if {[info exists memo($key)] && [lindex $memo($key) 0] == $epoch} { return [lindex $memo($key) 1] }
     set dev [device $dev]
     set corner [corner $corner]
-    grid $grid
+    set g [grid $grid]
     set d [dir $grid $corner]
-    set Ls {}
-    foreach f [glob -nocomplain -directory $d -types f "${dev}_L*u.tbl"] {
-        if {![regexp "^${dev}_L(\[0-9.eE+-\]+)u\\.tbl\$" [file tail $f] -> um] || ![::noble::match::is_number $um]} {
-            error "noble: table file name [file tail $f] in $d does not parse"
-        }
-        lappend Ls [expr {$um * 1e-6}]
+    set Ls [lsort -real [dict get $g L $dev]]
+    set missing {}
+    foreach L $Ls {
+        if {![file exists [path $grid $corner $dev $L]]} { lappend missing [ltag $L] }
     }
-    if {![llength $Ls]} {
+    if {[llength $missing] == [llength $Ls]} {
         error "noble: no gm/ID table of $dev at corner $corner on grid $grid in $d; build it with [build_command $grid]"
     }
-    return [lsort -real $Ls]
-}
-
-# Bracket X in ascending POINTS: {i0 i1 t}, value = (1-t)*p[i0] + t*p[i1]. Outside: error
-# naming WHAT and WHERE.
-proc ::noble::tables::_bracket {points x what {where ""}} {
-    set n [llength $points]
-    set lo [lindex $points 0]
-    set hi [lindex $points end]
-    if {![::noble::match::is_number $x]} { error "noble: $what '$x' is not a number ($where)" }
-    set eps [expr {1e-9 * max(abs($lo), abs($hi), 1.0)}]
-    if {$x < $lo - $eps || $x > $hi + $eps} {
-        error "noble: $what $x is outside the table's $lo .. $hi ([expr {$where eq "" ? "" : "$where; "}]no extrapolation)"
+    if {[llength $missing]} {
+        error "noble: the gm/ID tables of $dev at corner $corner on grid $grid lack L = [join $missing {, }] (in $d); build them with [build_command $grid]"
     }
-    for {set i 0} {$i < $n} {incr i} {
-        set p [lindex $points $i]
-        if {abs($x - $p) <= $eps} { return [list $i $i 0.0] }
-        if {$p > $x} {
-            set q [lindex $points [expr {$i - 1}]]
-            return [list [expr {$i - 1}] $i [expr {($x - $q) / ($p - $q)}]]
-        }
-    }
-    error "noble: $what $x could not be bracketed"
-}
-
-# Column C of table T along vgs at grid indices (ivds, ivsb). Memoised.
-proc ::noble::tables::_curve {t c ivds ivsb} {
-    variable memo
-    set key [list [dict get $t file] $c $ivds $ivsb]
-    if {[info exists memo($key)]} { return $memo($key) }
-    if {![dict exists $t col $c]} {
-        error "noble: no quantity '$c' in the tables ([join [dict keys [dict get $t col]] {, }])"
-    }
-    set nvgs [dict get $t nvgs]
-    set nc [dict get $t nc]
-    set flat [dict get $t flat]
-    set k [expr {($ivsb * [dict get $t nvds] + $ivds) * $nvgs * $nc + [dict get $t col $c]}]
-    set y {}
-    for {set i 0} {$i < $nvgs} {incr i} { lappend y [lindex $flat $k]; incr k $nc }
-    set memo($key) $y
-    return $y
-}
-
-# Interpolate curve Y (a column along vgs) at fractional position {i0 i1 t}.
-proc ::noble::tables::_at {y pos logc} {
-    lassign $pos i0 i1 t
-    set a [lindex $y $i0]
-    set b [lindex $y $i1]
-    if {$i0 == $i1} { return $a }
-    if {$logc && $a > 0 && $b > 0} { return [expr {exp(log($a) + $t * (log($b) - log($a)))}] }
-    return [expr {$a + $t * ($b - $a)}]
-}
-
-# The monotone part of curve Y: id_w rising, gm_id falling, up to the last vgs point.
-# Returns the first index of that part.
-proc ::noble::tables::_branch {y sense} {
-    set k [expr {[llength $y] - 1}]
-    while {$k > 0} {
-        set a [lindex $y [expr {$k - 1}]]
-        set b [lindex $y $k]
-        if {$sense > 0 ? !($a < $b) : !($a > $b)} break
-        incr k -1
-    }
-    return $k
-}
-
-# Position {i0 i1 t} along vgs where BY (vgs, gm_id or id_w) equals VALUE on one curve.
-proc ::noble::tables::_position {t by value ivds ivsb where} {
-    variable log_columns
-    if {$by eq "vgs"} { return [_bracket [dict get $t vgs] $value vgs $where] }
-    variable memo
-    set y [_curve $t $by $ivds $ivsb]
-    set n [llength $y]
-    set bkey [list [dict get $t file] branch $by $ivds $ivsb]
-    if {![info exists memo($bkey)]} {
-        set k [_branch $y [expr {$by eq "id_w" ? 1 : -1}]]
-        if {$k >= $n - 1} { error "noble: $by is not monotone near the end of the sweep ($where)" }
-        set ends [list [lindex $y $k] [lindex $y end]]
-        set memo($bkey) [list $k [::noble::pick::least $ends] [::noble::pick::greatest $ends]]
-    }
-    lassign $memo($bkey) k lo hi
-    if {![::noble::match::is_number $value]} { error "noble: $by '$value' is not a number" }
-    set eps [expr {1e-9 * max(abs($lo), abs($hi))}]
-    if {$value < $lo - $eps || $value > $hi + $eps} {
-        error "noble: $by $value is outside the monotone part of the sweep, $lo .. $hi ($where; no extrapolation)"
-    }
-    set logc [expr {$by in $log_columns}]
-    for {set i $k} {$i < $n - 1} {incr i} {
-        set a [lindex $y $i]
-        set b [lindex $y [expr {$i + 1}]]
-        if {abs($value - $a) <= $eps} { return [list $i $i 0.0] }
-        if {($value - $a) * ($value - $b) <= 0} {
-            if {abs($value - $b) <= $eps} { return [list [expr {$i + 1}] [expr {$i + 1}] 0.0] }
-            if {$logc} {
-                set f [expr {(log($value) - log($a)) / (log($b) - log($a))}]
-            } else {
-                set f [expr {($value - $a) / ($b - $a)}]
-            }
-            return [list $i [expr {$i + 1}] $f]
-        }
-    }
-    error "noble: $by $value not found on the monotone part ($where)"
-}
-
-# Interpolation: along vgs, linear (id_w, sid_w, sfl_w: linear in their logarithm), and
-# gm_id or id_w are inverted to vgs on the monotone part of each curve. Across vds and vsb,
-# bilinear weights on the (up to four) neighbouring grid curves; id_w, sid_w and sfl_w are
-# combined in their logarithm (geometric), the rest linearly. The neighbours are read at the
-# same gm_id or id_w for lookups by those; for a lookup by vgs between two vsb points each vsb
-# neighbour is read at the same vgs - vth (its vgs moved by its own vth minus the interpolated
-# vth, kept inside the sweep), so that the body effect's threshold shift is not smeared across
-# the gap. On the tiny grid (vsb 0 and 0.5) against the full grid's vsb=0.25 points
-# (vgs 0.4..2.5, three vds), that moved the worst id_w error from 4x to 17 % (nmos) and
-# from 12x to 21 % (pmos), both in weak inversion; gm_id, cgg_w, gds_id stayed within 7 %.
-proc ::noble::tables::lookup {grid corner dev L vds vsb by value quantity} {
-    variable log_columns
-    if {$by ni {vgs gm_id id_w}} { error "noble: lookup by '$by': must be vgs, gm_id or id_w" }
-    set t [table $grid $corner $dev $L]
-    if {![dict exists $t col $quantity]} {
-        error "noble: no quantity '$quantity' in the tables ([join [dict keys [dict get $t col]] {, }])"
-    }
-    set where "[device $dev] $corner L=$L"
-    lassign [_bracket [dict get $t vds] $vds vds $where] d0 d1 td
-    lassign [_bracket [dict get $t vsb] $vsb vsb $where] b0 b1 tb
-    set vgs_pts [dict get $t vgs]
-    set shift [expr {$by eq "vgs" && $b0 != $b1}]
-    if {$shift} {
-        set pos [_bracket $vgs_pts $value vgs $where]
-        set vlo [lindex $vgs_pts 0]
-        set vhi [lindex $vgs_pts end]
-    }
-    set logc [expr {$quantity in $log_columns}]
-    set acc 0.0
-    foreach {id wd} [list $d0 [expr {1.0 - $td}] $d1 $td] {
-        if {$wd == 0.0} continue
-        set at [dict create $b0 $value $b1 $value]
-        if {$shift} {
-            set v0 [_at [_curve $t vth $id $b0] $pos 0]
-            set v1 [_at [_curve $t vth $id $b1] $pos 0]
-            set vt [expr {(1.0 - $tb) * $v0 + $tb * $v1}]
-            dict set at $b0 [expr {min($vhi, max($vlo, $value + $v0 - $vt))}]
-            dict set at $b1 [expr {min($vhi, max($vlo, $value + $v1 - $vt))}]
-        }
-        foreach {ib wb} [list $b0 [expr {1.0 - $tb}] $b1 $tb] {
-            if {$wb == 0.0} continue
-            set w [expr {$wd * $wb}]
-            set p [_position $t $by [dict get $at $ib] $id $ib "$where vds=[lindex [dict get $t vds] $id] vsb=[lindex [dict get $t vsb] $ib]"]
-            if {$quantity eq "vgs"} {
-                set q [expr {$shift ? $value : [_at $vgs_pts $p 0]}]
-            } else {
-                set q [_at [_curve $t $quantity $id $ib] $p $logc]
-            }
-            if {$logc} {
-                if {$q <= 0} { error "noble: $quantity $q is not positive ($where)" }
-                set acc [expr {$acc + $w * log($q)}]
-            } else {
-                set acc [expr {$acc + $w * $q}]
-            }
-        }
-    }
-    if {$logc} { return [expr {exp($acc)}] }
-    return $acc
+    set memo($key) [list $epoch $Ls]
+    return $Ls
 }
 
 # ---------------------------------------------------------------- cmim
@@ -786,7 +655,10 @@ proc ::noble::tables::cmim {grid corner} {
 # ---------------------------------------------------------------- building
 
 # Sweep every device and L of GRID at CORNERS, and cap_cmim at all three cap corners.
-# Returns a dict: files (written), runs (count), seconds (wall).
+# Each MOS table is built by a worker process of its own (`noble-settle table`: its ngspice
+# run, one thread, then reading the sweeps and writing the table), up to the worker count
+# at once, so that reading and writing run in parallel with the other sweeps.
+# Returns a dict: files (written), runs (count), seconds (wall), jobs.
 proc ::noble::tables::build {grid {corner_list {tt ss ff}}} {
     variable devices
     variable cap_corners
@@ -797,43 +669,69 @@ proc ::noble::tables::build {grid {corner_list {tt ss ff}}} {
         if {$c ni $cl} { lappend cl $c }
     }
     if {![llength $cl]} { error "noble: no corners to build" }
+    ::noble::env::setup
     set t0 [clock milliseconds]
-    set runs {}
+    set cmds {}
     set jobs {}
+    set cli [file join [::noble::env::root] bin noble-settle]
     foreach c $cl {
         foreach dev $devices {
             foreach L [dict get $g L $dev] {
-                set rd [::noble::env::fresh_dir [dir $grid runs "${c}_${dev}_L[ltag $L]"]]
-                ::noble::env::spit [file join $rd sweep.cir] [mos_deck $grid $c $dev $L]
-                lappend runs [list $rd sweep.cir]
-                lappend jobs [list mos $c $dev $L $rd]
+                lappend cmds [list [info nameofexecutable] $cli table $grid $c $dev [num $L]]
+                lappend jobs [list $c $dev $L]
             }
         }
     }
+    set res [::noble::spice::pool $cmds]
+    set files {}
+    set failed {}
+    foreach job $jobs r $res {
+        lassign $job c dev L
+        lassign $r rc out
+        set f [path $grid $c $dev $L]
+        if {$rc != 0 || ![regexp -line {^noble: table (\S+)$} $out -> written] || $written ne $f || ![file exists $f]} {
+            lappend failed "$c $dev L=[ltag $L]: rc=$rc [string range [string trim $out] 0 300]"
+            continue
+        }
+        lappend files $f
+    }
+    if {[llength $failed]} {
+        error "noble: [llength $failed] of [llength $jobs] tables failed:\n[join $failed \n]"
+    }
+    set runs {}
     foreach cc $cap_corners {
         set rd [::noble::env::fresh_dir [dir $grid runs "cmim_$cc"]]
         ::noble::env::spit [file join $rd cmim.cir] [cmim_deck $cc]
         lappend runs [list $rd cmim.cir]
-        lappend jobs [list cmim $cc]
     }
-    set res [::noble::spice::run_many $runs]
-    set files {}
     set cmims {}
-    foreach job $jobs r $res {
-        if {[lindex $job 0] eq "mos"} {
-            lassign $job - c dev L rd
-            set rows [mos_result $rd $grid $dev [dict get $r output]]
-            # The sweep outputs are now in the table; the deck and the log stay.
-            file delete {*}[glob -nocomplain -directory $rd sweep*.dat]
-            set hdr [header $grid $c $dev $L]
-            lappend files [write_table [path $grid $c $dev $L] $hdr $rows]
-        } else {
-            lappend cmims [cmim_result [lindex $job 1] [dict get $r output]]
-        }
+    foreach cc $cap_corners r [::noble::spice::run_many $runs] {
+        lappend cmims [cmim_result $cc [dict get $r output]]
     }
     lappend files [write_cmim [dir $grid cmim.tbl] $grid $cmims]
+    forget
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
-    return [dict create files $files runs [llength $runs] seconds $secs jobs [::noble::env::jobs]]
+    return [dict create files $files runs [expr {[llength $jobs] + [llength $runs]}] seconds $secs jobs [::noble::env::jobs]]
+}
+
+# One MOS table: the sweep of (device, corner, L) in its own run folder (one ngspice run,
+# one thread), read back and written as the table file. Returns the file's path.
+proc ::noble::tables::build_one {grid corner dev L} {
+    set g [grid $grid]
+    set corner [corner $corner]
+    set dev [device $dev]
+    set hit ""
+    foreach l [dict get $g L $dev] { if {[::noble::match::close $l $L 1e-6]} { set hit $l } }
+    if {$hit eq ""} {
+        error "noble: L=$L is not a length of grid $grid for $dev ([join [dict get $g L $dev] {, }])"
+    }
+    set rd [::noble::env::fresh_dir [dir $grid runs "${corner}_${dev}_L[ltag $hit]"]]
+    ::noble::env::spit [file join $rd sweep.cir] [mos_deck $grid $corner $dev $hit]
+    set out [::noble::spice::run $rd sweep.cir]
+    set rows [mos_result $rd $grid $dev $out]
+    # The sweep outputs are now in the table; the deck and the log stay.
+    file delete {*}[glob -nocomplain -directory $rd sweep*.dat]
+    return [write_table [path $grid $corner $dev $hit] [header $grid $corner $dev $hit] $rows]
 }
 
 # Table rows of one MOS run: its output must report every sweep of the grid.
@@ -865,6 +763,63 @@ proc ::noble::tables::header {grid corner dev L} {
 }
 
 # ---------------------------------------------------------------- CLI
+
+# The builder as a benchmark: GRID built twice from nothing, with every worker (the core
+# count, or JOBS) and with one, each in its own build folder under build/tables-bench/.
+# Returns {jobs N wall_n S wall_1 S ratio R}; writes build/tables-bench/result.txt.
+proc ::noble::tables::bench {grid {jobs ""}} {
+    if {$jobs eq ""} { set jobs [::noble::env::jobs] }
+    set base [::noble::env::build tables-bench]
+    set saved [array get ::env]
+    set out [dict create jobs $jobs grid $grid]
+    try {
+        foreach j [list $jobs 1] {
+            set ::env(NOBLE_BUILD) [::noble::env::fresh_dir [file join $base j$j]]
+            set ::env(NOBLE_JOBS) $j
+            forget
+            set t0 [clock milliseconds]
+            set r [build $grid]
+            dict set out wall_$j [expr {([clock milliseconds] - $t0) / 1000.0}]
+            dict set out tables_$j [llength [dict get $r files]]
+        }
+    } finally {
+        foreach k {NOBLE_BUILD NOBLE_JOBS} {
+            if {[dict exists $saved $k]} { set ::env($k) [dict get $saved $k] } else { unset -nocomplain ::env($k) }
+        }
+        forget
+    }
+    dict set out wall_n [dict get $out wall_$jobs]
+    dict set out ratio [expr {[dict get $out wall_1] / [dict get $out wall_$jobs]}]
+    set t "tables-bench: grid $grid, [dict get $out tables_1] tables and the cmim table each run\n"
+    append t [format "tables-bench: %d workers %.1f s wall, 1 worker %.1f s wall, ratio %.2f\n" $jobs [dict get $out wall_n] [dict get $out wall_1] [dict get $out ratio]]
+    ::noble::env::spit [file join $base result.txt] $t
+    dict set out text $t
+    return $out
+}
+
+# noble-settle tables-bench ?--grid full? ?--jobs N?: the builder on every core against one.
+proc ::noble::cli::tables-bench {args} {
+    set grid full
+    set jobs ""
+    foreach {opt val} $args {
+        switch -- $opt {
+            --grid { set grid $val }
+            --jobs { set jobs $val }
+            default { error "usage: noble-settle tables-bench ?--grid full? ?--jobs N? (unknown '$opt')" }
+        }
+    }
+    if {[llength $args] % 2} { error "usage: noble-settle tables-bench ?--grid full? ?--jobs N?" }
+    if {$jobs ne "" && (![string is integer -strict $jobs] || $jobs < 1)} { error "--jobs needs a count" }
+    ::noble::tables::grid $grid
+    puts -nonewline [dict get [::noble::tables::bench $grid $jobs] text]
+}
+
+# noble-settle table GRID CORNER DEVICE L: one MOS table (the worker of `tables`).
+proc ::noble::cli::table {args} {
+    if {[llength $args] != 4} { error "usage: noble-settle table GRID CORNER DEVICE L" }
+    lassign $args grid corner dev L
+    puts "noble: table [::noble::tables::build_one $grid $corner $dev $L]"
+}
 
 # noble-settle tables ?--grid short|full|tiny? ?--corners tt,ss,ff?
 proc ::noble::cli::tables {args} {

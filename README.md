@@ -16,7 +16,9 @@ five-transistor OTA, one `cap_cmim` C_H and the switches S1, S2, S3 (S2 opens be
 
 | target | what it runs |
 |---|---|
-| `make tables` / `make tables-full` | `noble-settle tables --grid short|full`: ngspice sweeps of both HV devices over VGS, VDS, VSB and L at mos_tt, mos_ss, mos_ff, and cap_cmim at cap_typ, cap_wcs, cap_bcs |
+| `make tables` / `make tables-full` | `noble-settle tables --grid short|full`: ngspice sweeps of both HV devices over VGS, VDS, VSB and L (11 or 16 lengths from the least L to 10 µm) at mos_tt, mos_ss, mos_ff, one worker process a table; and cap_cmim at cap_typ, cap_wcs, cap_bcs |
+| `make agree` | `noble-settle agree --grid short`: the tables against independent ngspice `.op` decks at 180 committed off-grid points (both devices, three corners, L between table lengths), forward and inverse lookups; median and max error per quantity and corner, listed misses |
+| `make tables-bench` | a benchmark, not a test: the full grid built on every core and on one worker, wall times and their ratio |
 | `make size` | `noble-settle size requests/spine.req`: sizes the spine from the tables, writes W, L, ng, m into `blocks/spine/spine.sch`, the bias current and clock parameters into the benches, the prediction per corner into `build/spine/size/`, and the CACE datasheet `blocks/spine/spine.yaml` |
 | `make vcvs` | the ideal-VCVS bench of the unity-gain sampler's Vo = A/(A+1)·Vin + A/(A+1)²·Vos ("Exercise 2") at two values each of A and Vos |
 | `make bench` | `noble-settle bench spine --view pre`: the benches `spine_tb-tau`, `-loopgain`, `-supply`, `-vos` at tt, ss, ff and `spine_tb-mc`, 20 fixed seeds |
@@ -39,6 +41,43 @@ with an empty HOME, prints the unmet list and a last line `N passed, N failed`.
   `python3`, `python3-venv`.
 - From PyPI (installed by `.ci/install-python` into `build/venv`): `cace==2.13.0`, which loads
   the predicted datasheet. Every package the specification names is served; none was replaced.
+
+## The gm/ID tables
+
+`noble-settle tables` sweeps each device at each corner and length in one ngspice process
+(one thread) and writes one table file per (device, corner, L) under `build/tables/GRID/`:
+the model's own operating-point values per unit width (id/W, gm/ID, gds/ID, gmb/ID, total
+gate capacitance and its parts, drain capacitance, thermal and flicker noise, Vth, Vdsat)
+over VGS (25 mV steps), VDS (17 points on the short grid, closer below 1 V where the triode
+knee is) and VSB (0 to 1.5 V in 0.25 V steps). Each table is built by a worker process of its
+own, so reading the sweeps and writing the tables runs in parallel with the other sweeps.
+
+Lookups (`lib/noble/lookup.tcl`, whose header gives the forms and why) take any L inside the
+tables' lengths (sg13_hv_nmos from 0.45 µm, sg13_hv_pmos from 0.4 µm, to 10 µm) by
+interpolating between the table lengths, not by tables built on demand: the grid's lengths
+are close enough (1.1x to 2x apart, closest at short L) that a monotone cubic in ln L, with
+each neighbour read at the same VGS - Vth, follows the device, and a lookup never starts a
+simulation. The same form runs along VGS, VDS and VSB. Inverse lookups solve the forward
+lookup itself: by id/W on the whole sweep; by gm/ID on the weak-to-strong branch (VGS above
+the gm/ID peak; the sizing uses it) or, when asked, on the branch below the peak. A value
+above the peak, below a branch's least or off a table is an error that names the limit;
+nothing is extrapolated or snapped to a grid point.
+
+Agreement with independent operating points (`make agree`, gated in CI by
+`tests/flow_15_tables.test`): 180 points drawn once with a recorded seed
+(`tests/cases/tables/agreement/points.txt`: gm/ID 5 to 25 by the point's own `.op`, VDS 0.2 to
+3 V, VSB 0 to 1.4 V, VGS off the VGS grid, L on and between the table lengths), each simulated
+by its own ngspice `.op` deck. Tolerances: id/W, gm/ID, gate capacitance 2 %; gds/ID, thermal
+noise 10 %; id/W from the op's gm/ID 3 %. A point outside its tolerance is a listed miss; the
+check fails on a gross error (opposite sign, a ratio of 1.5 or more either way) or on a
+median over its tolerance at any corner. The last recorded figures are in
+`reports/tables-agreement.md`, which names the run that made them: there the median error
+of every quantity at every corner is under 0.1 %; every nmos point is inside its tolerances
+(largest: id/W 0.96 %, gds/ID 5.2 %, id/W from gm/ID 1.2 %); the seven listed misses are all
+pmos points below the gm/ID peak (deep subthreshold, where leakage sets gm/ID), the largest
+gm/ID -26.8 % at one point at ff.
+
+Full-grid benchmark (`make tables-bench`; not a timed test): BENCH_FIGURES
 
 ## The spine
 
@@ -70,6 +109,10 @@ The sized design, the figures and the verdict table of the last recorded run are
   width (LVS, and tau_agree fails in the spec check). LVS alone also fails netlist copies with
   one W or L just past the deck's tolerance (both sides) and with two ports swapped in the
   subcircuit line (the project's pin-order check; the kit's deck matches pins by name).
+- The tables' agreement (`noble-settle agree`): damaged copies must fail it (a column scaled
+  by 2, a pmos table with a sign flipped in three ways, the pmos tables in place of the nmos
+  ones, one corner's gate capacitance 2.5 % high, a garbled and a missing `.op` output); the
+  judgement's medians are tested just past each tolerance on each side, one corner at a time.
 - Every gate has cases just past its limit on each side and cases with its input removed or
   garbled; worst values go through `::noble::pick` and are tested on unequal inputs in both
   orders.
@@ -84,6 +127,7 @@ The sized design, the figures and the verdict table of the last recorded run are
 | `benches/vcvs/` | the ideal-VCVS deck of the formula check |
 | `blocks/<block>/` | one block: schematic and symbol, benches `<block>_tb-<analysis>.sch`, layout scripts, CACE datasheet, spec file, short reports |
 | `spec/` | the requirements table behind the unmet list, and the ledger of rows once met |
+| `reports/` | short reports of the tool itself (the tables' agreement), each naming the run that made it |
 | `tests/` | `all.tcl` (exits non-zero on any failure, skip or error), `cases/` (inputs the project writes itself), `fixtures/` (files from elsewhere) |
 | `build/` | every derived file (tables, run folders, layouts, reports); never committed |
 
