@@ -177,6 +177,13 @@ test agree-deck-2 {the draw's deck adds an operating point 5 mV higher in VGS} -
     list [regexp {alter Vgs 0.805} $d] [regexp -all {\nop\n} $d] [regexp -all {echo "noble: op1_} $d]
 } -result {1 2 9}
 
+test agree-deck-3 {the cap_cmim deck: each size current-driven, its capacitance from the admittance} -body {
+    set d [::noble::agree::cmim_deck wcs]
+    list [regexp {\.lib cornerCAP\.lib cap_wcs} $d] [regexp -all {\nI\d 0 n\d dc 0 ac 1\n} $d] \
+        [regexp {XC0 n0 0 cap_cmim w=25e-6 l=15e-6} $d] [regexp {XC1 n1 0 cap_cmim w=7e-6 l=30e-6} $d] \
+        [regexp -all {imag\(1/v\(n\d\)\)/\(2\*pi\*100e3\)} $d]
+} -result {1 2 1 1 2}
+
 set ::ag_out {noble: op0_ids 6.264E-06
 noble: op0_gm 1.2E-04
 noble: op0_gds 3.1E-07

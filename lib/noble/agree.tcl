@@ -200,19 +200,23 @@ proc ::noble::agree::table_side {grid points op} {
 
 # ---------------------------------------------------------------- cap_cmim
 
+# The cap_cmim deck: each size driven by an AC current of 1 A (a 1 TOhm resistor gives the
+# node its DC path), its capacitance from the node's admittance at 100 kHz (the tables solve
+# theirs from a voltage-driven AC at 1 MHz).
 proc ::noble::agree::cmim_deck {capc} {
     variable cmim_sizes
-    set d "* noble-settle agree: cap_cmim at cap_$capc, [llength $cmim_sizes] sizes, AC at 1 MHz\n"
+    set d "* noble-settle agree: cap_cmim at cap_$capc, [llength $cmim_sizes] sizes, current-driven AC at 100 kHz\n"
     append d ".lib cornerCAP.lib cap_$capc\n"
-    set k 0
+    set names {}
     foreach wl $cmim_sizes {
         lassign $wl w l
-        append d "V$k t$k 0 dc 0 ac 1\nXC$k t$k 0 cap_cmim w=$w l=$l\n"
-        incr k
+        set k [llength $names]
+        append d "I$k 0 n$k dc 0 ac 1\nR$k n$k 0 1e12\nXC$k n$k 0 cap_cmim w=$w l=$l\n"
+        lappend names $k
     }
-    append d ".control\nac lin 1 1e6 1e6\n"
-    for {set i 0} {$i < $k} {incr i} {
-        append d "let c$i = imag(-i(V$i))/(2*pi*1e6)\necho \"noble: c$i \$&c$i\"\n"
+    append d ".control\nac lin 1 100k 100k\n"
+    foreach k $names {
+        append d "let cap$k = imag(1/v(n$k))/(2*pi*100e3)\necho \"noble: c$k \$&cap$k\"\n"
     }
     append d ".endc\n.end\n"
     return $d

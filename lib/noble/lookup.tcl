@@ -10,17 +10,19 @@
 #
 # Any L: by interpolation between the table lengths, not by tables built on demand. The
 # tables are cheap to sweep (about 45 us of ngspice a bias point), so the grid carries
-# enough lengths (about 1.25x apart at short L, where the device changes fastest, wider
-# apart up to 10 um) that a smooth form in L is accurate, and a lookup never starts a
-# simulation: the sizing can scan L on a fine set in one process, and a test of an
-# off-grid L needs no ngspice run of its own.
+# enough lengths (1.1x to 2x apart, closest at short L where the device changes fastest)
+# that a smooth form in L is accurate, and a lookup never starts a simulation: the sizing
+# can scan L on a fine set in one process, and a test of an off-grid L needs no ngspice run
+# of its own.
 #
 # The form, on every axis, is the one the device follows:
 #   - Along VGS: a monotone piecewise cubic (Fritsch-Carlson) through the curve's points;
 #     id_w, sid_w, sfl_w and gds_id in their logarithm (exponential in weak inversion).
 #     The model's gm/ids is not used as the slope of ln(id): for the pmos below the gm/ID
-#     peak it departs from d ln(ids)/dVGS by up to a factor of 5 (leakage), and the
-#     monotone cubic of ln(id) was as accurate elsewhere (scratch study, tt, 2026-12-17).
+#     peak it departs from d ln(ids)/dVGS by up to a factor of 5 (leakage). In a comparison
+#     run here on 2026-12-17 (tt, L = 1 um, about 200 off-grid .op points; the run is not
+#     kept in the project) the monotone cubic of ln(id) was as accurate as a Hermite cubic
+#     with gm/ids as its slope, and better below the pmos peak.
 #   - Across VDS, VSB and L: the neighbouring grid curves (up to four on each axis, two on
 #     each side) are read at the same overdrive VGS - Vth (each at VGS + its own Vth - the
 #     interpolated Vth), so that the body effect, DIBL and the threshold's change with L

@@ -77,7 +77,15 @@ of every quantity at every corner is under 0.1 %; every nmos point is inside its
 pmos points below the gm/ID peak (deep subthreshold, where leakage sets gm/ID), the largest
 gm/ID -26.8 % at one point at ff.
 
-Full-grid benchmark (`make tables-bench`; not a timed test): BENCH_FIGURES
+Full-grid benchmark (`make tables-bench`, a benchmark, not a timed test): both devices, 16
+lengths each, three corners, 96 tables of 33,649 bias points. Run with `make tables-bench` on
+an 8-core machine of this workplace on 2026-12-17 (commit 6c863da): 8 workers 40.2 s wall,
+one worker 377.1 s, a ratio of 9.4; a first run the same day gave 32.6 s and 293.2 s, 9.0. A
+ratio over the core count means a table took longer alone than among eight (3.9 s against
+3.4 s of a core); the cause was not found, and the machine's speed moved by about 15 %
+between the two runs. Before the tables were written by their workers (one process read every
+sweep after all had ended), the older full grid took 70.6 s with 8 jobs and 122.6 s with one,
+a ratio of 1.7 (the tables issue).
 
 ## The spine
 
