@@ -85,7 +85,7 @@ ratio over the core count means a table took longer alone than among eight (3.9 
 3.4 s of a core); the cause was not found, and the machine's speed moved by about 15 %
 between the two runs. Before the tables were written by their workers (one process read every
 sweep after all had ended), the older full grid took 70.6 s with 8 jobs and 122.6 s with one,
-a ratio of 1.7 (the tables issue).
+a ratio of 1.7 (as the issue "gm/ID tables in depth" records).
 
 ## The spine
 

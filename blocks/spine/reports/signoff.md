@@ -1,6 +1,6 @@
 # spine: signoff
 
-Made by `bash .ci/run` on a clean clone with an empty HOME, on 2 cores (taskset -c 0,1), 2026-12-17, at commit db486a6; gathered by `noble-settle report spine`.
+Made by `bash .ci/run` on a clean clone of commit 1f50a01 with an empty HOME on 2 cores (taskset -c 0,1), 2026-12-17, at commit 1f50a01; gathered by `noble-settle report spine`.
 
 ## signoff.txt
 
@@ -21,7 +21,7 @@ check       ok
 # report spine_spine_full.lyrdb: 893 rule categories
 # rule count
 total 0
-seconds 17.964
+seconds 24.657
 verdict clean
 ```
 
@@ -47,15 +47,15 @@ block     spine
 source    spine.gds
 netlist   spine.spice
 pins      VDD VSS VIN VOUT VREF IBIAS PHI1 PHI1B PHI1E PHI2 PHI2B
-cap       X      29 fF (parasitic C elements on the net, coupling counted in full)
-          to: VSS 18.9, VOUT 5.25, NT 2.38, P 2.34 fF (largest four)
-cap       P      17.34 fF (parasitic C elements on the net, coupling counted in full)
-          to: VSS 9.83, X 2.34, VOUT 2.23, VIN 1.74 fF (largest four)
-cap       VOUT   13.01 fF (parasitic C elements on the net, coupling counted in full)
-          to: X 5.25, P 2.23, VSS 2.04, NT 1.38 fF (largest four)
-mim       X4 (X-P) w=25.77u l=25.77u ngspice 1000.3 fF, model constants 1000.3 fF, drawn 1000.3 fF; parasitic between its nets 2.34 fF
+cap       X      28.69 fF (parasitic C elements on the net, coupling counted in full)
+          to: VSS 18.7, VOUT 5.18, NT 2.34, P 2.33 fF (largest four)
+cap       P      17.29 fF (parasitic C elements on the net, coupling counted in full)
+          to: VSS 9.81, X 2.33, VOUT 2.22, VIN 1.73 fF (largest four)
+cap       VOUT   12.89 fF (parasitic C elements on the net, coupling counted in full)
+          to: X 5.18, P 2.22, VSS 2.03, NT 1.37 fF (largest four)
+mim       X16 (X-P) w=25.77u l=25.77u ngspice 1000.3 fF, model constants 1000.3 fF, drawn 1000.3 fF; parasitic between its nets 2.33 fF
 plate     lone MIM 25.77u x 25.77u: Metal5 727.4 um2, 107.9 um edge; Magic 8.16 fF to substrate, estimate 8.448 fF (eps*A/h + Sakurai-Tamaru edge fringe)
-op        supply current extracted 7.9765 uA, schematic 7.9765 uA
+op        supply current extracted 7.9625 uA, schematic 7.9625 uA
 verdict   pass
 ```
 
@@ -63,95 +63,95 @@ verdict   pass
 
 ```
 row                    view corner figure     value                      limit    verdict  note
-tau_agree              pre  tt     tau_err    0.08923                    absmax 0.25 pass     
-tau_agree              pre  ss     tau_err    0.09004                    absmax 0.25 pass     
-tau_agree              pre  ff     tau_err    0.08969                    absmax 0.25 pass     
-pm                     pre  tt     pm         84.52                      min 60   pass     
-pm                     pre  ss     pm         84.33                      min 60   pass     
-pm                     pre  ff     pm         84.74                      min 60   pass     
-idd                    pre  tt     idd        1.003e-05                  max 100e-6 pass     
-idd                    pre  ss     idd        9.998e-06                  max 100e-6 pass     
-idd                    pre  ff     idd        1.006e-05                  max 100e-6 pass     
-offset                 pre  mc     offset     0.001025                   max 5e-3 pass     
-agree:tau~tau_fu       pre  tt     tau        1.629e-08 vs 1.881e-08     rel 0.25 pass     
-agree:tau~tau_fu       pre  ss     tau        1.638e-08 vs 1.893e-08     rel 0.25 pass     
-agree:tau~tau_fu       pre  ff     tau        1.623e-08 vs 1.875e-08     rel 0.25 pass     
-agree:pm~pm_alt        pre  tt     pm         84.52 vs 82.94             abs 5    pass     
-agree:pm~pm_alt        pre  ss     pm         84.33 vs 83.03             abs 5    pass     
-agree:pm~pm_alt        pre  ff     pm         84.74 vs 82.83             abs 5    pass     
-agree:idd_op~idd_avg   pre  tt     idd_op     1.003e-05 vs 1.003e-05     rel 0.10 pass     
-agree:idd_op~idd_avg   pre  ss     idd_op     9.997e-06 vs 9.998e-06     rel 0.10 pass     
-agree:idd_op~idd_avg   pre  ff     idd_op     1.006e-05 vs 1.006e-05     rel 0.10 pass     
-tau_agree              post tt     tau_err    0.04885                    absmax 0.25 pass     
-tau_agree              post ss     tau_err    0.05081                    absmax 0.25 pass     
-tau_agree              post ff     tau_err    0.04803                    absmax 0.25 pass     
-pm                     post tt     pm         84.56                      min 60   pass     
-pm                     post ss     pm         84.36                      min 60   pass     
-pm                     post ff     pm         84.77                      min 60   pass     
-idd                    post tt     idd        1.003e-05                  max 100e-6 pass     
-idd                    post ss     idd        9.999e-06                  max 100e-6 pass     
-idd                    post ff     idd        1.006e-05                  max 100e-6 pass     
-offset                 post mc     offset     0.0008042                  max 5e-3 pass     
-agree:tau~tau_fu       post tt     tau        1.692e-08 vs 1.939e-08     rel 0.25 pass     
-agree:tau~tau_fu       post ss     tau        1.699e-08 vs 1.951e-08     rel 0.25 pass     
-agree:tau~tau_fu       post ff     tau        1.687e-08 vs 1.934e-08     rel 0.25 pass     
-agree:pm~pm_alt        post tt     pm         84.56 vs 83.11             abs 5    pass     
-agree:pm~pm_alt        post ss     pm         84.36 vs 83.16             abs 5    pass     
-agree:pm~pm_alt        post ff     pm         84.77 vs 83.06             abs 5    pass     
-agree:idd_op~idd_avg   post tt     idd_op     1.003e-05 vs 1.003e-05     rel 0.10 pass     
-agree:idd_op~idd_avg   post ss     idd_op     9.997e-06 vs 9.999e-06     rel 0.10 pass     
-agree:idd_op~idd_avg   post ff     idd_op     1.006e-05 vs 1.006e-05     rel 0.10 pass
+tau_agree              pre  tt     tau_err    0.08244                    absmax 0.25 pass     
+tau_agree              pre  ss     tau_err    0.08427                    absmax 0.25 pass     
+tau_agree              pre  ff     tau_err    0.08107                    absmax 0.25 pass     
+pm                     pre  tt     pm         84.58                      min 60   pass     
+pm                     pre  ss     pm         84.39                      min 60   pass     
+pm                     pre  ff     pm         84.79                      min 60   pass     
+idd                    pre  tt     idd        9.995e-06                  max 100e-6 pass     
+idd                    pre  ss     idd        9.964e-06                  max 100e-6 pass     
+idd                    pre  ff     idd        1.003e-05                  max 100e-6 pass     
+offset                 pre  mc     offset     0.001024                   max 5e-3 pass     
+agree:tau~tau_fu       pre  tt     tau        1.638e-08 vs 1.888e-08     rel 0.25 pass     
+agree:tau~tau_fu       pre  ss     tau        1.647e-08 vs 1.899e-08     rel 0.25 pass     
+agree:tau~tau_fu       pre  ff     tau        1.63e-08 vs 1.881e-08      rel 0.25 pass     
+agree:pm~pm_alt        pre  tt     pm         84.58 vs 83.04             abs 5    pass     
+agree:pm~pm_alt        pre  ss     pm         84.39 vs 83.13             abs 5    pass     
+agree:pm~pm_alt        pre  ff     pm         84.79 vs 82.93             abs 5    pass     
+agree:idd_op~idd_avg   pre  tt     idd_op     9.993e-06 vs 9.995e-06     rel 0.10 pass     
+agree:idd_op~idd_avg   pre  ss     idd_op     9.963e-06 vs 9.964e-06     rel 0.10 pass     
+agree:idd_op~idd_avg   pre  ff     idd_op     1.003e-05 vs 1.003e-05     rel 0.10 pass     
+tau_agree              post tt     tau_err    0.04278                    absmax 0.25 pass     
+tau_agree              post ss     tau_err    0.04556                    absmax 0.25 pass     
+tau_agree              post ff     tau_err    0.04019                    absmax 0.25 pass     
+pm                     post tt     pm         84.61                      min 60   pass     
+pm                     post ss     pm         84.42                      min 60   pass     
+pm                     post ff     pm         84.81                      min 60   pass     
+idd                    post tt     idd        9.995e-06                  max 100e-6 pass     
+idd                    post ss     idd        9.964e-06                  max 100e-6 pass     
+idd                    post ff     idd        1.003e-05                  max 100e-6 pass     
+offset                 post mc     offset     0.0007893                  max 5e-3 pass     
+agree:tau~tau_fu       post tt     tau        1.7e-08 vs 1.945e-08       rel 0.25 pass     
+agree:tau~tau_fu       post ss     tau        1.708e-08 vs 1.958e-08     rel 0.25 pass     
+agree:tau~tau_fu       post ff     tau        1.695e-08 vs 1.939e-08     rel 0.25 pass     
+agree:pm~pm_alt        post tt     pm         84.61 vs 83.21             abs 5    pass     
+agree:pm~pm_alt        post ss     pm         84.42 vs 83.25             abs 5    pass     
+agree:pm~pm_alt        post ff     pm         84.81 vs 83.15             abs 5    pass     
+agree:idd_op~idd_avg   post tt     idd_op     9.993e-06 vs 9.995e-06     rel 0.10 pass     
+agree:idd_op~idd_avg   post ss     idd_op     9.963e-06 vs 9.964e-06     rel 0.10 pass     
+agree:idd_op~idd_avg   post ff     idd_op     1.003e-05 vs 1.003e-05     rel 0.10 pass
 ```
 
 ## measured figures, pre
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| tau | 1.629e-08 | 1.638e-08 | 1.623e-08 |
-| a0_tran | 33.59 | 34.48 | 32.6 |
-| a0 | 33.54 | 34.44 | 32.55 |
-| ph0 | -0.323 | -0.3601 | -0.2872 |
-| fu | 8.459e+06 | 8.408e+06 | 8.486e+06 |
-| pm | 84.52 | 84.33 | 84.74 |
-| a0_brk | 47 | 47.12 | 46.86 |
-| fu_alt | 1.121e+07 | 1.099e+07 | 1.146e+07 |
-| pm_alt | 82.94 | 83.03 | 82.83 |
-| idd_op | 1.003e-05 | 9.997e-06 | 1.006e-05 |
-| idd_avg | 1.003e-05 | 9.998e-06 | 1.006e-05 |
-| idd | 1.003e-05 | 9.998e-06 | 1.006e-05 |
-| offset_nom | 0.00092 | - | - |
-| vsamp_nom | 0.003256 | - | - |
-| vos_nom | 0.003271 | - | - |
-| a_ol_nom | 223.6 | - | - |
-| vsamp_pred_nom | 0.003256 | - | - |
-| offset_inj | 0.0008533 | - | - |
-| offset_t0 | 47.82 | - | - |
+| tau | 1.638e-08 | 1.647e-08 | 1.63e-08 |
+| a0_tran | 33.73 | 34.62 | 32.74 |
+| a0 | 33.68 | 34.57 | 32.68 |
+| ph0 | -0.3292 | -0.3668 | -0.2927 |
+| fu | 8.429e+06 | 8.38e+06 | 8.46e+06 |
+| pm | 84.58 | 84.39 | 84.79 |
+| a0_brk | 46.96 | 47.09 | 46.83 |
+| fu_alt | 1.114e+07 | 1.091e+07 | 1.14e+07 |
+| pm_alt | 83.04 | 83.13 | 82.93 |
+| idd_op | 9.993e-06 | 9.963e-06 | 1.003e-05 |
+| idd_avg | 9.995e-06 | 9.964e-06 | 1.003e-05 |
+| idd | 9.995e-06 | 9.964e-06 | 1.003e-05 |
+| offset_nom | 0.0009193 | - | - |
+| vsamp_nom | 0.003266 | - | - |
+| vos_nom | 0.00328 | - | - |
+| a_ol_nom | 222.8 | - | - |
+| vsamp_pred_nom | 0.003265 | - | - |
+| offset_inj | 0.0008535 | - | - |
+| offset_t0 | 48.56 | - | - |
 
-Monte Carlo (20 seeds): offset mean 0.0009185 V, sigma 3.549e-05 V, |mean| + 3 sigma 0.001025 V
+Monte Carlo (20 seeds): offset mean 0.0009179 V, sigma 3.524e-05 V, |mean| + 3 sigma 0.001024 V
 
 ## measured figures, post
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| tau | 1.692e-08 | 1.699e-08 | 1.687e-08 |
-| a0_tran | 32.85 | 33.71 | 31.9 |
-| a0 | 35.11 | 35.97 | 34.15 |
-| ph0 | -0.3984 | -0.4425 | -0.3557 |
-| fu | 8.206e+06 | 8.156e+06 | 8.231e+06 |
-| pm | 84.56 | 84.36 | 84.77 |
-| a0_brk | 46.81 | 46.95 | 46.66 |
-| fu_alt | 1.068e+07 | 1.048e+07 | 1.089e+07 |
-| pm_alt | 83.11 | 83.16 | 83.06 |
-| idd_op | 1.003e-05 | 9.997e-06 | 1.006e-05 |
-| idd_avg | 1.003e-05 | 9.999e-06 | 1.006e-05 |
-| idd | 1.003e-05 | 9.999e-06 | 1.006e-05 |
-| offset_nom | 0.0007206 | - | - |
-| vsamp_nom | 0.003256 | - | - |
-| vos_nom | 0.003271 | - | - |
-| a_ol_nom | 223.6 | - | - |
-| vsamp_pred_nom | 0.003256 | - | - |
-| offset_inj | 0.0006481 | - | - |
-| offset_t0 | 43.92 | - | - |
+| tau | 1.7e-08 | 1.708e-08 | 1.695e-08 |
+| a0_tran | 32.97 | 33.82 | 32.03 |
+| a0 | 35.24 | 36.09 | 34.28 |
+| ph0 | -0.4054 | -0.45 | -0.362 |
+| fu | 8.181e+06 | 8.129e+06 | 8.208e+06 |
+| pm | 84.61 | 84.42 | 84.81 |
+| a0_brk | 46.79 | 46.92 | 46.63 |
+| fu_alt | 1.061e+07 | 1.04e+07 | 1.081e+07 |
+| pm_alt | 83.21 | 83.25 | 83.15 |
+| idd_op | 9.993e-06 | 9.963e-06 | 1.003e-05 |
+| idd_avg | 9.995e-06 | 9.964e-06 | 1.003e-05 |
+| idd | 9.995e-06 | 9.964e-06 | 1.003e-05 |
+| offset_nom | 0.0007194 | - | - |
+| vsamp_nom | 0.003266 | - | - |
+| vos_nom | 0.00328 | - | - |
+| a_ol_nom | 222.8 | - | - |
+| vsamp_pred_nom | 0.003265 | - | - |
+| offset_inj | 0.0006477 | - | - |
+| offset_t0 | 44.53 | - | - |
 
-Monte Carlo (20 seeds): offset mean 0.0007192 V, sigma 2.836e-05 V, |mean| + 3 sigma 0.0008042 V
+Monte Carlo (20 seeds): offset mean 0.000716 V, sigma 2.444e-05 V, |mean| + 3 sigma 0.0007893 V
 

@@ -1,6 +1,6 @@
 # spine: sizing
 
-Made by `bash .ci/run` on a clean clone with an empty HOME, on 2 cores (taskset -c 0,1), 2026-12-17, at commit db486a6; gathered by `noble-settle report spine`.
+Made by `bash .ci/run` on a clean clone of commit 1f50a01 with an empty HOME on 2 cores (taskset -c 0,1), 2026-12-17, at commit 1f50a01; gathered by `noble-settle report spine`.
 
 
 Made by `noble-settle size spine.req` from the gm/ID tables of grid `short`.
@@ -47,18 +47,18 @@ Amplification time t_amp = 1/(2 f_clk) - t_nov - t_edge = 239ns; largest tau tha
 
 ## Chosen design
 
-Input pair L = 2u, gm/ID = 22.0 /V (least supply current of the scan). Bias current (ideal source into IBIAS): 3.34733uA. C_H: cap_cmim w = l = 25.77u.
+Input pair L = 2u, gm/ID = 22.0 /V (least supply current of the scan). Bias current (ideal source into IBIAS): 3.33973uA. C_H: cap_cmim w = l = 25.77u.
 
 Note: the chosen gm/ID is the top of the scan (gmid_in).
 
 | instance | model | W (total) | L | ng | m |
 |---|---|---|---|---|---|
-| M1 | sg13_hv_nmos | 54.96u | 2u | 6 | 1 |
-| M2 | sg13_hv_nmos | 54.96u | 2u | 6 | 1 |
-| M3 | sg13_hv_pmos | 4.33u | 1u | 1 | 1 |
-| M4 | sg13_hv_pmos | 4.33u | 1u | 1 | 1 |
-| M5 | sg13_hv_nmos | 5.54u | 2u | 1 | 1 |
-| M6 | sg13_hv_nmos | 2.77u | 2u | 1 | 1 |
+| M1 | sg13_hv_nmos | 53.82u | 2u | 6 | 1 |
+| M2 | sg13_hv_nmos | 53.82u | 2u | 6 | 1 |
+| M3 | sg13_hv_pmos | 4.31u | 1u | 1 | 1 |
+| M4 | sg13_hv_pmos | 4.31u | 1u | 1 | 1 |
+| M5 | sg13_hv_nmos | 5.55u | 2u | 1 | 1 |
+| M6 | sg13_hv_nmos | 2.78u | 2u | 1 | 1 |
 | MS1N | sg13_hv_nmos | 2u | 0.45u | 1 | 1 |
 | MS1P | sg13_hv_pmos | 4u | 0.4u | 1 | 1 |
 | MS2 | sg13_hv_nmos | 0.5u | 0.45u | 1 | 1 |
@@ -70,35 +70,35 @@ Note: the chosen gm/ID is the top of the scan (gmid_in).
 
 | figure | unit | tt | ss | ff |
 |---|---|---|---|---|
-| tau | s | 1.775e-08 | 1.786e-08 | 1.768e-08 |
-| tau_2p | s | 1.656e-08 | 1.665e-08 | 1.651e-08 |
-| gm | S | 7.368e-05 | 7.23e-05 | 7.509e-05 |
-| cin | F | 1.407e-13 | 1.383e-13 | 1.431e-13 |
-| cl_eff | F | 1.025e-12 | 1.026e-12 | 1.025e-12 |
+| tau | s | 1.773e-08 | 1.786e-08 | 1.763e-08 |
+| tau_2p | s | 1.655e-08 | 1.666e-08 | 1.646e-08 |
+| gm | S | 7.343e-05 | 7.198e-05 | 7.497e-05 |
+| cin | F | 1.377e-13 | 1.354e-13 | 1.401e-13 |
+| cl_eff | F | 1.025e-12 | 1.025e-12 | 1.025e-12 |
 | ch | F | 1e-12 | 1.1e-12 | 9.006e-13 |
-| cgd2 | F | 1.773e-14 | 1.722e-14 | 1.828e-14 |
-| a0 | V/V | 219.8 | 221.9 | 214.2 |
-| gain_err | 1 | 0.005179 | 0.005064 | 0.005396 |
-| gain_err_cgd | 1 | 0.01742 | 0.01541 | 0.01989 |
-| idd | A | 1.005e-05 | 1.002e-05 | 1.008e-05 |
-| itail | A | 6.702e-06 | 6.675e-06 | 6.736e-06 |
-| ibias | A | 3.347e-06 | 3.347e-06 | 3.347e-06 |
+| cgd2 | F | 1.737e-14 | 1.687e-14 | 1.791e-14 |
+| a0 | V/V | 219.4 | 222.5 | 216.1 |
+| gain_err | 1 | 0.005174 | 0.00504 | 0.005334 |
+| gain_err_cgd | 1 | 0.01707 | 0.0151 | 0.01949 |
+| idd | A | 1.002e-05 | 9.986e-06 | 1.005e-05 |
+| itail | A | 6.675e-06 | 6.646e-06 | 6.708e-06 |
+| ibias | A | 3.34e-06 | 3.34e-06 | 3.34e-06 |
 | ktc_noise | V | 6.437e-05 | 6.138e-05 | 6.783e-05 |
-| noise_ota | V | 6.305e-05 | 6.191e-05 | 6.426e-05 |
-| noise_total | V | 9.01e-05 | 8.718e-05 | 9.344e-05 |
-| slew | V/s | 5.833e+06 | 5.811e+06 | 5.862e+06 |
-| t_slew | s | 8.572e-08 | 8.605e-08 | 8.529e-08 |
-| settle_err | 1 | 0.0001776 | 0.0001906 | 0.0001679 |
+| noise_ota | V | 6.313e-05 | 6.2e-05 | 6.433e-05 |
+| noise_total | V | 9.016e-05 | 8.725e-05 | 9.349e-05 |
+| slew | V/s | 5.822e+06 | 5.798e+06 | 5.851e+06 |
+| t_slew | s | 8.588e-08 | 8.624e-08 | 8.546e-08 |
+| settle_err | 1 | 0.0001772 | 0.0001925 | 0.0001648 |
 | tau_limit | s | 3.46e-08 | 3.46e-08 | 3.46e-08 |
-| fu | Hz | 8.967e+06 | 8.913e+06 | 9e+06 |
-| p2 | Hz | 8.169e+07 | 8.058e+07 | 8.278e+07 |
-| pm_est | deg | 86.88 | 86.85 | 86.91 |
+| fu | Hz | 8.978e+06 | 8.913e+06 | 9.03e+06 |
+| p2 | Hz | 8.23e+07 | 8.109e+07 | 8.336e+07 |
+| pm_est | deg | 86.9 | 86.87 | 86.92 |
 | ron_s1 | Ohm | 862 | 976.5 | 762.5 |
-| tau_sam | s | 1.444e-08 | 1.629e-08 | 1.268e-08 |
-| dv_s2 | V | 0.0007783 | 0.0006653 | 0.0009212 |
-| vnt | V | 0.84 | 0.7994 | 0.8827 |
-| vgs_in | V | 0.81 | 0.8506 | 0.7673 |
-| gmid_in | 1/V | 21.99 | 21.66 | 22.3 |
+| tau_sam | s | 1.448e-08 | 1.635e-08 | 1.27e-08 |
+| dv_s2 | V | 0.0007783 | 0.0006653 | 0.0009213 |
+| vnt | V | 0.8385 | 0.7976 | 0.8816 |
+| vgs_in | V | 0.8115 | 0.8524 | 0.7684 |
+| gmid_in | 1/V | 22 | 21.66 | 22.35 |
 
 - `tau`: settling time constant tau_amp = (1/Gm)[Cin + (1 + Cin/CH')CL']
 - `tau_2p`: tau_amp with the mirror pole-zero doublet and the finite A0: the closed loop's dominant pole
@@ -136,49 +136,49 @@ Status: ok = met inside the W range; low = met at w_min already; high = met only
 
 | L | gm/ID | status | W | idd | tau | A0 | note |
 |---|---|---|---|---|---|---|---|
-| 0.45u | 8.0 | gain | 2u | 52.0753uA | 7.39607ns | 33.4 | A0 33.4 below a0_min 150.0 |
-| 0.45u | 9.0 | gain | 2u | 39.7919uA | 8.59002ns | 33.9 | A0 33.9 below a0_min 150.0 |
-| 0.45u | 10.0 | gain | 2u | 31.0359uA | 9.90074ns | 34.4 | A0 34.4 below a0_min 150.0 |
-| 0.45u | 11.0 | gain | 2u | 24.4982uA | 11.3927ns | 34.8 | A0 34.8 below a0_min 150.0 |
-| 0.45u | 12.0 | gain | 2u | 19.6151uA | 13.0345ns | 35.1 | A0 35.1 below a0_min 150.0 |
-| 0.45u | 13.0 | gain | 2u | 15.9261uA | 14.8111ns | 35.4 | A0 35.4 below a0_min 150.0 |
-| 0.45u | 14.0 | gain | 2u | 12.9468uA | 16.9108ns | 35.7 | A0 35.7 below a0_min 150.0 |
-| 0.45u | 15.0 | gain | 2u | 10.6287uA | 19.2191ns | 36.0 | A0 36.0 below a0_min 150.0 |
-| 0.45u | 16.0 | gain | 2.30394u | 10.1217uA | 18.9268ns | 36.2 | A0 36.2 below a0_min 150.0 |
-| 0.45u | 17.0 | gain | 2.67216u | 9.71806uA | 18.5613ns | 36.5 | A0 36.5 below a0_min 150.0 |
-| 0.45u | 18.0 | gain | 3.10837u | 9.35994uA | 18.21ns | 36.7 | A0 36.7 below a0_min 150.0 |
-| 0.45u | 19.0 | gain | 3.63286u | 9.04041uA | 17.8723ns | 36.9 | A0 36.9 below a0_min 150.0 |
-| 0.45u | 20.0 | gain | 4.27452u | 8.75391uA | 17.5472ns | 37.1 | A0 37.1 below a0_min 150.0 |
-| 0.45u | 21.0 | gain | 5.07232u | 8.49601uA | 17.2345ns | 37.4 | A0 37.4 below a0_min 150.0 |
-| 0.45u | 22.0 | gain | 6.03109u | 8.26281uA | 16.9335ns | 37.5 | A0 37.5 below a0_min 150.0 |
-| 1u | 8.0 | gain | 2.01207u | 17.113uA | 22.4888ns | 79.2 | A0 79.2 below a0_min 150.0 |
-| 1u | 9.0 | gain | 2.46008u | 15.5854uA | 21.9768ns | 81.2 | A0 81.2 below a0_min 150.0 |
-| 1u | 10.0 | gain | 2.94706u | 14.3652uA | 21.4887ns | 83.2 | A0 83.2 below a0_min 150.0 |
-| 1u | 11.0 | gain | 3.5181u | 13.3705uA | 21.0228ns | 85.1 | A0 85.1 below a0_min 150.0 |
-| 1u | 12.0 | gain | 4.12495u | 12.5428uA | 20.5778ns | 87.1 | A0 87.1 below a0_min 150.0 |
-| 1u | 13.0 | gain | 4.86159u | 11.8467uA | 20.1528ns | 88.9 | A0 88.9 below a0_min 150.0 |
-| 1u | 14.0 | gain | 5.67279u | 11.2522uA | 19.7462ns | 90.8 | A0 90.8 below a0_min 150.0 |
-| 1u | 15.0 | gain | 6.5565u | 10.7387uA | 19.3569ns | 92.9 | A0 92.9 below a0_min 150.0 |
-| 1u | 16.0 | gain | 7.60804u | 10.2935uA | 18.9848ns | 94.8 | A0 94.8 below a0_min 150.0 |
-| 1u | 17.0 | gain | 8.85359u | 9.9052uA | 18.629ns | 96.6 | A0 96.6 below a0_min 150.0 |
-| 1u | 18.0 | gain | 10.2969u | 9.56404uA | 18.2886ns | 98.6 | A0 98.6 below a0_min 150.0 |
-| 1u | 19.0 | gain | 11.993u | 9.26352uA | 17.963ns | 100.9 | A0 100.9 below a0_min 150.0 |
-| 1u | 20.0 | gain | 14.0045u | 8.99862uA | 17.6522ns | 103.2 | A0 103.2 below a0_min 150.0 |
-| 1u | 21.0 | gain | 16.3985u | 8.7654uA | 17.3558ns | 105.4 | A0 105.4 below a0_min 150.0 |
-| 1u | 22.0 | gain | 19.2547u | 8.56077uA | 17.0734ns | 107.4 | A0 107.4 below a0_min 150.0 |
-| 2u | 8.0 | gain | 4.70019u | 17.4898uA | 22.5393ns | 137.9 | A0 137.9 below a0_min 150.0 |
-| 2u | 9.0 | gain | 5.77225u | 15.9967uA | 22.0424ns | 142.7 | A0 142.7 below a0_min 150.0 |
-| 2u | 10.0 | gain | 7.02154u | 14.8165uA | 21.5723ns | 147.3 | A0 147.3 below a0_min 150.0 |
-| 2u | 11.0 | ok | 8.40881u | 13.8606uA | 21.1264ns | 152.2 |  |
-| 2u | 12.0 | ok | 10.0469u | 13.0803uA | 20.705ns | 156.9 |  |
-| 2u | 13.0 | ok | 11.9059u | 12.4325uA | 20.3063ns | 161.9 |  |
-| 2u | 14.0 | ok | 13.9695u | 11.8871uA | 19.9286ns | 167.5 |  |
-| 2u | 15.0 | ok | 16.4753u | 11.4362uA | 19.5742ns | 172.7 |  |
-| 2u | 16.0 | ok | 19.3478u | 11.0571uA | 19.2406ns | 178.6 |  |
-| 2u | 17.0 | ok | 22.7931u | 10.7459uA | 18.9296ns | 184.6 |  |
-| 2u | 18.0 | ok | 26.8199u | 10.4898uA | 18.6397ns | 191.4 |  |
-| 2u | 19.0 | ok | 31.709u | 10.2908uA | 18.3739ns | 198.1 |  |
-| 2u | 20.0 | ok | 37.8062u | 10.1507uA | 18.135ns | 205.2 |  |
-| 2u | 21.0 | ok | 45.405u | 10.0687uA | 17.925ns | 212.5 |  |
-| 2u | 22.0 | ok | 54.9329u | 10.0478uA | 17.7469ns | 219.8 |  |
+| 0.45u | 8.0 | gain | 2u | 52.0645uA | 7.39765ns | 33.8 | A0 33.8 below a0_min 150.0 |
+| 0.45u | 9.0 | gain | 2u | 39.7345uA | 8.60242ns | 34.3 | A0 34.3 below a0_min 150.0 |
+| 0.45u | 10.0 | gain | 2u | 30.9146uA | 9.93948ns | 34.6 | A0 34.6 below a0_min 150.0 |
+| 0.45u | 11.0 | gain | 2u | 24.434uA | 11.4225ns | 35.0 | A0 35.0 below a0_min 150.0 |
+| 0.45u | 12.0 | gain | 2u | 19.5624uA | 13.0695ns | 35.3 | A0 35.3 below a0_min 150.0 |
+| 0.45u | 13.0 | gain | 2u | 15.8298uA | 14.9011ns | 35.5 | A0 35.5 below a0_min 150.0 |
+| 0.45u | 14.0 | gain | 2u | 12.9206uA | 16.9451ns | 35.8 | A0 35.8 below a0_min 150.0 |
+| 0.45u | 15.0 | gain | 2u | 10.615uA | 19.2439ns | 36.0 | A0 36.0 below a0_min 150.0 |
+| 0.45u | 16.0 | gain | 2.30854u | 10.1218uA | 18.9269ns | 36.3 | A0 36.3 below a0_min 150.0 |
+| 0.45u | 17.0 | gain | 2.67475u | 9.71815uA | 18.5612ns | 36.5 | A0 36.5 below a0_min 150.0 |
+| 0.45u | 18.0 | gain | 3.10134u | 9.35987uA | 18.21ns | 36.7 | A0 36.7 below a0_min 150.0 |
+| 0.45u | 19.0 | gain | 3.60475u | 9.04013uA | 17.8721ns | 36.9 | A0 36.9 below a0_min 150.0 |
+| 0.45u | 20.0 | gain | 4.20713u | 8.75324uA | 17.547ns | 37.1 | A0 37.1 below a0_min 150.0 |
+| 0.45u | 21.0 | gain | 4.93386u | 8.49474uA | 17.2341ns | 37.3 | A0 37.3 below a0_min 150.0 |
+| 0.45u | 22.0 | gain | 5.83098u | 8.26106uA | 16.9329ns | 37.5 | A0 37.5 below a0_min 150.0 |
+| 1u | 8.0 | gain | 2.02147u | 17.1135uA | 22.4888ns | 81.0 | A0 81.0 below a0_min 150.0 |
+| 1u | 9.0 | gain | 2.4647u | 15.5855uA | 21.977ns | 82.9 | A0 82.9 below a0_min 150.0 |
+| 1u | 10.0 | gain | 2.96448u | 14.366uA | 21.4887ns | 84.7 | A0 84.7 below a0_min 150.0 |
+| 1u | 11.0 | gain | 3.52733u | 13.3708uA | 21.0229ns | 86.4 | A0 86.4 below a0_min 150.0 |
+| 1u | 12.0 | gain | 4.16106u | 12.544uA | 20.578ns | 88.1 | A0 88.1 below a0_min 150.0 |
+| 1u | 13.0 | gain | 4.87589u | 11.8471uA | 20.1529ns | 89.8 | A0 89.8 below a0_min 150.0 |
+| 1u | 14.0 | gain | 5.6862u | 11.2525uA | 19.7463ns | 91.6 | A0 91.6 below a0_min 150.0 |
+| 1u | 15.0 | gain | 6.6038u | 10.7399uA | 19.3574ns | 93.3 | A0 93.3 below a0_min 150.0 |
+| 1u | 16.0 | gain | 7.65628u | 10.2948uA | 18.9851ns | 95.2 | A0 95.2 below a0_min 150.0 |
+| 1u | 17.0 | gain | 8.85793u | 9.90517uA | 18.629ns | 97.0 | A0 97.0 below a0_min 150.0 |
+| 1u | 18.0 | gain | 10.2615u | 9.56307uA | 18.2882ns | 98.9 | A0 98.9 below a0_min 150.0 |
+| 1u | 19.0 | gain | 11.8879u | 9.26123uA | 17.9621ns | 100.9 | A0 100.9 below a0_min 150.0 |
+| 1u | 20.0 | gain | 13.8103u | 8.99482uA | 17.6506ns | 102.9 | A0 102.9 below a0_min 150.0 |
+| 1u | 21.0 | gain | 16.1417u | 8.76064uA | 17.3538ns | 105.0 | A0 105.0 below a0_min 150.0 |
+| 1u | 22.0 | gain | 18.9316u | 8.55491uA | 17.0709ns | 107.2 | A0 107.2 below a0_min 150.0 |
+| 2u | 8.0 | gain | 4.71239u | 17.4908uA | 22.5394ns | 141.5 | A0 141.5 below a0_min 150.0 |
+| 2u | 9.0 | gain | 5.80492u | 15.9993uA | 22.0429ns | 145.8 | A0 145.8 below a0_min 150.0 |
+| 2u | 10.0 | ok | 7.05057u | 14.8186uA | 21.5726ns | 150.2 |  |
+| 2u | 11.0 | ok | 8.47013u | 13.8648uA | 21.1272ns | 154.6 |  |
+| 2u | 12.0 | ok | 10.0903u | 13.0827uA | 20.7056ns | 159.1 |  |
+| 2u | 13.0 | ok | 11.9464u | 12.4344uA | 20.3068ns | 163.9 |  |
+| 2u | 14.0 | ok | 14.0772u | 11.8929uA | 19.9301ns | 168.8 |  |
+| 2u | 15.0 | ok | 16.5399u | 11.4391uA | 19.5751ns | 173.9 |  |
+| 2u | 16.0 | ok | 19.408u | 11.0596uA | 19.2414ns | 179.3 |  |
+| 2u | 17.0 | ok | 22.7706u | 10.7444uA | 18.929ns | 185.1 |  |
+| 2u | 18.0 | ok | 26.7466u | 10.4867uA | 18.6386ns | 191.1 |  |
+| 2u | 19.0 | ok | 31.5551u | 10.2847uA | 18.3715ns | 197.5 |  |
+| 2u | 20.0 | ok | 37.3425u | 10.1336uA | 18.1283ns | 204.1 |  |
+| 2u | 21.0 | ok | 44.578u | 10.04uA | 17.9132ns | 211.4 |  |
+| 2u | 22.0 | ok | 53.8041u | 10.0102uA | 17.7309ns | 219.4 |  |
 
