@@ -343,7 +343,7 @@ proc ::noble::tables::_shape {t c ivds ivsb} {
         set memo($key) [list 0 0 $mono]
         return $memo($key)
     }
-    set ipk [lindex [lsearch -all -exact -real $y [tcl::mathfunc::max {*}$y]] end]
+    set ipk [lindex [lsearch -all -exact -real $y [::noble::pick::greatest $y]] end]
     set mono 1
     for {set i [expr {$ipk + 1}]} {$i < $n} {incr i} { if {[lindex $y $i] > [lindex $y [expr {$i - 1}]]} { set mono 0; break } }
     set ilo $ipk
