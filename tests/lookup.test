@@ -173,6 +173,15 @@ test lookup-synth-8 {an id_w under the curve's least or over its greatest is an 
          [catch {::noble::tables::lookup tiny tt nmos 1e-6 1.2 0.25 id_w -2 gm_id} d] $d
 } -cleanup lk_restore -match glob -result {1 {*id_w 1e-9 is outside the curve's*no extrapolation*} 1 {*id_w 1e30 is outside*} 1 {*id_w 0 is not positive*} 1 {*id_w -2 is not positive*}}
 
+test lookup-synth-8b {values a curve or branch does not reach carry the error code NOBLE TABLES OUTSIDE; other errors do not} -setup { lk_synth synth } -body {
+    set out {}
+    foreach args {{gm_id 30.01 vgs} {gm_id 5 vgs} {id_w 1e-9 vgs} {vgs 3.4 id_w} {gm_id 20 vgs sideways}} {
+        catch {::noble::tables::lookup tiny tt nmos 1e-6 1.2 0.25 {*}$args} m o
+        lappend out [expr {[dict get $o -errorcode] eq {NOBLE TABLES OUTSIDE}}]
+    }
+    set out
+} -cleanup lk_restore -result {1 1 1 0 0}
+
 test lookup-synth-9 {a gm/ID that rises again above its peak has no one-to-one branch: an error} -setup { lk_synth synth } -body {
     set f [::noble::tables::path tiny tt sg13_hv_nmos 1e-6]
     set lines [split [string trimright [::noble::env::slurp $f] \n] \n]

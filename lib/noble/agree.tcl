@@ -187,8 +187,8 @@ proc ::noble::agree::table_side {grid points op} {
             dict set v $q [::noble::tables::lookup $grid $corner $device $L $vds $vsb vgs $vgs $q]
         }
         set g [dict get $op $id gm_id]
-        if {[catch {::noble::tables::lookup $grid $corner $device $L $vds $vsb gm_id $g id_w $branch} r]} {
-            if {![regexp {above the peak|below the least|outside the curve} $r]} { error $r }
+        if {[catch {::noble::tables::lookup $grid $corner $device $L $vds $vsb gm_id $g id_w $branch} r opts]} {
+            if {[dict get $opts -errorcode] ne {NOBLE TABLES OUTSIDE}} { return -options $opts $r }
             dict set v id_w_by_gm_id [list refused $r]
         } else {
             dict set v id_w_by_gm_id $r

@@ -45,7 +45,8 @@
 #     under the peak (deep subthreshold, where leakage lowers gm/ID). A gm_id above the
 #     peak is an error that names the peak and its VGS; one below the branch's least too.
 # Nothing snaps: a value is never taken as a grid point unless it is one within 1e-9
-# (relative) of the axis, and nothing outside a table is extrapolated.
+# (relative) of the axis, and nothing outside a table is extrapolated. A value that the
+# curve or its branch does not reach is an error with the error code {NOBLE TABLES OUTSIDE}.
 namespace eval ::noble::tables {
     # Columns interpolated in their logarithm (when every value used is positive).
     variable log_columns {id_w sid_w sfl_w gds_id}
@@ -156,7 +157,8 @@ proc ::noble::tables::_nodes {points x what where} {
 # ---------------------------------------------------------------- one table
 
 # The curve of column C at grid indices (ivds, ivsb) prepared for the cubic along VGS:
-# {log ys slopes}, ys in the logarithm when LOG. Memoised.
+# {log ys slopes v0 h n}, ys in the logarithm when LOG, the sweep's first VGS, its step and
+# its count. Memoised.
 proc ::noble::tables::_prep {t c ivds ivsb} {
     variable memo
     set key [list [dict get $t file] prep $c $ivds $ivsb]
@@ -168,8 +170,10 @@ proc ::noble::tables::_prep {t c ivds ivsb} {
         foreach v $y { if {$v <= 0} { set log 0; break } }
     }
     if {$log} { set y [lmap v $y {expr {log($v)}}] }
-    set m [_pchip_slopes [dict get $t vgs] $y]
-    set memo($key) [list $log $y $m]
+    set pts [dict get $t vgs]
+    set m [_pchip_slopes $pts $y]
+    set n [llength $pts]
+    set memo($key) [list $log $y $m [lindex $pts 0] [expr {([lindex $pts end] - [lindex $pts 0]) / ($n - 1)}] $n]
     return $memo($key)
 }
 
@@ -193,11 +197,7 @@ proc ::noble::tables::_curve {t c ivds ivsb} {
 
 # Column C on the grid curve (ivds, ivsb) at VGS (held inside the sweep).
 proc ::noble::tables::_ceval {t c ivds ivsb vgs} {
-    lassign [_prep $t $c $ivds $ivsb] log y m
-    set pts [dict get $t vgs]
-    set v0 [lindex $pts 0]
-    set n [llength $pts]
-    set h [expr {([lindex $pts end] - $v0) / ($n - 1)}]
+    lassign [_prep $t $c $ivds $ivsb] log y m v0 h n
     set u [expr {($vgs - $v0) / $h}]
     if {$u <= 0} {
         set r [lindex $y 0]
@@ -412,6 +412,7 @@ proc ::noble::tables::peak {grid corner dev L vds vsb} {
     if {[info exists solved($key)]} { return $solved($key) }
     incr_epoch
     lassign [_peak_bracket $grid $corner $dev $L $vds $vsb] a b vlo
+    set ends [list $a $b]
     set f [list ::noble::tables::_fwd $grid $corner $dev $L gm_id]
     if {$a >= $b} {
         set r [list $a [{*}$f $a $vds $vsb]]
@@ -430,8 +431,8 @@ proc ::noble::tables::peak {grid corner dev L vds vsb} {
         }
         set v [expr {0.5 * ($a + $b)}]
         set r [list $v [{*}$f $v $vds $vsb]]
-        # The ends of the bracket may be higher when the peak sits at the sweep's end.
-        foreach e [list $a $b] {
+        # An end of the first bracket may be higher when the peak sits at the sweep's end.
+        foreach e $ends {
             set fe [{*}$f $e $vds $vsb]
             if {$fe > [lindex $r 1]} { set r [list $e $fe] }
         }
@@ -471,7 +472,7 @@ proc ::noble::tables::_solve {grid corner dev L vds vsb by value branch} {
             # Near the top: the peak itself bounds the branch.
             lassign [peak $grid $corner $dev $L $vds $vsb] vm fm vlo
             if {$value > $fm * (1 + 1e-9)} {
-                error "noble: gm_id $value is above the peak of the gm/ID curve, [format %.6g $fm] /V at vgs [format %.4f $vm] ($where)"
+                return -code error -errorcode {NOBLE TABLES OUTSIDE} "noble: gm_id $value is above the peak of the gm/ID curve, [format %.6g $fm] /V at vgs [format %.4f $vm] ($where)"
             }
             if {$value >= $fm} { set solved($key) $vm; return $vm }
         }
@@ -482,11 +483,11 @@ proc ::noble::tables::_solve {grid corner dev L vds vsb by value branch} {
     lassign [_bracket_from $f $value $g $a $b $sense] lo hi flo fhi
     if {$lo eq ""} {
         # The branch does not reach VALUE: name its end on the side VALUE lies beyond.
-        set e [expr {$hi}]
+        set e $hi
         if {$by eq "id_w"} {
-            error "noble: id_w $value is outside the curve's [format %.6g [{*}$f $v0]] .. [format %.6g [{*}$f $v1]] (vgs $v0 .. $v1; $where; no extrapolation)"
+            return -code error -errorcode {NOBLE TABLES OUTSIDE} "noble: id_w $value is outside the curve's [format %.6g [{*}$f $v0]] .. [format %.6g [{*}$f $v1]] (vgs $v0 .. $v1; $where; no extrapolation)"
         }
-        error "noble: gm_id $value is below the least of the $branch-peak branch, [format %.6g $fhi] /V at vgs [format %.6g $e] ($where; no extrapolation)"
+        return -code error -errorcode {NOBLE TABLES OUTSIDE} "noble: gm_id $value is below the least of the $branch-peak branch, [format %.6g $fhi] /V at vgs [format %.6g $e] ($where; no extrapolation)"
     }
     set v [_root $f $value $lo $hi $flo $fhi]
     set solved($key) $v

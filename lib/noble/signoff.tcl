@@ -45,10 +45,10 @@ proc ::noble::cli::signoff {args} {
 # `noble-settle report BLOCK --run TEXT`: gather the short reports of the last build of BLOCK
 # (sizing, verdict, sign-off steps, DRC, LVS, extraction) into blocks/BLOCK/reports/, under a
 # header that names the run that made them (TEXT) and the commit. A missing report is an error.
+# BLOCK `tables` gathers the tables' agreement report of the short grid into reports/.
 proc ::noble::cli::report {args} {
     if {[llength $args] != 3 || [lindex $args 1] ne "--run"} { error "usage: noble-settle report BLOCK --run TEXT" }
     lassign $args block - run
-    if {$block eq "tables"} { return [::noble::signoff::report_tables $run] }
     # The commit of the checkout whose build folder holds the reports (the build's parent
     # folder when it is a checkout, else this project).
     set src [file dirname [::noble::env::build]]
@@ -56,17 +56,14 @@ proc ::noble::cli::report {args} {
         set commit [exec git -C [::noble::env::root] rev-parse --short HEAD]
     }
     set commit [string trim $commit]
-    set dir [file join [::noble::env::root] blocks $block reports]
+    lassign [::noble::signoff::report_parts $block] dir parts
+    set dir [file join [::noble::env::root] {*}$dir]
     file mkdir $dir
     set head "Made by $run, at commit $commit; gathered by `noble-settle report $block`.\n"
-    set parts {
-        sizing.md  {size/report.md}
-        signoff.md {signoff.txt drc/drc.txt lvs/lvs.txt extract/extract.txt verdict.txt}
-    }
-    foreach {name files} $parts {
-        set t "# $block: [file rootname $name]\n\n$head\n"
+    foreach {name title files} $parts {
+        set t "# $title\n\n$head\n"
         foreach f $files {
-            set p [::noble::env::build $block {*}[split $f /]]
+            set p [::noble::env::build {*}[split $f /]]
             if {![file exists $p]} { error "noble: report $p not found (run the flow first)" }
             set body [::noble::env::slurp $p]
             # No machine paths in committed reports.
@@ -74,32 +71,24 @@ proc ::noble::cli::report {args} {
             if {[string match *.md $f]} {
                 append t [regsub {^# [^\n]*\n} $body {}]\n
             } else {
-                append t "## $f\n\n```\n[string trimright $body]\n```\n\n"
+                append t "## [join [lrange [split $f /] 1 end] /]\n\n```\n[string trimright $body]\n```\n\n"
             }
         }
         if {$name eq "signoff.md"} { append t [::noble::signoff::figure_tables $block] }
         ::noble::env::spit [file join $dir $name] $t
-        puts "report: [file join blocks $block reports $name]"
+        puts "report: [file join [string map [list [::noble::env::root]/ {}] $dir] $name]"
     }
 }
 
-# `noble-settle report tables --run TEXT`: the tables' agreement report of the short grid
-# (build/tables/short/agree/report.md) as reports/tables-agreement.md, naming the run and
-# the commit of the build's checkout.
-proc ::noble::signoff::report_tables {run} {
-    set src [file dirname [::noble::env::build]]
-    if {[catch {exec git -C $src rev-parse --short HEAD} commit]} {
-        set commit [exec git -C [::noble::env::root] rev-parse --short HEAD]
+# Where the reports of BLOCK go (folder below the project, as a list) and what they gather:
+# {name title sources ...}, the sources relative to the build folder.
+proc ::noble::signoff::report_parts {block} {
+    if {$block eq "tables"} {
+        return [list reports [list tables-agreement.md "gm/ID tables: agreement with independent .op decks" {tables/short/agree/report.md}]]
     }
-    set p [::noble::env::build tables short agree report.md]
-    if {![file exists $p]} { error "noble: report $p not found (run `noble-settle agree` first)" }
-    set body [::noble::env::slurp $p]
-    set body [string map [list [::noble::env::build]/ build/ [::noble::env::root]/ {}] $body]
-    set body [regsub {^# [^\n]*\n} $body {}]
-    set t "# gm/ID tables: agreement with independent .op decks\n\nMade by $run, at commit [string trim $commit]; gathered by `noble-settle report tables`.\n$body"
-    set out [file join [::noble::env::root] reports tables-agreement.md]
-    ::noble::env::spit $out $t
-    puts "report: reports/tables-agreement.md"
+    set parts [list sizing.md "$block: sizing" [list $block/size/report.md] \
+        signoff.md "$block: signoff" [lmap f {signoff.txt drc/drc.txt lvs/lvs.txt extract/extract.txt verdict.txt} {string cat $block/ $f}]]
+    return [list [list blocks $block reports] $parts]
 }
 
 # The measured figures of each view as one table (figure by corner), the Monte Carlo as

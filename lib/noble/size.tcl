@@ -101,7 +101,7 @@ proc ::noble::size::look {corner dev L vds vsb by value q} {
 
 # L of DEV as the sizing uses it: any L inside the tables' lengths at CORNER (lookups
 # interpolate between table lengths); outside them, an error naming the range.
-proc ::noble::size::table_l {corner dev L} {
+proc ::noble::size::length_in_range {corner dev L} {
     variable grid
     set Ls [::noble::tables::lengths $grid $corner $dev]
     if {![::noble::match::is_number $L] || $L < [lindex $Ls 0] * (1 - 1e-9) || $L > [lindex $Ls end] * (1 + 1e-9)} {
@@ -246,7 +246,7 @@ proc ::noble::size::switch_parasitics {corner req} {
     dict for {name spec} [switches] {
         lassign $spec dev key
         lassign [dict get $req $key] w($name) l($name)
-        set l($name) [table_l $corner $dev $l($name)]
+        set l($name) [length_in_range $corner $dev $l($name)]
     }
     # X: MS2's off terminal.
     set cx [expr {$w(MS2) * [c_off_w $corner nmos $l(MS2) $v $vdd]}]
@@ -287,7 +287,7 @@ proc ::noble::size::candidate {req L gmid sw mirror} {
     dict set q vds1 $vds1
     dict set q vdsat1 [look tt nmos $L $vds1 $vnt gm_id $gmid vdsat]
     # Tail at VDS = VNT.
-    set lt [table_l tt nmos [dict get $req l_tail]]
+    set lt [length_in_range tt nmos [dict get $req l_tail]]
     dict set q vgs5 [look tt nmos $lt $vnt 0 gm_id [dict get $req gmid_tail] vgs]
     dict set q id_w5 [look tt nmos $lt $vnt 0 gm_id [dict get $req gmid_tail] id_w]
     dict set q vdsat5 [look tt nmos $lt $vnt 0 gm_id [dict get $req gmid_tail] vdsat]
@@ -302,7 +302,7 @@ proc ::noble::size::candidate {req L gmid sw mirror} {
 # Mirror M3/M4 at tt: VSG from its gm/ID (diode), quantities per unit W.
 proc ::noble::size::mirror_tt {req} {
     set vdd [dict get $req vdd]
-    set lp [table_l tt pmos [dict get $req l_p]]
+    set lp [length_in_range tt pmos [dict get $req l_p]]
     set g [dict get $req gmid_p]
     set vsg [diode_vgs tt pmos $lp gm_id $g]
     set vsd4 [expr {$vdd - [dict get $req vref]}]
@@ -355,7 +355,7 @@ proc ::noble::size::scan {req sw m t_amp} {
     lassign [dict get $req gmid_in] g0 g1 gs
     set rows {}
     foreach L [dict get $req l_in] {
-        set L [table_l tt nmos $L]
+        set L [length_in_range tt nmos $L]
         set n [expr {int(floor(($g1 - $g0) / $gs + 1e-9))}]
         for {set i 0} {$i <= $n} {incr i} {
             set g [expr {$g0 + $i * $gs}]
@@ -427,7 +427,7 @@ proc ::noble::size::design {req row m} {
     set itail [expr {2.0 * $id}]
     lassign [fingers [expr {$id / [dict get $m id_w3]}] $wf $gs] w3 ng3
     foreach n {M3 M4} { dict set devs $n [dict create model sg13_hv_pmos w $w3 l [dict get $m L] ng $ng3 m 1] }
-    set lt [table_l tt nmos [dict get $req l_tail]]
+    set lt [length_in_range tt nmos [dict get $req l_tail]]
     lassign [fingers [expr {$itail / [dict get $q id_w5]}] $wf $gs] w5 ng5
     lassign [fingers [expr {$w5 / [dict get $req bias_ratio]}] $wf $gs] w6 ng6
     dict set devs M5 [dict create model sg13_hv_nmos w $w5 l $lt ng $ng5 m 1]
@@ -436,7 +436,7 @@ proc ::noble::size::design {req row m} {
         lassign $spec dev key
         lassign [dict get $req $key] w l
         lassign [fingers $w $wf $gs] w ng
-        dict set devs $name [dict create model sg13_hv_$dev w $w l [table_l tt $dev $l] ng $ng m 1]
+        dict set devs $name [dict create model sg13_hv_$dev w $w l [length_in_range tt $dev $l] ng $ng m 1]
     }
     # Bias current that puts M5 at its designed current at tt: M5's VGS for I_tail at
     # VDS = VNT, and M6 (a diode) at that VGS.

@@ -770,7 +770,8 @@ proc ::noble::tables::header {grid corner dev L} {
 proc ::noble::tables::bench {grid {jobs ""}} {
     if {$jobs eq ""} { set jobs [::noble::env::jobs] }
     set base [::noble::env::build tables-bench]
-    set saved [array get ::env]
+    set saved [dict create]
+    foreach k {NOBLE_BUILD NOBLE_JOBS} { if {[info exists ::env($k)]} { dict set saved $k $::env($k) } }
     set out [dict create jobs $jobs grid $grid]
     try {
         foreach j [list $jobs 1] {
