@@ -1,6 +1,7 @@
 # gm/ID tables: agreement with independent .op decks
 
-Made by `bash .ci/run` on a clean clone of commit 1f50a01 with an empty HOME on 2 cores (taskset -c 0,1), 2026-12-17, at commit 1f50a01; gathered by `noble-settle report tables`.
+Made by `bash .ci/run` on a clean clone of commit d00279e with an empty HOME on 2 cores (taskset -c 0,1), 2026-12-17, at commit d00279e; gathered by `noble-settle report tables`.
+
 
 Made by `noble-settle agree --grid short`. Tables: grid short. Points: `tests/cases/tables/agreement/points.txt`
 (off-grid in VGS; L on and between table lengths), each point simulated by its own ngspice .op deck.
@@ -56,3 +57,4 @@ Quantities: `id_w` drain current per width, by vgs; `gm_id` gm/ID, by vgs; `cgg_
 | ss_p20 | sg13_hv_pmos | ss | 3.63e-06 | 0.3139 | 2.9262 | 0.0168 | below |
 | ss_p29 | sg13_hv_pmos | ss | 2.78e-06 | 0.2224 | 2.0542 | 0.9016 | below |
 | ff_p21 | sg13_hv_pmos | ff | 3.36e-06 | 0.4456 | 1.2607 | 1.3897 | below |
+

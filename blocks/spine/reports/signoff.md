@@ -1,6 +1,6 @@
 # spine: signoff
 
-Made by `bash .ci/run` on a clean clone of commit 1f50a01 with an empty HOME on 2 cores (taskset -c 0,1), 2026-12-17, at commit 1f50a01; gathered by `noble-settle report spine`.
+Made by `bash .ci/run` on a clean clone of commit d00279e with an empty HOME on 2 cores (taskset -c 0,1), 2026-12-17, at commit d00279e; gathered by `noble-settle report spine`.
 
 ## signoff.txt
 
@@ -21,7 +21,7 @@ check       ok
 # report spine_spine_full.lyrdb: 893 rule categories
 # rule count
 total 0
-seconds 24.657
+seconds 22.612
 verdict clean
 ```
 

@@ -1,6 +1,6 @@
 # spine: sizing
 
-Made by `bash .ci/run` on a clean clone of commit 1f50a01 with an empty HOME on 2 cores (taskset -c 0,1), 2026-12-17, at commit 1f50a01; gathered by `noble-settle report spine`.
+Made by `bash .ci/run` on a clean clone of commit d00279e with an empty HOME on 2 cores (taskset -c 0,1), 2026-12-17, at commit d00279e; gathered by `noble-settle report spine`.
 
 
 Made by `noble-settle size spine.req` from the gm/ID tables of grid `short`.
