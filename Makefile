@@ -13,7 +13,7 @@ PREDICTED   := build/$(BLOCK)/size/predicted.txt
 FIGURES_PRE := build/$(BLOCK)/pre/figures.txt
 LIB         := $(wildcard lib/noble/*.tcl)
 
-.PHONY: all help tables tables-full tables-bench agree size vcvs bench bench-long layout drc lvs extract bench-post check signoff unmet test clean
+.PHONY: all help tables tables-full tables-bench agree size vcvs bench bench-long mc-long layout drc lvs extract bench-post check signoff unmet test clean
 
 all: $(FIGURES_PRE) ## the main job on the default request (amp4): tables, sizing, pre-layout benches, each when missing or older than its inputs
 
@@ -51,8 +51,11 @@ vcvs: ## ideal-VCVS bench of the unity-gain sampler's Vo formula
 bench: $(PREDICTED) ## pre-layout benches of BLOCK at every corner pair (and its Monte Carlo, if it has one)
 	$(NS) bench $(BLOCK) --view pre
 
-bench-long: $(PREDICTED) ## the same benches in their long form (four times the time steps of CI's short form)
+bench-long: $(PREDICTED) ## the same benches in their long form (four times the time steps of CI's short form; a Monte Carlo with seeds_long runs them)
 	$(NS) bench $(BLOCK) --view pre --long
+
+mc-long: $(PREDICTED) ## the Monte Carlo alone in its long form (seeds_long, four times the time steps); the collected figures then hold its rows only: `make bench` before `make check`
+	$(NS) bench $(BLOCK) --view pre --long --mc-only
 
 $(FIGURES_PRE): $(PREDICTED) $(wildcard blocks/$(BLOCK)/*.sch)
 	$(NS) bench $(BLOCK) --view pre

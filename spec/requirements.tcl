@@ -49,12 +49,18 @@ req amp4.gain_error.post {
     check none
     why "after extraction: the amplifier is not laid out yet (the issue on the whole amplifier's layout)"
 }
-req amp4.noise {
+req amp4.noise.pre {
+    kind binding
+    find "- input-referred integrated noise, differential: 150 µV rms or less"
+    limit {max 150e-6}
+    check {verdict amp4 noise pre}
+}
+req amp4.noise.post {
     kind binding
     find "- input-referred integrated noise, differential: 150 µV rms or less"
     limit {max 150e-6}
     check none
-    why "no noise bench yet (the issue on noise and offset): the sizing reports kT/C of C1 only"
+    why "after extraction: the amplifier is not laid out yet"
 }
 req amp4.pm.pre {
     kind binding
@@ -82,12 +88,18 @@ req amp4.idd.post {
     check none
     why "after extraction: the amplifier is not laid out yet"
 }
-req amp4.offset {
+req amp4.offset.pre {
+    kind binding
+    find "- output-referred offset, 3 sigma: 5 mV or less"
+    limit {max 5e-3}
+    check {verdict amp4 offset pre}
+}
+req amp4.offset.post {
     kind binding
     find "- output-referred offset, 3 sigma: 5 mV or less"
     limit {max 5e-3}
     check none
-    why "no Monte Carlo of the amplifier yet (the issue on noise and offset)"
+    why "after extraction: the amplifier is not laid out yet"
 }
 req amp4.cm_error.pre {
     kind binding
@@ -102,11 +114,22 @@ req amp4.cm_error.post {
     check none
     why "after extraction: the amplifier is not laid out yet"
 }
+# The same binding row over the mismatch Monte Carlo (blocks/amp4/amp4.spec, row cm_error_mc:
+# the largest |cm_out| of each set's runs).
+req amp4.cm_error_mc.pre {
+    kind binding
+    find "- output common-mode error from 1.65 V: 30 mV or less"
+    limit {max 30e-3}
+    check {verdict amp4 cm_error_mc pre}
+}
 # The project's own rows of the amplifier (blocks/amp4/amp4.spec), set by the issue "The
 # gain-of-4 SC amplifier": the gain error after a 2 V differential step, and the feedback
 # factor measured against the tool's prediction.
 req amp4.gain_error_2v.pre { kind project check {verdict amp4 gain_error_2v pre} }
 req amp4.beta_agree.pre    { kind project check {verdict amp4 beta_agree pre} }
+# The project's rows of the issue "Noise and offset of the gain-of-4 amplifier": the tool's
+# offset sigma against the Monte Carlo's.
+req amp4.offset_model.pre  { kind project check {verdict amp4 offset_model pre} }
 # The amplifier's OTA on its own (blocks/fcota/fcota.spec): its gain at the ends of the swing.
 req fcota.a_swing_p.pre    { kind project check {verdict fcota a_swing_p pre} }
 req fcota.a_swing_n.pre    { kind project check {verdict fcota a_swing_n pre} }
@@ -128,14 +151,12 @@ req tool.noise_agree {
     find "Prediction must agree with ngspice within 25 % on tau and 20 % on integrated noise."
     part "20 % on integrated noise"
     limit {absmax 0.20}
-    check none
-    why "the tool predicts no integrated noise yet (only kT/C on C_H)"
+    check {verdict amp4 noise_agree pre}
 }
 req tool.noise_model {
     kind feature
     find "Noise includes kT/C on C1 and the op-amp noise sampled during the unity-gain phase."
-    check none
-    why "the noise model (kT/C on C1 plus the op-amp noise sampled in the unity-gain phase) is not built"
+    check {verdict amp4 noise_agree pre}
 }
 
 # ---- stretch rows (measured and printed, gate nothing)
@@ -151,16 +172,15 @@ req stretch.settling {
     find "Stretch rows: gain error 0.2 %, 0.01 % settling, OTA area 0.04 mm²."
     part "0.01 % settling"
     limit {max 1e-4}
-    check none
-    why "no bench separates the amplifier's dynamic settling error from its static gain error yet"
+    check {verdict amp4 settling_stretch pre}
 }
 req stretch.area {
     kind stretch
     find "Stretch rows: gain error 0.2 %, 0.01 % settling, OTA area 0.04 mm²."
     part "OTA area 0.04 mm²"
     limit {max 0.04e-6}
-    check none
-    why "no folded-cascode OTA layout yet"
+    check {verdict fcota area_stretch pre}
+    why "judged on the sizing's estimate (blocks/fcota/fcota.spec, row area_stretch) until the OTA's layout gives its area"
 }
 
 # ---- planted faults of the specification
@@ -207,8 +227,7 @@ req layout.ring_dummy_check {
 req flow.trnoise {
     kind feature
     find "Noise in transient comes from trnoise sources sized from .noise, and each is checked against .noise on the static phase circuits."
-    check none
-    why "no transient-noise bench yet"
+    check {verdict amp4 trnoise_check pre}
 }
 req flow.cace {
     kind feature

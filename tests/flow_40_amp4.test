@@ -24,16 +24,76 @@ test flow-amp4-report "the sizing report says why one input type was kept and li
     list [regexp {input \S+ kept: the least supply current} $t] [regexp {\| nmos \| [0-9.]+u \|} $t] [regexp {\| pmos \| } $t]
 } -result {1 1 1}
 
-test flow-amp4-bench "noble-settle bench amp4 --view pre: every bench at the nine corner pairs" -body {
+test flow-amp4-bench "noble-settle bench amp4 --view pre: every bench at the nine corner pairs, and the Monte Carlo: three sets of 20 seeds" -body {
+    set t0 [clock seconds]
     set rc [ns_rc bench amp4 --view pre]
+    puts "wall time of noble-settle bench amp4 --view pre (nine corner pairs and the Monte Carlo): [expr {[clock seconds] - $t0}] s"
     set f [::noble::spec::read_figures [::noble::env::build amp4 pre figures.txt]]
-    list $rc [llength [lsort -unique [lmap r [lsearch -all -inline -exact -index 1 $f ge_1] {lindex $r 0}]]]
-} -result {0 9}
+    list $rc [llength [lsort -unique [lmap r [lsearch -all -inline -exact -index 1 $f ge_1] {lindex $r 0}]]] \
+        [lmap s {tt_mc ss_mc ff_mc} {llength [::noble::spec::values $f $s offset]}] \
+        [lmap s {tt_mc ss_mc ff_mc} {::noble::spec::value $f $s mc_long}]
+} -result {0 9 {20 20 20} {0 0 0}}
 
-test flow-amp4-check "noble-settle check amp4: every row that gates is met at every corner pair" -body {
+test flow-amp4-check "noble-settle check amp4: every row that gates is met at every corner pair and Monte Carlo set" -body {
     lassign [ns check amp4] rc out
     list $rc [regexp {every row of amp4 that gates is met} $out]
 } -result {0 1}
+
+# The noise bench at the nine corner pairs: every figure present, the clocked transient's
+# samples as many as the short form takes (tb_steps / 80), and the terms of each phase adding
+# up to the phase's total (the bench's own sums, read back).
+test flow-amp4-noise "noise at the nine corner pairs: terms, phases, the transient's sample count" -body {
+    set f [::noble::spec::read_figures [::noble::env::build amp4 pre figures.txt]]
+    set bad {}
+    foreach c {tt_typ tt_wcs tt_bcs ss_typ ss_wcs ss_bcs ff_typ ff_wcs ff_bcs} {
+        set v [dict create]
+        foreach n {n1_s1 n1_s2 n1_ota n1_rest n1 n2_s3 n2_ota n2_rest n2 noise_ac noise_n} { dict set v $n [::noble::spec::value $f $c $n] }
+        set s1 [expr {sqrt([dict get $v n1_s1]**2 + [dict get $v n1_s2]**2 + [dict get $v n1_ota]**2 + [dict get $v n1_rest]**2)}]
+        set s2 [expr {sqrt([dict get $v n2_s3]**2 + [dict get $v n2_ota]**2 + [dict get $v n2_rest]**2)}]
+        set tot [expr {sqrt([dict get $v n1]**2 + [dict get $v n2]**2)}]
+        if {![::noble::match::close $s1 [dict get $v n1] 1e-4 0]} { lappend bad "$c n1 $s1 vs [dict get $v n1]" }
+        if {![::noble::match::close $s2 [dict get $v n2] 1e-4 0]} { lappend bad "$c n2 $s2 vs [dict get $v n2]" }
+        if {![::noble::match::close $tot [dict get $v noise_ac] 1e-4 0]} { lappend bad "$c noise_ac" }
+        if {[dict get $v noise_n] != 31} { lappend bad "$c noise_n [dict get $v noise_n]" }
+    }
+    set bad
+} -result {}
+
+# The Monte Carlo's figures against their independent prediction, run by run: the output offset
+# against vos_op + inj (the same draw's operating point with the OTA in unity gain, plus the
+# nominal run's charge step), within the spec's agree_mc tolerance (0.3 mV); the comparison
+# fails with the offsets doubled, halved or of the other sign (a planted error in the value).
+proc mc_runs_agree {offs preds tol} {
+    set ok 1
+    foreach o $offs p $preds { if {![::noble::match::close $o $p 0 $tol]} { set ok 0 } }
+    return $ok
+}
+test flow-amp4-mc-pred "every run's offset agrees with offset_pred within 0.3 mV; doubled, halved or negated offsets do not" -body {
+    set f [::noble::spec::read_figures [::noble::env::build amp4 pre figures.txt]]
+    set out {}
+    foreach s {tt_mc ss_mc ff_mc} {
+        set o [::noble::spec::values $f $s offset]
+        set p [::noble::spec::values $f $s offset_pred]
+        lappend out [mc_runs_agree $o $p 0.3e-3] [mc_runs_agree [lmap x $o {expr {2.0*$x}}] $p 0.3e-3] \
+            [mc_runs_agree [lmap x $o {expr {0.5*$x}}] $p 0.3e-3] [mc_runs_agree [lmap x $o {expr {-$x}}] $p 0.3e-3]
+    }
+    set out
+} -result {1 0 0 0 1 0 0 0 1 0 0 0}
+
+test flow-amp4-mc-stats "each set's statistics rows: mean, sigma, |mean| + 3 sigma and the 95 % interval of sigma of its 20 offsets" -body {
+    set f [::noble::spec::read_figures [::noble::env::build amp4 pre figures.txt]]
+    set out {}
+    foreach s {tt_mc ss_mc ff_mc} {
+        set o [::noble::spec::values $f $s offset]
+        set sig [::noble::pick::sigma $o]
+        lassign [::noble::stats::sigma_interval $sig 20] lo hi
+        foreach {row want} [list offset_mean [::noble::pick::mean $o] offset_sigma $sig offset_m3s [::noble::pick::mean_3sigma $o] \
+                offset_sigma_lo $lo offset_sigma_hi $hi cm_worst [::noble::pick::worst_magnitude [::noble::spec::values $f $s cm_out]]] {
+            lappend out [::noble::match::close [::noble::spec::value $f $s $row] $want 1e-9]
+        }
+    }
+    lsort -unique $out
+} -result 1
 
 test flow-fcota-bench "the OTA on its own: its gain bench at the nine corner pairs, every row and agreement met" -body {
     set r1 [ns_rc bench fcota --view pre]
@@ -107,11 +167,11 @@ test fault-dropcin-patch "the patch says it is a deliberate test bug and changes
          [expr {[::noble::env::slurp [file join $p lib noble fcamp.tcl]] ne [::noble::env::slurp [file join $::root_dir lib noble fcamp.tcl]]}]
 } -result {1 1}
 
-test fault-dropcin-unpatched "the unpatched tool's prediction of the same design passes the feedback factor's agreement" -body {
+test fault-dropcin-unpatched "the unpatched tool's prediction of the same design passes the feedback factor's and the noise's agreement" -body {
     set r1 [lindex [ns_fault $::root_dir predict [file join $::root_dir requests amp4.req]] 0]
     set r2 [lindex [ns_fault $::root_dir check amp4] 0]
-    list $r1 $r2 [llength [fault_rows beta_agree pass]]
-} -result {0 0 9}
+    list $r1 $r2 [llength [fault_rows beta_agree pass]] [llength [fault_rows noise_agree pass]]
+} -result {0 0 9 9}
 
 test fault-dropcin-agree "Cin dropped: the feedback factor's agreement with ngspice fails at every corner pair" -body {
     set p [file join $::fault_dir project]
@@ -119,4 +179,17 @@ test fault-dropcin-agree "Cin dropped: the feedback factor's agreement with ngsp
     set r2 [lindex [ns_fault $::root_dir check amp4] 0]
     list $r1 $r2 [fault_rows beta_agree FAIL] [lindex [::noble::unmet::caught_status amp4 dropcin beta_agree pre] 0]
 } -result {0 1 {tt_typ tt_wcs tt_bcs ss_typ ss_wcs ss_bcs ff_typ ff_wcs ff_bcs} met}
+
+# The same patch against the noise agreement. The patch drops Cin from tau and the feedback
+# factor of the sizing's figures; the noise model takes Cin from the figure cin, which the patch
+# leaves, so its noise prediction is the unpatched one and the noise agreement passes. (Cin
+# dropped from the noise model as well moved the predicted noise by -10 % at tt_typ, design of
+# 2026-12-17: inside the 20 % agreement; the noise agreement cannot see Cin on this design,
+# the feedback factor's 2 % agreement does.) Printed; the pass is asserted so that a change
+# shows.
+test fault-dropcin-noise "Cin dropped: the noise agreement, run again on the patched prediction" -body {
+    set fails [fault_rows noise_agree FAIL]
+    puts "drop-Cin patch against the noise agreement: FAIL at [llength $fails] of 9 corner pairs ([join $fails { }])"
+    list [llength [fault_rows noise_agree pass]] $fails
+} -result {9 {}}
 cleanupTests

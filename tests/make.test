@@ -37,9 +37,13 @@ test make-all-once "make on a fresh build runs the tables, the sizing and the be
 test make-help "make help lists every target with its text" -body {
     set out [exec make -s -C $::root_dir help]
     set miss {}
-    foreach t {tables size bench check signoff unmet test agree} {
+    foreach t {tables size bench check signoff unmet test agree mc-long} {
         if {![regexp -line "^\\s+$t\\s" $out]} { lappend miss $t }
     }
     set miss
 } -result {}
+test make-mc-long "make mc-long runs the Monte Carlo alone in its long form (seeds_long), after the sizing" -body {
+    set out [dry mc-long]
+    list [order $out {"size requests/amp4.req" "bench amp4 --view pre --long --mc-only"}] [regexp -all {noble-settle bench } $out]
+} -cleanup { removeDirectory makedry } -result {1 1}
 cleanupTests

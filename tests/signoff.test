@@ -36,4 +36,26 @@ test signoff-report-missing "report: a missing report of the build is an error" 
     list [catch {::noble::cli::report spine --run "a test"} m] [string match "*not found*" $m] \
          [catch {::noble::cli::report spine}]
 } -cleanup { unset ::env(NOBLE_BUILD); removeDirectory signoff2 } -result {1 1 1}
+
+test signoff-report-mc-missing "report of amp4 without its pre-layout figures (the Monte Carlo's summary) is an error before anything is written" -setup {
+    set d [makeDirectory signoff3]
+    set ::env(NOBLE_BUILD) $d
+} -body {
+    list [catch {::noble::cli::report amp4 --run "a test"} m] [string match "*figures.txt not found*" $m]
+} -cleanup { unset ::env(NOBLE_BUILD); removeDirectory signoff3 } -result {1 1}
+
+test signoff-report-mc "the report's figure tables of amp4: per Monte Carlo set its mean, sigma with its interval, 3 sigma, |mean| + 3 sigma and the worst common mode with its run; no set figure in the corner table" -setup {
+    set d [makeDirectory signoff4]
+    set ::env(NOBLE_BUILD) $d
+    file mkdir [file join $d amp4 pre]
+    set f [open [file join $d amp4 pre figures.txt] w]
+    puts -nonewline $f [::noble::env::slurp [case_path spec amp4 figures.txt]][::noble::env::slurp [case_path spec amp4 mc.txt]]
+    close $f
+} -body {
+    set t [::noble::signoff::figure_tables amp4]
+    set lines [regexp -all -inline -line {^Monte Carlo \S+ \(20 runs, short form.*$} $t]
+    list [llength $lines] [lmap l $lines {lindex $l 2}] \
+        [llength [lmap l $lines {expr {[regexp {sigma \S+ mV \(95 % interval \S+ mV \.\. \S+ mV\), 3 sigma \S+ mV, \|mean\| \+ 3 sigma \S+ mV; worst cm \S+ mV at seed \d+ \(run \S+\)} $l] ? 1 : [continue]}}]] \
+        [regexp -line {^\| offset_seed \|} $t] [regexp -line {^\| ge_1 \|} $t]
+} -cleanup { unset ::env(NOBLE_BUILD); removeDirectory signoff4 } -result {3 {tt_mc ss_mc ff_mc} 3 0 1}
 cleanupTests

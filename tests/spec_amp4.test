@@ -6,7 +6,10 @@ source [file join [file dirname [info script]] common.tcl]
 # its verdict. Also a figure removed, a garbled figures file, and the agreement checks.
 
 set amp [::noble::spec::load [file join $::root_dir blocks amp4 amp4.spec]]
-set base_m [::noble::spec::read_figures [case_path spec amp4 figures.txt]]
+# The corner pairs' figures of one run, and made-up Monte Carlo sets (mc.txt; its own cases are
+# in spec_amp4_mc.test).
+set base_m [concat [::noble::spec::read_figures [case_path spec amp4 figures.txt]] \
+                   [::noble::spec::read_figures [case_path spec amp4 mc.txt]]]
 set base_p [::noble::spec::read_figures [case_path spec amp4 predicted.txt]]
 set corners [dict keys [dict get $amp corners]]
 
@@ -30,6 +33,13 @@ proc edits {figs corner kv} {
     foreach {f v} $kv { set figs [edit $figs $corner $f $v] }
     return $figs
 }
+# Move the 1 V step's gain error at CORNER to VALUE in both benches that measure it (the gain
+# bench's ge_1 and the settling bench's settled step, vod_step), so that their agreement holds
+# and only the row under test moves.
+proc ge1_edit {figs corner value} {
+    set e [::noble::spec::value $figs $corner settle_err]
+    return [edits $figs $corner [list ge_1 $value vod_step [expr {(1.0 - $value) / (1.0 - $e)}]]]
+}
 proc verdict_of {m {p ""}} {
     if {$p eq ""} { set p $::base_p }
     return [::noble::spec::verdict $::amp [dict create pre [dict create measured $m predicted $p]]]
@@ -48,7 +58,7 @@ test amp4-spec-load "amp4's spec: pins, the nine corner pairs, pre view, benches
     list [dict get $amp block] [dict get $amp pins] [llength $corners] [dict get $amp views] \
         [dict keys [dict get $amp benches]] \
         [lmap r [dict get $amp rows] {list [dict get $r name] [dict get $r figure] [dict get $r kind] [dict get $r limit]}]
-} -result {amp4 {VDD VSS VINP VINN VOUTP VOUTN VCM IBIAS PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B} 9 pre {gain tau loopgain supply} {{gain_error ge_1 max 0.01} {gain_error_2v ge_2 max 0.01} {pm pm min 60} {idd idd max 500e-6} {cm_error cm_err absmax 30e-3} {gain_error_stretch ge_1 max 0.002} {tau_agree tau_err absmax 0.25} {beta_agree beta_err absmax 0.02}}}
+} -result {amp4 {VDD VSS VINP VINN VOUTP VOUTN VCM IBIAS PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B} 9 pre {gain tau loopgain supply noise settle} {{gain_error ge_1 max 0.01} {gain_error_2v ge_2 max 0.01} {pm pm min 60} {idd idd max 500e-6} {cm_error cm_err absmax 30e-3} {gain_error_stretch ge_1 max 0.002} {tau_agree tau_err absmax 0.25} {offset offset max 5e-3} {cm_error_mc cm_err_mc absmax 30e-3} {noise noise_tr max 150e-6} {noise_agree noise_err absmax 0.20} {trnoise_check tr_err absmax 0.20} {offset_model offset_model_err absmax 0.45} {settling_stretch settle_err max 1e-4} {beta_agree beta_err absmax 0.02}}}
 
 test amp4-spec-pairs "the corner pairs: every MOS corner with every cap corner" -body {
     dict map {c p} [dict get $amp corners] { list [dict get $p mos] [dict get $p cap] }
@@ -59,14 +69,14 @@ test amp4-spec-base "the run's figures pass every row that gates at every corner
 } -result {}
 
 test amp4-spec-stretch "the stretch row is judged and printed and gates nothing" -body {
-    set v [verdict_of [edit $base_m tt_typ ge_1 0.0021]]
+    set v [verdict_of [ge1_edit $base_m tt_typ 0.0021]]
     set r [lsearch -inline -all -regexp [lmap x $v {list [dict get $x row] [dict get $x corner] [dict get $x verdict]}] {gain_error_stretch tt_typ}]
     list $r [::noble::spec::misses $v]
 } -result {{{gain_error_stretch tt_typ FAIL}} 0}
 
 # --- each row just past its limit at one corner pair, the other eight passing --------------
 test amp4-ge1 "gain error (1 V step) 1e-6 over 1 % at tt_wcs alone fails; at 1 % it passes" -body {
-    list [failing [verdict_of [edit $base_m tt_wcs ge_1 0.01000001]]] [failing [verdict_of [edit $base_m tt_wcs ge_1 0.01]]]
+    list [failing [verdict_of [ge1_edit $base_m tt_wcs 0.01000001]]] [failing [verdict_of [ge1_edit $base_m tt_wcs 0.01]]]
 } -result {{{gain_error tt_wcs FAIL}} {}}
 test amp4-ge2 "gain error (2 V step) just over 1 % at ss_bcs alone fails" -body {
     list [failing [verdict_of [edit $base_m ss_bcs ge_2 0.01000001]]] [failing [verdict_of [edit $base_m ss_bcs ge_2 0.0099999]]]
@@ -140,9 +150,10 @@ test amp4-missing-beta "the measured feedback factor missing: beta_agree MISSING
     failing [verdict_of [edit $base_m tt_typ beta ""]]
 } -result {{beta_agree tt_typ MISSING}}
 test amp4-not-run "no figures (the benches did not run): every row MISSING" -body {
+    # 12 rows and 9 agreements at 9 corner pairs, 3 rows and 3 run-by-run agreements at 3 sets
     set v [::noble::spec::verdict $amp [dict create]]
     list [llength $v] [llength [lsearch -all -exact [lmap x $v {dict get $x verdict}] MISSING]]
-} -result {117 117}
+} -result {207 207}
 test amp4-garbled "a garbled figures file is an error" -setup {
     set d [makeDirectory amp4g]
     set f [makeFile "tt_typ ge_1 0.002\ntt_typ ge_2\n" g.txt $d]
@@ -189,6 +200,78 @@ test amp4-idd-worst "idd is the greater of the two measurements, both orders" -b
 test amp4-pred "pred.NAME reads the prediction, not the measurement" -body {
     ::noble::spec::derive $amp pred.beta tt_typ $base_m [edit $base_p tt_typ beta 0.5]
 } -result 0.5
+# --- noise: the row, the prediction's agreement, the trnoise check, their agreements ---------
+# A value just past 150 uV at one corner pair alone (noise_ac beside it, so that the transient's
+# agreement with .noise holds and only the row fails).
+test amp4-noise "the clocked transient's noise just over 150 uV at ss_bcs alone fails; at 150 uV it passes" -body {
+    list [failing [verdict_of [edits $base_m ss_bcs {noise_tr 150.0001e-6}]]] [failing [verdict_of [edits $base_m ss_bcs {noise_tr 150e-6}]]]
+} -result {{{noise ss_bcs FAIL}} {}}
+# noise_err = (pred.noise - noise_ac) / noise_ac, just past each side at one pair, moved by each
+# of its two terms (the measured and the predicted).
+proc noise_ac_for {corner e} { return [expr {[::noble::spec::value $::base_p $corner noise] / (1.0 + $e)}] }
+test amp4-noise-agree-meas "noise_ac with the prediction 20.01 % above (tt_typ) or below (ff_wcs) it fails there alone; 19.99 % passes" -body {
+    list [failing [verdict_of [edit $base_m tt_typ noise_ac [noise_ac_for tt_typ 0.2001]]]] \
+         [failing [verdict_of [edit $base_m tt_typ noise_ac [noise_ac_for tt_typ 0.1999]]]] \
+         [failing [verdict_of [edit $base_m ff_wcs noise_ac [noise_ac_for ff_wcs -0.2001]]]] \
+         [failing [verdict_of [edit $base_m ff_wcs noise_ac [noise_ac_for ff_wcs -0.1999]]]]
+} -result {{{noise_agree tt_typ FAIL}} {} {{noise_agree ff_wcs FAIL}} {}}
+test amp4-noise-agree-pred "the predicted noise 20.01 % over the measured at ss_typ, or 20.01 % under at tt_bcs, fails there alone" -body {
+    set m1 [::noble::spec::value $base_m ss_typ noise_ac]
+    set m2 [::noble::spec::value $base_m tt_bcs noise_ac]
+    list [failing [verdict_of $base_m [edit $base_p ss_typ noise [expr {$m1 * 1.2001}]]]] \
+         [failing [verdict_of $base_m [edit $base_p tt_bcs noise [expr {$m2 * 0.7999}]]]] \
+         [failing [verdict_of $base_m [edit $base_p tt_bcs noise [expr {$m2 * 0.8001}]]]]
+} -result {{{noise_agree ss_typ FAIL}} {{noise_agree tt_bcs FAIL}} {}}
+test amp4-noise-missing "noise_ac missing at one pair: noise_agree and its agreement MISSING there, never a pass" -body {
+    failing [verdict_of [edit $base_m tt_wcs noise_ac ""]]
+} -result {{noise_agree tt_wcs MISSING} {agree:noise_tr~noise_ac tt_wcs MISSING}}
+test amp4-noise-tr-missing "the transient's noise missing: the row and its agreement MISSING" -body {
+    failing [verdict_of [edit $base_m ff_typ noise_tr ""]]
+} -result {{noise ff_typ MISSING} {agree:noise_tr~noise_ac ff_typ MISSING}}
+# tr_err: each phase's static transient against .noise of the same sources, each phase alone,
+# each side.
+proc tr_for {corner k e} { return [expr {[::noble::spec::value $::base_m $corner n${k}_placed] * (1.0 + $e)}] }
+test amp4-trnoise "tr1 20.01 % over n1_placed (tt_typ) or tr2 20.01 % under n2_placed (ss_wcs) fails there alone; 19.99 % passes" -body {
+    list [failing [verdict_of [edit $base_m tt_typ tr1 [tr_for tt_typ 1 0.2001]]]] \
+         [failing [verdict_of [edit $base_m tt_typ tr1 [tr_for tt_typ 1 0.1999]]]] \
+         [failing [verdict_of [edit $base_m ss_wcs tr2 [tr_for ss_wcs 2 -0.2001]]]] \
+         [failing [verdict_of [edit $base_m ss_wcs tr2 [tr_for ss_wcs 2 -0.1999]]]] \
+         [failing [verdict_of [edit $base_m ff_bcs tr2 [tr_for ff_bcs 2 0.2001]]]] \
+         [failing [verdict_of [edit $base_m ff_bcs tr1 [tr_for ff_bcs 1 -0.2001]]]]
+} -result {{{trnoise_check tt_typ FAIL}} {} {{trnoise_check ss_wcs FAIL}} {} {{trnoise_check ff_bcs FAIL}} {{trnoise_check ff_bcs FAIL}}}
+test amp4-trnoise-worst "tr_err is the phase of the greater relative error, with its sign, in either order of the phases" -body {
+    set a [edits $base_m tt_typ [list tr1 [tr_for tt_typ 1 -0.15] tr2 [tr_for tt_typ 2 0.10]]]
+    set b [edits $base_m tt_typ [list tr1 [tr_for tt_typ 1 0.10] tr2 [tr_for tt_typ 2 -0.15]]]
+    list [format %.4f [::noble::spec::derive $amp tr_err tt_typ $a $base_p]] [format %.4f [::noble::spec::derive $amp tr_err tt_typ $b $base_p]]
+} -result {-0.1500 -0.1500}
+# (rel: the difference against the greater of the two, ::noble::match::close)
+test amp4-agree-noise-tr "the clocked transient's noise 40.01 % under noise_ac fails the agreement; 39.99 % passes" -body {
+    set m [::noble::spec::value $base_m tt_typ noise_ac]
+    list [failing [verdict_of [edit $base_m tt_typ noise_tr [expr {$m * 0.5999}]]]] [failing [verdict_of [edit $base_m tt_typ noise_tr [expr {$m * 0.6001}]]]]
+} -result {{{agree:noise_tr~noise_ac tt_typ FAIL}} {}}
+test amp4-agree-phase "one phase's .noise 20.01 % from the tool's term of that phase fails its agreement (n1 high, n2 low); 19.99 % passes" -body {
+    set p1 [::noble::spec::value $base_p ss_bcs n1]
+    set p2 [::noble::spec::value $base_p ff_typ n2]
+    list [lsearch -all -inline [failing [verdict_of [edit $base_m ss_bcs n1 [expr {$p1 / 0.7999}]]]] agree:n1*] \
+         [lsearch -all -inline [failing [verdict_of [edit $base_m ss_bcs n1 [expr {$p1 / 0.8001}]]]] agree:n1*] \
+         [lsearch -all -inline [failing [verdict_of [edit $base_m ff_typ n2 [expr {$p2 * 0.7999}]]]] agree:n2*] \
+         [lsearch -all -inline [failing [verdict_of [edit $base_m ff_typ n2 [expr {$p2 * 0.8001}]]]] agree:n2*]
+} -result {{{agree:n1~pred.n1 ss_bcs FAIL}} {} {{agree:n2~pred.n2 ff_typ FAIL}} {}}
+# The settling bench: its stretch row gates nothing; its 1 V step's gain error against the gain
+# bench's.
+test amp4-settling-stretch "settle_err just over 0.01 % is judged FAIL and gates nothing" -body {
+    set v [verdict_of [edit $base_m ff_bcs settle_err 1.0001e-4]]
+    set r [lsearch -inline -all -regexp [lmap x $v {list [dict get $x row] [dict get $x corner] [dict get $x verdict]}] {settling_stretch ff_bcs}]
+    list $r [lsearch -all -inline [failing $v] settling*]
+} -result {{{settling_stretch ff_bcs FAIL}} {}}
+test amp4-agree-settle "ge_1 5.1e-5 from the settling bench's 1 V step fails the agreement; 4.9e-5 passes" -body {
+    set g [::noble::spec::derive $amp ge_settle tt_typ $base_m $base_p]
+    list [failing [verdict_of [edit $base_m tt_typ ge_1 [expr {$g + 5.1e-5}]]]] [failing [verdict_of [edit $base_m tt_typ ge_1 [expr {$g - 4.9e-5}]]]]
+} -result {{{agree:ge_1~ge_settle tt_typ FAIL}} {}}
+test amp4-ge-settle "ge_settle: 1 - vod_step (1 - settle_err), by hand" -body {
+    # 1 - 0.998 x (1 - 2e-4) = 1 - 0.9978004 = 2.1996e-3
+    ::noble::spec::derive $amp ge_settle tt_typ [edits $base_m tt_typ {vod_step 0.998 settle_err 2e-4}] $base_p
+} -match float -result {2.1996e-3 rel 1e-9}
 # --- the OTA on its own (blocks/fcota/fcota.spec) -------------------------------------------
 set ota [::noble::spec::load [file join $::root_dir blocks fcota fcota.spec]]
 set ota_m [::noble::spec::read_figures [case_path spec fcota figures.txt]]
@@ -199,7 +282,12 @@ proc ota_verdict {m {p ""}} {
 }
 test fcota-spec-base "the OTA's figures pass every row and agreement at every corner pair" -body {
     list [failing [ota_verdict $ota_m]] [lmap r [dict get $ota rows] {list [dict get $r name] [dict get $r kind] [dict get $r limit]}]
-} -result {{} {{a_swing_p min 1000} {a_swing_n min 1000}}}
+} -result {{} {{a_swing_p min 1000} {a_swing_n min 1000} {area_stretch max 0.04e-6}}}
+test fcota-area-stretch "the OTA's area estimate just over 0.04 mm2 is judged FAIL at that pair and gates nothing" -body {
+    set v [ota_verdict $ota_m [edit $ota_p tt_typ area_ota 0.040001e-6]]
+    list [lsearch -all -inline [lmap x $v {list [dict get $x row] [dict get $x corner] [dict get $x verdict]}] {area_stretch tt_typ FAIL}] \
+         [::noble::spec::misses $v]
+} -result {{{area_stretch tt_typ FAIL}} 0}
 foreach {row fig other corner} {a_swing_p a_2p a_2n ss_typ a_swing_n a_2n a_2p ff_wcs} {
     test fcota-$row "the gain just under 1000 at $corner alone fails $row (the prediction and the other end beside it)" -body {
         set p [edit $ota_p $corner a_sw2 1000.0]

@@ -45,15 +45,15 @@ test unmet-limits "the project's limits equal the specification's numbers, row b
     set out
 } -result {}
 
-test unmet-limits-count "all six binding rows (four of them pre and post), three stretch rows and the two agreement figures carry a limit" -body {
+test unmet-limits-count "all six binding rows (pre and post), the common-mode row over the Monte Carlo, three stretch rows and the two agreement figures carry a limit" -body {
     llength [lsearch -all -inline -index 1 [lmap r $reqs {list [lindex $r 0] [dict exists [lindex $r 1] limit]}] 1]
-} -result 15
+} -result 18
 
 test unmet-issue-rows-2 "none of the named rows is missing" -body {
     set ids [lmap r $reqs {lindex $r 0}]
     set miss {}
-    foreach n {amp4.gain_error.pre amp4.gain_error.post amp4.noise amp4.pm.pre amp4.pm.post amp4.idd.pre amp4.idd.post
-               amp4.offset amp4.cm_error.pre amp4.cm_error.post amp4.gain_error_2v.pre amp4.beta_agree.pre tool.tau_agree.amp4
+    foreach n {amp4.gain_error.pre amp4.gain_error.post amp4.noise.pre amp4.noise.post amp4.pm.pre amp4.pm.post amp4.idd.pre amp4.idd.post
+               amp4.offset.pre amp4.offset.post amp4.cm_error.pre amp4.cm_error.post amp4.cm_error_mc.pre amp4.gain_error_2v.pre amp4.beta_agree.pre amp4.offset_model.pre tool.tau_agree.amp4 tool.noise_agree tool.noise_model
                stretch.gain_error stretch.settling stretch.area fault.c1_halved fault.drop_cin
                layout.cc_pair layout.cc_caps layout.guard_rings layout.ring_dummy_check
                flow.cace flow.trnoise next.miller next.mc200 release.first} {
@@ -98,6 +98,22 @@ test unmet-mc-count "the spine's 20 Monte Carlo runs lie in the specification's 
     set n [dict get $spine mc runs]
     list $lo $hi [expr {$n >= $lo && $n <= $hi}]
 } -result {20 60 1}
+test unmet-amp4-mc-count "amp4's Monte Carlo: 20 runs (short form) and 60 (long form) lie in the specification's 20 to 60; its sets' sections exist in the kit" -body {
+    set amc [dict get [::noble::spec::load [file join $::root_dir blocks amp4 amp4.spec]] mc]
+    regexp {plus (\d+) to (\d+) fixed-seed Monte Carlo runs} $spectext -> lo hi
+    set out {}
+    foreach k {runs runs_long} {
+        set n [dict get $amc $k]
+        lappend out $n [expr {$n >= $lo && $n <= $hi}]
+    }
+    set dir [::noble::env::kit_dir libs.tech ngspice models]
+    dict for {name set} [dict get $amc sets] {
+        foreach {kind lib} {mos cornerMOShv cap cornerCAP} {
+            lappend out [regexp -nocase "\\n\\.lib\\s+[dict get $set $kind]\\s" [::noble::env::slurp [file join $dir $lib.lib]]]
+        }
+    }
+    set out
+} -result {20 1 60 1 1 1 1 1 1 1}
 
 # The amplifier's spec file against the specification: its rows' limits and kinds, the
 # binding row each stands for, and its corner pairs (every MOS corner with every cap corner).
@@ -118,6 +134,8 @@ test unmet-amp4-vs-spec "amp4's rows carry the specification's kinds and limits 
         pm "loop-gain phase margin, measured with a probe" min
         idd "OTA plus CMFB supply current" max
         cm_error "output common-mode error from 1.65 V" absmax
+        cm_error_mc "output common-mode error from 1.65 V" absmax
+        offset "output-referred offset, 3 sigma" max
     } {
         set words [binding_line $phrase]
         lassign [amp_row $row] kind lim
@@ -130,7 +148,7 @@ test unmet-amp4-vs-spec "amp4's rows carry the specification's kinds and limits 
     lassign [amp_row gain_error_2v] k l
     lappend out [expr {$k eq "max" && [::noble::match::close $l [spec_number [binding_line "gain error at the end of a 250 ns amplification phase"]]]}]
     set out
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1}
 test unmet-amp4-corners "amp4's corner pairs: typical, slow and fast of cornerMOShv each with typical, slow and fast of cornerCAP" -body {
     set pairs [lsort [lmap {c p} [dict get $amp corners] {list [dict get $p mos] [dict get $p cap]}]]
     set want {}

@@ -33,7 +33,7 @@ savecurrent=false}
 C {lab_pin.sym} -480 -480 0 0 {name=l7 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} -480 -420 0 0 {name=l8 sig_type=std_logic lab=GND}
 C {isource.sym} -360 -450 0 0 {name=Ibias
-value=5.782u}
+value=6.672u}
 C {lab_pin.sym} -360 -480 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -360 -420 0 0 {name=l10 sig_type=std_logic lab=ibias}
 C {capa.sym} 300 -60 0 0 {name=Clp
@@ -92,7 +92,7 @@ C {lab_pin.sym} -140 200 0 0 {name=l38 sig_type=std_logic lab=phi2b}
 C {lab_pin.sym} 140 -200 0 1 {name=l39 sig_type=std_logic lab=voutp}
 C {lab_pin.sym} 140 -160 0 1 {name=l40 sig_type=std_logic lab=voutn}
 C {devices/code_shown.sym} -900 350 0 0 {name=PARAMS only_toplevel=true
-value=".param vdd=3.3 vcm=1.65 gain=4 cl=1p tclk=500n tnov=10n tearly=5n tedge=1n vcmfb0=0.7496"}
+value=".param vdd=3.3 vcm=1.65 gain=4 cl=1p tclk=500n tnov=10n tearly=5n tedge=1n vcmfb0=0.7498"}
 C {devices/code_shown.sym} -900 410 0 0 {name=CORNER only_toplevel=true
 value="* the runner writes corner.lib (cornerMOShv and cornerCAP sections) into each run folder
 .include corner.lib"}

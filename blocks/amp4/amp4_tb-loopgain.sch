@@ -21,7 +21,7 @@ savecurrent=false}
 C {lab_pin.sym} -480 -480 0 0 {name=l3 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} -480 -420 0 0 {name=l4 sig_type=std_logic lab=GND}
 C {isource.sym} -360 -450 0 0 {name=Ibias
-value=5.782u}
+value=6.672u}
 C {lab_pin.sym} -360 -480 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -360 -420 0 0 {name=l6 sig_type=std_logic lab=ibias}
 C {capa.sym} 300 -60 0 0 {name=Clp
@@ -141,7 +141,7 @@ value="dc 0 ac 0"}
 C {lab_pin.sym} 760 470 0 0 {name=l59 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 760 530 0 0 {name=l60 sig_type=std_logic lab=xn}
 C {devices/code_shown.sym} -900 700 0 0 {name=PARAMS only_toplevel=true
-value=".param vdd=3.3 vcm=1.65 gain=4 cl=1p tclk=500n tnov=10n tearly=5n tedge=1n vcmfb0=0.7496"}
+value=".param vdd=3.3 vcm=1.65 gain=4 cl=1p tclk=500n tnov=10n tearly=5n tedge=1n vcmfb0=0.7498"}
 C {devices/code_shown.sym} -900 760 0 0 {name=CORNER only_toplevel=true
 value="* the runner writes corner.lib (cornerMOShv and cornerCAP sections) into each run folder
 .include corner.lib"}

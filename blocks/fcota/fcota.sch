@@ -31,7 +31,7 @@ C {ipin.sym} -1300 -760 0 0 {name=p11 lab=PHI2}
 C {ipin.sym} -1300 -730 0 0 {name=p12 lab=PHI2B}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1070 -500 0 0 {name=MB1
 l=2u
-w=8.62u
+w=9.94u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -40,15 +40,15 @@ C {lab_pin.sym} -1050 -620 1 0 {name=l1 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} -1030 -500 2 0 {name=l2 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -870 -500 0 0 {name=MB2
 l=2u
-w=8.02u
+w=9.26u
 ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} -870 -780 0 0 {name=MB3
 l=2u
-w=27.72u
-ng=6
+w=31.99u
+ng=7
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -58,14 +58,14 @@ C {lab_pin.sym} -830 -500 2 0 {name=l5 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -830 -780 2 0 {name=l6 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} -670 -500 0 0 {name=MB4
 l=2u
-w=8.1u
+w=9.34u
 ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} -670 -780 0 0 {name=MB5
 l=2u
-w=4.23u
+w=4.88u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -76,15 +76,15 @@ C {lab_pin.sym} -630 -500 2 0 {name=l9 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -630 -780 2 0 {name=l10 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} -470 -500 0 0 {name=MB7
 l=8u
-w=4u
+w=4.51u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} -470 -780 0 0 {name=MB6
 l=2u
-w=27.54u
-ng=6
+w=31.78u
+ng=7
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -96,43 +96,43 @@ C {lab_pin.sym} -1050 -420 3 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -850 -860 1 0 {name=l16 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 140 -900 0 0 {name=M3
 l=2u
-w=157.12u
-ng=32
+w=181.3u
+ng=37
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 140 -740 0 0 {name=M5
 l=0.5u
-w=31.29u
-ng=7
+w=36.16u
+ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 140 -580 0 0 {name=M7
 l=0.5u
-w=6.72u
+w=7.74u
 ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 140 -420 0 0 {name=M9
 l=2u
-w=14.07u
-ng=3
+w=16.24u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -80 -420 0 0 {name=M11
 l=2u
-w=14.07u
-ng=3
+w=16.24u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 -680 0 0 {name=M1
-l=0.45u
-w=130u
-ng=26
+l=1u
+w=227.24u
+ng=46
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -153,43 +153,43 @@ C {lab_pin.sym} 180 -420 2 0 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -40 -420 2 0 {name=l31 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 660 -900 0 1 {name=M4
 l=2u
-w=157.12u
-ng=32
+w=181.3u
+ng=37
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 660 -740 0 1 {name=M6
 l=0.5u
-w=31.29u
-ng=7
+w=36.16u
+ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 660 -580 0 1 {name=M8
 l=0.5u
-w=6.72u
+w=7.74u
 ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 660 -420 0 1 {name=M10
 l=2u
-w=14.07u
-ng=3
+w=16.24u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 -420 0 1 {name=M12
 l=2u
-w=14.07u
-ng=3
+w=16.24u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 540 -680 0 1 {name=M2
-l=0.45u
-w=130u
-ng=26
+l=1u
+w=227.24u
+ng=46
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -210,8 +210,8 @@ C {lab_pin.sym} 620 -420 0 0 {name=l45 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 -420 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 380 -540 0 0 {name=M0
 l=2u
-w=42.66u
-ng=9
+w=49.4u
+ng=10
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}

@@ -34,7 +34,7 @@ savecurrent=false}
 C {lab_pin.sym} -480 -680 0 0 {name=l15 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} -480 -620 0 0 {name=l16 sig_type=std_logic lab=GND}
 C {isource.sym} -360 -650 0 0 {name=Ibias
-value=5.782u}
+value=6.672u}
 C {lab_pin.sym} -360 -680 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -360 -620 0 0 {name=l18 sig_type=std_logic lab=ibias}
 C {vsource.sym} -600 -500 0 0 {name=Vphi1

@@ -1,7 +1,12 @@
 # Benches of a block: netlist each xschem bench blocks/<block>/<block>_tb-<analysis>.sch with the
-# kit's xschemrc, write one deck per corner (and per Monte Carlo seed) into its own run folder
-# with a corner.lib beside it, run them all in parallel with ngspice, and collect the figures
-# that each deck prints as "noble: NAME VALUE" lines.
+# kit's xschemrc, write one deck per corner (and per Monte Carlo seed, in each Monte Carlo set)
+# into its own run folder with a corner.lib beside it, run them all in parallel with ngspice,
+# and collect the figures that each deck prints as "noble: NAME VALUE" lines.
+#
+# The Monte Carlo benches run at the spec's seeds (the deck's one literal "setseed N" line takes
+# each seed) and once at a mismatch-free nominal corner: in the spec's one-set form (the spine)
+# at corner name mc with the statistics of `rows`; in its sets form (amp4) at every seed of
+# every set, with the rows and statistics of `set_rows`, each set's rows under its name.
 #
 # View pre simulates the schematic's subcircuit; view post replaces the block's
 # ".subckt <block> ... .ends" in every netlist by an .include of the extracted netlist
@@ -250,8 +255,9 @@ proc ::noble::bench::before_end {lines comment text} {
 # "* noble-break INST SUBINST NET NEWNET" lines. Each moves the connection of SUBINST (an
 # instance inside the block's subcircuit) from net NET to a new net NEWNET, in a copy of the
 # subcircuit named <block>_brk; NET (unless it is a pin already) and NEWNET become extra pins
-# of the copy, in the order of the lines, and INST is rewritten to the copy with the nets of the
-# same names (lower case) appended. A loop can so be opened at a port of a subcircuit instance
+# of the copy, in the order of the lines (a net named again adds no second pin: several lines may
+# move devices onto one new net), and INST is rewritten to the copy with the nets of the same
+# names (lower case) appended. A loop can so be opened at a port of a subcircuit instance
 # (a probe at an OTA's output or input), with the break loaded as the loop loads it.
 proc ::noble::bench::breaks {text} {
     return [directives $text noble-break {INSTANCE SUBINSTANCE NET NEWNET}]
@@ -281,7 +287,8 @@ proc ::noble::bench::break_subckt {subtext name dirs} {
         set ispin 0
         foreach p $pins { if {[string equal -nocase $p $net]} { set ispin 1 } }
         if {!$ispin && [lsearch -exact -nocase $extra $net] < 0} { lappend extra $net }
-        lappend extra $new
+        # Several lines may move devices onto the same new net (two switches in parallel).
+        if {[lsearch -exact -nocase $extra $new] < 0} { lappend extra $new }
     }
     set out [list [join [concat [list .subckt ${name}_brk] $pins $extra $params] " "]]
     foreach l [lrange $lines [expr {$a + 1}] $b] {
@@ -406,15 +413,27 @@ proc ::noble::bench::run_figures {dir output required} {
     return $figs
 }
 
-# The whole step. Returns a dict: runs (list of {analysis corner seed dir figures}), rows (the
-# collected "corner figure value" rows), file (the collected figures file), mc (statistics).
-proc ::noble::bench::run {block view {corners {}} {mc 1} {form short}} {
+# The whole step. Returns a dict: runs (list of {analysis label seed dir figures set}: label is
+# the corner, or for a Monte Carlo run mc-SEED (one-set form), SET-SEED or SET-nom (sets form)),
+# rows (the collected "corner figure value" rows), file (the collected figures file), mc
+# (statistics). FORM short or long: the time steps (tb_steps) and, in the sets form, the seed
+# list. MC_ONLY: the Monte Carlo benches alone (with the one-set form, the corner benches still
+# run at the nominal corner, whose figures its offset prediction needs).
+proc ::noble::bench::run {block view {corners {}} {mc 1} {form short} {mc_only 0}} {
     set spec [spec $block]
     lassign [analyses $spec] corner_benches mc_benches required
+    if {$form ni {short long}} { error "noble: form must be short or long, not $form" }
+    if {$mc_only && (!$mc || ![llength $mc_benches])} { error "noble: $block: --mc-only, and no Monte Carlo to run" }
+    if {$mc_only && [llength $corners]} { error "noble: --mc-only runs no corners; drop --corners" }
     if {![llength $mc_benches]} { set mc 0 }
+    set sets [expr {$mc && [::noble::spec::mc_has_sets $spec]}]
     set pins [dict get $spec pins]
     set all [dict get $spec corners]
-    if {![llength $corners]} { set corners [dict keys $all] }
+    if {$mc_only} {
+        set corners {}
+    } elseif {![llength $corners]} {
+        set corners [dict keys $all]
+    }
     set uniq {}
     foreach c $corners { if {$c ni $uniq} { lappend uniq $c } }
     set corners $uniq
@@ -423,56 +442,156 @@ proc ::noble::bench::run {block view {corners {}} {mc 1} {form short}} {
     }
     set collected [::noble::env::build $block $view figures.txt]
     file delete -force $collected
-    set analyses $corner_benches
+    set analyses {}
+    if {!$mc_only || !$sets} { lappend analyses {*}$corner_benches }
     if {$mc} { lappend analyses {*}$mc_benches }
     set decks [decks $block $view $analyses $pins]
 
-    # Run list: {analysis corner seed mos cap}. The offset cross-check needs the static loop
-    # gain of the tau bench at the nominal corner: the corner benches run there even when that
-    # corner was not asked for (no rows then).
+    # Run list: {analysis label seed mos cap set}. The one-set form's offset cross-check needs
+    # the static loop gain of the tau bench at the nominal corner: the corner benches run there
+    # even when that corner was not asked for (no rows then).
     set runcorners $corners
-    if {$mc} {
+    if {$mc && !$sets} {
         set nom [nominal_corner $spec]
         if {$nom ni $runcorners} { lappend runcorners $nom }
     }
     set plan {}
     foreach a $corner_benches {
         foreach c $runcorners {
-            lappend plan [list $a $c "" [dict get $all $c mos] [dict get $all $c cap]]
+            lappend plan [list $a $c "" [dict get $all $c mos] [dict get $all $c cap] ""]
         }
     }
-    if {$mc} {
+    if {$mc && !$sets} {
         set m [dict get $spec mc]
         foreach a $mc_benches {
-            lappend plan [list $a $nom "" [dict get $all $nom mos] [dict get $all $nom cap]]
+            lappend plan [list $a $nom "" [dict get $all $nom mos] [dict get $all $nom cap] ""]
             foreach s [dict get $m seeds] {
-                lappend plan [list $a mc-$s $s [dict get $m mos] [dict get $m cap]]
+                lappend plan [list $a mc-$s $s [dict get $m mos] [dict get $m cap] ""]
+            }
+        }
+    } elseif {$mc} {
+        set seeds [::noble::spec::mc_seeds $spec $form]
+        dict for {set def} [dict get $spec mc sets] {
+            set nom [dict get $def nominal]
+            foreach a $mc_benches {
+                lappend plan [list $a $set-nom "" [dict get $all $nom mos] [dict get $all $nom cap] $set]
+                foreach s $seeds {
+                    lappend plan [list $a $set-$s $s [dict get $def mos] [dict get $def cap] $set]
+                }
             }
         }
     }
     set runs {}
     set jobs {}
     foreach p $plan {
-        lassign $p a c seed mos cap
+        lassign $p a c seed mos cap set
         set dir [::noble::env::fresh_dir [::noble::env::build $block $view $c ${block}_tb-$a]]
         set text [dict get $decks $a]
         if {$seed ne ""} { set text [set_seed $text $seed] }
+        set cname $c
+        if {$set ne "" && $seed eq ""} { set cname "[dict get $spec mc sets $set nominal] (nominal of $set)" }
         ::noble::env::spit [file join $dir ${block}_tb-$a.spice] $text
-        ::noble::env::spit [file join $dir corner.lib] [corner_lib $c $mos $cap $form]
+        ::noble::env::spit [file join $dir corner.lib] [corner_lib $cname $mos $cap $form]
         lappend jobs [list $dir ${block}_tb-$a.spice]
-        lappend runs [list $a $c $seed $dir]
+        lappend runs [list $a $c $seed $dir $set]
     }
     set results [::noble::spice::run_many $jobs]
     set done {}
     foreach r $runs res $results {
-        lassign $r a c seed dir
-        lappend done [list $a $c $seed $dir [run_figures $dir [dict get $res output] [dict get $required $a]]]
+        lassign $r a c seed dir set
+        lappend done [list $a $c $seed $dir [run_figures $dir [dict get $res output] [dict get $required $a]] $set]
     }
-    set rows [rows $done $corners $mc $corner_benches $required]
-    set t "# figures of $block, view $view: corner figure value (noble-settle bench)\n"
+    if {$sets} {
+        set rows [rows $done $corners 0 $corner_benches $required]
+        set srows [set_rows $spec $done $mc_benches $required $form]
+        dict set rows rows [concat [dict get $rows rows] [dict get $srows rows]]
+        dict set rows mc [dict get $srows mc]
+    } else {
+        set rows [rows $done $corners $mc $corner_benches $required]
+    }
+    set t "# figures of $block, view $view, $form form: corner figure value (noble-settle bench)\n"
     foreach row [dict get $rows rows] { append t [join $row " "]\n }
     ::noble::env::spit $collected $t
     return [dict create runs $done rows [dict get $rows rows] mc [dict get $rows mc] file $collected]
+}
+
+# Rows and statistics of a sets-form Monte Carlo (see ::noble::spec::load). Every set writes
+# (corner column: the set's name)
+#   mc_long         0 for the short form's seeds, 1 for seeds_long
+#   offset_nom      vos_out of the nominal (mismatch-free) run; vos_op_nom, cm_nom likewise
+#   offset_inj      inj = offset_nom - vos_op_nom: the step that the switches' charge adds in
+#                   the amplification phase when nothing is mismatched
+# then one group a run, in seed order:
+#   offset_seed     the run's seed
+#   offset          vos_out of the run
+#   offset_pred     vos_op + inj: the output offset this topology predicts from the same draw's
+#                   operating point (in the sampling phase the outputs sit at the OTA's offset,
+#                   in unity gain through S2; C2 holds no charge then, so the amplification phase
+#                   passes that offset to the output unamplified, and adds only the switches'
+#                   charge step)
+#   and every other figure of the Monte Carlo benches by its name (cm_out, vos_op, ...)
+# and last the statistics of the offsets: offset_mean, offset_sigma (n - 1), offset_3sigma,
+# offset_m3s (|mean| + 3 sigma), offset_sigma_lo and offset_sigma_hi (the 95 % interval of
+# sigma from chi-square with n - 1 degrees of freedom), offset_pred_err (the largest
+# |offset - offset_pred|), cm_worst (cm_out of the greatest magnitude) and cm_worst_seed.
+# Returns {rows ROWS mc {SET {mean sigma sigma_lo sigma_hi three_sigma mean_3sigma n inj
+# cm_worst cm_worst_seed pred_err form} ...}}.
+proc ::noble::bench::set_rows {spec done mc_benches required form} {
+    set rows {}
+    set stats [dict create]
+    set need {vos_out cm_out vos_op}
+    set have {}
+    foreach a $mc_benches { lappend have {*}[dict get $required $a] }
+    foreach f $need {
+        if {$f ni $have} { error "noble: the Monte Carlo benches must print $need (they print: $have)" }
+    }
+    dict for {set def} [dict get $spec mc sets] {
+        # The figures of each run of the set: label -> merged dict over the mc benches.
+        set byrun [dict create]
+        set seeds {}
+        foreach d $done {
+            lassign $d a c seed dir f s
+            if {$s ne $set} continue
+            if {$seed ne "" && $seed ni $seeds} { lappend seeds $seed }
+            dict set byrun $c [dict merge [expr {[dict exists $byrun $c] ? [dict get $byrun $c] : {}}] $f]
+        }
+        if {![dict exists $byrun $set-nom]} { error "noble: no nominal run of Monte Carlo set $set" }
+        set fn [dict get $byrun $set-nom]
+        set inj [expr {[dict get $fn vos_out] - [dict get $fn vos_op]}]
+        lappend rows [list $set mc_long [expr {$form eq "long" ? 1 : 0}]] \
+            [list $set offset_nom [dict get $fn vos_out]] [list $set vos_op_nom [dict get $fn vos_op]] \
+            [list $set cm_nom [dict get $fn cm_out]] [list $set offset_inj $inj]
+        set offs {}
+        set cms {}
+        set errs {}
+        foreach s $seeds {
+            set f [dict get $byrun $set-$s]
+            set o [dict get $f vos_out]
+            set p [expr {[dict get $f vos_op] + $inj}]
+            lappend offs $o
+            lappend cms [dict get $f cm_out]
+            lappend errs [expr {abs($o - $p)}]
+            lappend rows [list $set offset_seed $s] [list $set offset $o] [list $set offset_pred $p]
+            dict for {k v} $f {
+                if {$k ne "vos_out"} { lappend rows [list $set $k $v] }
+            }
+        }
+        set n [llength $offs]
+        set sig [::noble::pick::sigma $offs]
+        lassign [::noble::stats::sigma_interval $sig $n] lo hi
+        set cw [::noble::pick::worst_magnitude $cms]
+        set st [dict create mean [::noble::pick::mean $offs] sigma $sig sigma_lo $lo sigma_hi $hi \
+            three_sigma [expr {3.0 * $sig}] mean_3sigma [::noble::pick::mean_3sigma $offs] n $n inj $inj \
+            cm_worst $cw cm_worst_seed [lindex $seeds [lsearch -exact $cms $cw]] \
+            pred_err [::noble::pick::greatest $errs] form $form]
+        dict set stats $set $st
+        lappend rows [list $set offset_mean [dict get $st mean]] [list $set offset_sigma $sig] \
+            [list $set offset_3sigma [dict get $st three_sigma]] [list $set offset_m3s [dict get $st mean_3sigma]] \
+            [list $set offset_sigma_lo $lo] [list $set offset_sigma_hi $hi] \
+            [list $set offset_pred_err [dict get $st pred_err]] \
+            [list $set cm_worst $cw] [list $set cm_worst_seed [dict get $st cm_worst_seed]]
+    }
+    return [dict create rows $rows mc $stats]
 }
 
 # Figures of one run: dict for analysis A at corner C (seed "" for corner runs).
@@ -550,29 +669,79 @@ proc ::noble::bench::rows {done corners mc corner_benches required} {
     return [dict create rows $rows mc $stats]
 }
 
-# noble-settle bench BLOCK --view pre|post ?--corners tt,ss,ff? ?--no-mc? ?--long?
+# noble-settle bench BLOCK --view pre|post ?--corners tt,ss,ff? ?--no-mc? ?--mc-only? ?--long?
+#   --long     the long form: 10000 time steps a clock period (short: 2500) and, when the spec
+#              has them, the Monte Carlo's seeds_long
+#   --mc-only  the Monte Carlo benches alone; the collected figures then hold their rows only
 proc ::noble::cli::bench {args} {
-    set usage "usage: noble-settle bench BLOCK --view pre|post ?--corners tt,ss,ff? ?--no-mc? ?--long?"
+    set usage "usage: noble-settle bench BLOCK --view pre|post ?--corners tt,ss,ff? ?--no-mc? ?--mc-only? ?--long?"
     if {![llength $args]} { error $usage }
     set block [lindex $args 0]
     set view ""
     set corners {}
     set mc 1
+    set mc_only 0
     set form short
     for {set i 1} {$i < [llength $args]} {incr i} {
         switch -- [lindex $args $i] {
             --view    { set view [lindex $args [incr i]] }
             --corners { set corners [split [lindex $args [incr i]] ,] }
             --no-mc   { set mc 0 }
+            --mc-only { set mc_only 1 }
             --long    { set form long }
             default   { error "unknown option [lindex $args $i]\n$usage" }
         }
     }
     if {$view ni {pre post}} { error $usage }
-    set res [::noble::bench::run $block $view $corners $mc $form]
+    if {$mc_only && !$mc} { error "--mc-only and --no-mc exclude each other\n$usage" }
+    set res [::noble::bench::run $block $view $corners $mc $form $mc_only]
+    set spec [::noble::bench::spec $block]
+    set sets {}
+    if {[::noble::spec::mc_has_sets $spec] && [dict size [dict get $res mc]]} { set sets [dict keys [dict get $res mc]] }
     foreach row [dict get $res rows] {
         if {[lindex $row 0] eq "mc" && [lindex $row 1] ni {offset_mean offset_sigma offset_m3s}} continue
+        if {[lindex $row 0] in $sets} continue
         puts [format "%-6s %-12s %s" {*}$row]
+    }
+    if {[llength $sets]} {
+        foreach line [::noble::bench::mc_summary $spec [dict get $res rows]] { puts $line }
     }
     puts "figures: [dict get $res file]"
 }
+
+# Lines that sum up each Monte Carlo set of a sets-form spec from the collected rows (the
+# bench's output and the report): runs and form, the offset's mean, sigma with its 95 %
+# interval, 3 sigma and |mean| + 3 sigma, the worst common-mode error with the run (seed)
+# that gave it, and the offset prediction's largest miss. None for the one-set form.
+proc ::noble::bench::mc_summary {spec rows} {
+    if {![::noble::spec::mc_has_sets $spec]} { return {} }
+    set out {}
+    dict for {set def} [dict get $spec mc sets] {
+        if {[catch {
+            set v [::noble::spec::values $rows $set offset]
+            set cms [::noble::spec::values $rows $set cm_out]
+            set seeds [::noble::spec::values $rows $set offset_seed]
+            set n [llength $v]
+            set mean [::noble::pick::mean $v]
+            set sig [::noble::pick::sigma $v]
+            lassign [::noble::stats::sigma_interval $sig $n] lo hi
+            set cw [::noble::pick::worst_magnitude $cms]
+            set cs [lindex $seeds [lsearch -exact $cms $cw]]
+            set errs [lmap o $v p [::noble::spec::values $rows $set offset_pred] {expr {abs($o - $p)}}]
+            set ew [::noble::pick::greatest $errs]
+            set es [lindex $seeds [lsearch -exact $errs $ew]]
+            set long [::noble::spec::value $rows $set mc_long]
+        } msg]} {
+            lappend out "Monte Carlo $set: no figures ($msg)"
+            continue
+        }
+        lappend out [format "Monte Carlo %s (%d runs, %s form; %s with %s, nominal %s): offset mean %s, sigma %s (95 %% interval %s .. %s), 3 sigma %s, |mean| + 3 sigma %s; worst cm %s at seed %s (run %s-%s); offset against offset_pred: largest miss %s at seed %s" \
+            $set $n [expr {$long ? "long" : "short"}] [dict get $def mos] [dict get $def cap] [dict get $def nominal] \
+            [_mv $mean] [_mv $sig] [_mv $lo] [_mv $hi] [_mv [expr {3.0 * $sig}]] [_mv [expr {abs($mean) + 3.0 * $sig}]] \
+            [_mv $cw] $cs $set $cs [_mv $ew] $es]
+    }
+    return $out
+}
+
+# A voltage in mV with four significant digits.
+proc ::noble::bench::_mv {v} { return "[format %.4g [expr {$v * 1e3}]] mV" }

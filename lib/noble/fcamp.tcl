@@ -99,8 +99,21 @@ namespace eval ::noble::fcamp {
         ibias       A     "reference current I_b (the bench's ideal source into IBIAS)"
         vcmfb       V     "CMFB node voltage the design needs"
         cm_error    V     "output common-mode error from VCM: CMFB gate shift plus its switches' charge"
-        ktc_c1      V     "kT/C of C1, differential: sqrt(2 kT/C1) (the part of the noise that C1 alone sets)"
+        vos_sigma   V     "output offset sigma, differential: the OTA's input-referred offset from the kit's mismatch (input, folding and far-side sources; threshold, mobility, W and L shifts)"
+        vos_3sigma  V     "3 vos_sigma: the figure the sizing holds to margin x offset_max"
+        ktc_c1      V     "kT/C of C1, differential: sqrt(2 kT/C1) (for comparison: the noise terms below are the model's)"
+        noise       V     "input-referred integrated noise at the end of the amplification phase, differential: sqrt(n1^2 + n2^2)"
+        n1          V     "sampling phase: the charge frozen on X when S2 opens, over C1 (S1, S2 and the OTA)"
+        n1_s1       V     "sampling phase, S1's channel noise"
+        n1_s2       V     "sampling phase, S2's channel noise"
+        n1_ota      V     "sampling phase, the OTA's noise (the unity-gain phase)"
+        n2          V     "amplification phase: the output noise at its end over the gain C1/C2 (S3 and the OTA)"
+        n2_s3       V     "amplification phase, S3's channel noise"
+        n2_ota      V     "amplification phase, the OTA's noise"
+        s_io        A^2/Hz "the OTA's drain-current noise density at one output: sid of the input device, the folding and the far-side sources"
+        area_ota    m^2   "estimated area of the OTA block (OTA, bias, SC CMFB with its caps): device footprints times 2.5, caps with spacing"
         ron_s1      Ohm   "S1 on-resistance at VIN = VCM, with its body bias"
+        ron_s2      Ohm   "S2 on-resistance at VCM, with its body bias"
         ron_s3      Ohm   "S3 on-resistance at VCM, with its body bias"
         swing_lo    V     "lowest output voltage with every output-stack device at vdsat + v_sat_margin"
         swing_hi    V     "highest output voltage with every output-stack device at vdsat + v_sat_margin"
@@ -138,6 +151,46 @@ proc ::noble::fcamp::q_at {corner dev L vds vsb idw} {
 }
 
 # Off switch terminal capacitance at a node of voltage V (per switch W, L, both types).
+# Sensitivity of the drain current to the length, dlnI/dL (1/m), at fixed VGS, VDS, VSB: a
+# forward difference over 5 % of L in the tables (backward at the tables' greatest L).
+proc ::noble::fcamp::dlnl {corner dev L vds vsb vgs} {
+    set L2 [expr {$L * 1.05}]
+    if {[catch {look $corner $dev $L2 $vds $vsb vgs $vgs id_w} i2]} {
+        set L2 [expr {$L / 1.05}]
+        set i2 [look $corner $dev $L2 $vds $vsb vgs $vgs id_w]
+    }
+    set i1 [look $corner $dev $L $vds $vsb vgs $vgs id_w]
+    return [expr {(log($i2) - log($i1)) / ($L2 - $L)}]
+}
+
+# Input-referred offset of the OTA, differential (sigma, V), from the kit's mismatch of the input
+# devices, the folding sources and the far-side sources (two of each, one a side; the nmos
+# sources split in their IBIAS and CMFB parts, each its own device): each device's drain-current
+# sigma (::noble::mismatch::di_rel) times its current, over the input device's gm. The
+# cascodes (their mismatch moves their source node, not the current) and the tail (common
+# mode) are left out. The amplifier passes the OTA's offset to its output unamplified.
+proc ::noble::fcamp::vos_sigma {s} {
+    variable mm
+    if {![info exists mm]} { set mm [::noble::mismatch::params] }
+    set req [dict get $s req]
+    set t [dict get $s t]
+    set ns [expr {$t eq "nmos" ? "os" : "fs"}]
+    set f [dict get $req cmfb_fraction]
+    set gm [expr {[dict get $s q in gm_id] * [dict get $s I in]}]
+    set v2 0.0
+    foreach r {in fs os} {
+        set dev [role_dev $t $r]
+        set parts [expr {$r eq $ns ? [list [expr {1.0 - $f}] $f] : {1.0}}]
+        foreach k $parts {
+            set i [expr {$k * [dict get $s I $r]}]
+            set di [expr {$i * [::noble::mismatch::di_rel [dict get $mm $dev] [expr {$k * [dict get $s W $r]}] \
+                [dict get $s L $r] [dict get $s q $r gm_id] [dict get $s dlnl $r]]}]
+            set v2 [expr {$v2 + 2.0 * ($di / $gm) ** 2}]
+        }
+    }
+    return [expr {sqrt($v2)}]
+}
+
 proc ::noble::fcamp::c_off {corner dev w L v vdd} {
     return [expr {$w * [::noble::size::c_off_w $corner $dev $L $v $vdd]}]
 }
@@ -294,6 +347,8 @@ proc ::noble::fcamp::figures_of {s} {
     dict set out ron_s3 [dict get $s sw ron3]
     dict set out swing_lo [dict get $s swing_lo]
     dict set out swing_hi [dict get $s swing_hi]
+    dict set out vos_sigma [vos_sigma $s]
+    dict set out vos_3sigma [expr {3.0 * [dict get $out vos_sigma]}]
     dict set out vgs_in [dict get $q(in) vgs]
     dict set out gmid_in [dict get $q(in) gm_id]
     return $out
@@ -322,7 +377,8 @@ proc ::noble::fcamp::switch_parasitics {corner req sw vcmfb} {
     # CMFB top-plate switch (nmos) on at VGS = VDD - VCMFB, VSB = VCMFB; its gate swings VDD.
     lassign [::noble::size::channel_charge $corner $w(cst) $l(cst) $vcmfb $vdd $vcmfb] qch cov vth
     set qcm [expr {0.5 * $qch + $cov * $vdd}]
-    return [dict create cx $cx cout $cout ron1 $ron1 ron3 $ron3 qcm $qcm]
+    set ron2 [apply $par [::noble::size::ron $corner nmos $w(s2n) $l(s2n) $v $vdd] [::noble::size::ron $corner pmos $w(s2p) $l(s2p) $v $vdd]]
+    return [dict create cx $cx cout $cout ron1 $ron1 ron2 $ron2 ron3 $ron3 qcm $qcm]
 }
 
 # Switch sizes of a request: key -> {W L}.
@@ -409,8 +465,12 @@ proc ::noble::fcamp::candidate {req t lin gmid ls lc {gsrc ""} {gcas ""}} {
     set ib_min [expr {[dict get $req w_dev_min] * [::noble::pick::greatest $dens]}]
     set qq [dict create]
     foreach r {in tail fs fc oc os} { dict set qq $r $q($r) }
-    return [dict create t $t lin $lin gmid $gmid ls $ls lc $lc L [dict create in $lin tail $lsrc($t) fs $lsrc($o) \
-        fc $lcas($o) oc $lcas($t) os $lsrc($t)] q $qq qv $qv d_fs $d_fs d_os $d_os d_nt $d_nt \
+    set Ls [dict create in $lin tail $lsrc($t) fs $lsrc($o) fc $lcas($o) oc $lcas($t) os $lsrc($t)]
+    set dl [dict create]
+    foreach r {in fs os} {
+        dict set dl $r [dlnl $corner [role_dev $t $r] [dict get $Ls $r] [dict get $q($r) vds] [dict get $q($r) vsb] [dict get $q($r) vgs]]
+    }
+    return [dict create t $t lin $lin gmid $gmid ls $ls lc $lc L $Ls dlnl $dl q $qq qv $qv d_fs $d_fs d_os $d_os d_nt $d_nt \
         vgs_src [dict create nmos $vgs(nmos) pmos $vgs(pmos)] d_src [dict create nmos $d(nmos) pmos $d(pmos)] \
         gate_fc [expr {$d_fs + [dict get $q(fc) vgs]}] gate_oc [expr {$d_os + [dict get $q(oc) vgs]}] \
         swing_lo $swing_lo swing_hi $swing_hi ib_min $ib_min]
@@ -478,8 +538,8 @@ proc ::noble::fcamp::state_at {req cand w sw} {
     set cfold [expr {[dict get $W in] * [dict get $q in cdd_w] + [dict get $W fs] * [dict get $q fs cdd_w] \
         + [dict get $W fc] * ([dict get $qfc cgs_w] + [dict get $qfc cdd_w] - [dict get $qfc cgd_w])}]
     set vbn [dict get $cand vgs_src nmos]
-    return [dict create t [dict get $cand t] req $req I $I W $W q $q qv [dict get $cand qv] \
-        sw $sw caps [dict create c1 [dict get $req c1] c2 $c2 cc $cc cs $cs] c_gcm $cg cfold $cfold \
+    return [dict create t [dict get $cand t] req $req I $I W $W L [dict get $cand L] dlnl [dict get $cand dlnl] \
+        q $q qv [dict get $cand qv] sw $sw caps [dict create c1 [dict get $req c1] c2 $c2 cc $cc cs $cs] c_gcm $cg cfold $cfold \
         ib [expr {max([dict get $req bias_ratio] * $it, [dict get $cand ib_min])}] vbn $vbn vcmfb $vbn \
         swing_lo [dict get $cand swing_lo] swing_hi [dict get $cand swing_hi]]
 }
@@ -497,12 +557,19 @@ proc ::noble::fcamp::speed_misses {f req} {
 }
 
 # Every row of the request, with its margin, missed at figures F (an empty list: all met).
+# The offset row of the sizing: 3 sigma at most margin x offset_max.
+proc ::noble::fcamp::misses_offset {f req} {
+    if {[dict get $f vos_3sigma] > [dict get $req margin] * [dict get $req offset_max]} { return offset }
+    return {}
+}
+
 proc ::noble::fcamp::misses {f req} {
     set m [dict get $req margin]
     set out [speed_misses $f $req]
     if {[dict get $f pm_est] < [dict get $req pm_min] + [dict get $req pm_margin]} { lappend out pm }
     if {[dict get $f idd] > $m * [dict get $req i_max]} { lappend out idd }
     if {abs([dict get $f cm_error]) > $m * [dict get $req cm_error_max]} { lappend out cm_error }
+    lappend out {*}[misses_offset $f $req]
     set vcm [dict get $req vcm]
     set h [expr {[::noble::pick::greatest [dict get $req v_od]] / 2.0}]
     if {[dict get $f swing_lo] > $vcm - $h || [dict get $f swing_hi] < $vcm + $h} { lappend out swing }
@@ -881,10 +948,76 @@ proc ::noble::fcamp::predict {req des pair} {
     set qfc [dict get $q fc]
     set cfold [expr {$W(in) * [dict get $q in cdd_w] + $W(fs) * [dict get $q fs cdd_w] \
         + $W(fc) * ([dict get $qfc cgs_w] + [dict get $qfc cdd_w] - [dict get $qfc cgd_w])}]
-    set s [dict create t $t req $req I $I W $Wd q $q qv $qv sw $sw \
+    set Ld [dict create]
+    set dl [dict create]
+    foreach r {in tail fs fc oc os} { dict set Ld $r $L($r) }
+    foreach r {in fs os} {
+        set qr [dict get $q $r]
+        dict set dl $r [dlnl $mc [role_dev $t $r] $L($r) [dict get $qr vds] [dict get $qr vsb] [dict get $qr vgs]]
+    }
+    set s [dict create t $t req $req I $I W $Wd L $Ld dlnl $dl q $q qv $qv sw $sw \
         caps [dict create c1 [expr {[dict get $des m1] * $unit}] c2 $unit cc $cc cs $cs] c_gcm $cg cfold $cfold \
         ib $ib vbn $vbn vcmfb $vcmfb swing_lo $swing_lo swing_hi $swing_hi]
-    return [figures_of $s]
+    set f [figures_of $s]
+    # The OTA's drain-current noise at one output: the input device's, the folding source's and
+    # the far side's source (both of its parts), the channel thermal noise sid of the tables (the
+    # kit's PSP model gives it whole in the operating point; ngspice's .noise reports it split
+    # into an idid and an igig entry, which the benches add).
+    set s_io 0.0
+    foreach r {in fs os} {
+        set qr [dict get $q $r]
+        set sw_r [look $mc [role_dev $t $r] $L($r) [dict get $qr vds] [dict get $qr vsb] vgs [dict get $qr vgs] sid_w]
+        set s_io [expr {$s_io + $sw_r * $W($r)}]
+    }
+    set f [dict merge $f [noise_of $s $f $s_io]]
+    dict set f area_ota [area_ota $des $req]
+    return $f
+}
+
+# Estimated area of the OTA block (the OTA, its bias and its SC CMFB with the CMFB caps), until
+# its layout gives the real one: each MOS device as ng fingers of pitch L + area_sd (a source or
+# drain strip) by W/ng + 2 area_edge, the sum times area_wiring (wiring, wells and guard rings),
+# plus each CMFB cap as a square of its side + area_mim_space. The constants are the project's
+# rule of thumb for this kit's thick-oxide devices, not measured on a layout.
+proc ::noble::fcamp::area_ota {des req} {
+    set sd 1.0e-6
+    set edge 0.3e-6
+    set wiring 2.5
+    set mim_space 1.2e-6
+    # devices of the OTA block and how many of each (both sides of the pair)
+    set count {in 2 tail 1 fs 2 fc 2 oc 2 os_fix 2 os_cm 2 b1 1 b2 1 b3 1 b4 1 b5 1 b6 1 b7 1
+               sw_cst 4 sw_csn 2 sw_csp 2}
+    set a 0.0
+    dict for {k n} $count {
+        set d [dict get $des devices $k]
+        set ng [dict get $d ng]
+        set w [dict get $d w]
+        set l [dict get $d l]
+        set a [expr {$a + $n * ($ng * ($l + $sd) + $sd) * ($w / $ng + 2.0 * $edge)}]
+    }
+    set a [expr {$a * $wiring}]
+    foreach k {cc_side cc_side cs_side cs_side} {
+        set a [expr {$a + ([dict get $des $k] + $mim_space) ** 2}]
+    }
+    return $a
+}
+
+# Noise terms of a state S with figures F (::noble::noise::terms, input-referred and
+# differential) and the OTA's output noise density S_IO (A^2/Hz, one side). The output node
+# holds CL' in both phases and CS too in the sampling phase (the CMFB's refresh cap hangs on the
+# output then, its far plate on CMFB, a differential ground).
+proc ::noble::fcamp::noise_of {s f s_io} {
+    set sw [dict get $s sw]
+    set p [dict create c1 [dict get $s caps c1] c2 [dict get $s caps c2] \
+        cp [expr {[dict get $f cin] + [dict get $f cx]}] \
+        co1 [expr {[dict get $f cl_eff] + [dict get $s caps cs]}] co2 [dict get $f cl_eff] \
+        gm [dict get $f gm] go [expr {[dict get $f gm] / [dict get $f a0]}] \
+        r1 [dict get $sw ron1] r2 [dict get $sw ron2] r3 [dict get $sw ron3] s_io $s_io \
+        t $::noble::formulas::t_nom]
+    set out [::noble::noise::terms $p]
+    dict set out s_io $s_io
+    dict set out ron_s2 [dict get $sw ron2]
+    return $out
 }
 
 # ---------------------------------------------------------------- the whole step
@@ -1001,7 +1134,7 @@ proc ::noble::fcamp::ota_predicted_text {res reqname ota} {
     set head "# noble-settle size $reqname: figures of the OTA $ota predicted from the gm/ID tables, per corner pair\n"
     append head "# (the amplifier's sizing; the OTA's own benches hold them).\n"
     set keep {}
-    foreach {n u t} $figures { if {$n in {a0 a_sw1 a_sw2 idd}} { lappend keep $n $u $t } }
+    foreach {n u t} $figures { if {$n in {a0 a_sw1 a_sw2 idd area_ota}} { lappend keep $n $u $t } }
     return [::noble::size::figures_text $head $keep [dict keys $corners] [dict get $res predicted]]
 }
 

@@ -69,6 +69,7 @@ namespace eval ::noble::request {
         i_max       {pos        "OTA plus CMFB supply current limit (the specification's), A"}
         pm_min      {pos        "loop-gain phase margin limit (the specification's), degrees"}
         cm_error_max {pos       "output common-mode error limit from vcm (the specification's), V"}
+        offset_max  {pos        "output-referred offset limit, 3 sigma (the specification's), V"}
         margin      {frac       "design margin: predicted gain error, current and common-mode error at most margin x their limits"}
         tau_margin  {frac       "design margin on the settling: the dynamic errors the sizing holds are computed with tau / tau_margin"}
         pm_margin   {num        "design margin of the phase margin estimate above pm_min, degrees"}

@@ -56,6 +56,13 @@ proc ::noble::cli::report {args} {
         set commit [exec git -C [::noble::env::root] rev-parse --short HEAD]
     }
     set commit [string trim $commit]
+    # The Monte Carlo sets of the pre-layout run, printed (and written into the report below).
+    if {$block ne "tables" && [::noble::spec::mc_has_sets [::noble::spec::load [::noble::spec::file_of $block]]]} {
+        set spec [::noble::spec::load [::noble::spec::file_of $block]]
+        set f [::noble::env::build $block pre figures.txt]
+        if {![file exists $f]} { error "noble: figures $f not found (run the flow first)" }
+        foreach line [::noble::bench::mc_summary $spec [::noble::spec::read_figures $f]] { puts $line }
+    }
     lassign [::noble::signoff::report_parts $block] dir parts
     set dir [file join [::noble::env::root] {*}$dir]
     file mkdir $dir
@@ -103,17 +110,20 @@ proc ::noble::signoff::report_parts {block} {
 }
 
 # The measured figures of each view as one table (figure by corner), the Monte Carlo as
-# mean, sigma and |mean| + 3 sigma of the offset.
+# mean, sigma and |mean| + 3 sigma of the offset (one-set form), or per set the mean, sigma
+# with its 95 % interval, 3 sigma, |mean| + 3 sigma, the worst common-mode error and the run
+# that gave it (sets form: ::noble::bench::mc_summary).
 proc ::noble::signoff::figure_tables {block} {
     set spec [::noble::spec::load [::noble::spec::file_of $block]]
     set corners [dict keys [dict get $spec corners]]
+    set sets [::noble::spec::mc_set_names $spec]
     set t ""
     foreach view [dict get $spec views] {
         set f [::noble::env::build $block $view figures.txt]
         if {![file exists $f]} { error "noble: figures $f not found (run the flow first)" }
         set figs [::noble::spec::read_figures $f]
         set names {}
-        foreach r $figs { if {[lindex $r 0] ne "mc" && [lindex $r 1] ni $names} { lappend names [lindex $r 1] } }
+        foreach r $figs { if {[lindex $r 0] ne "mc" && [lindex $r 0] ni $sets && [lindex $r 1] ni $names} { lappend names [lindex $r 1] } }
         append t "## measured figures, $view\n\n| figure | [join $corners { | }] |\n|---|[string repeat ---| [llength $corners]]\n"
         foreach n $names {
             set row {}
@@ -123,7 +133,10 @@ proc ::noble::signoff::figure_tables {block} {
             }
             append t "| $n | [join $row { | }] |\n"
         }
-        if {[dict exists $spec mc]} {
+        if {[::noble::spec::mc_has_sets $spec]} {
+            append t "\n"
+            foreach line [::noble::bench::mc_summary $spec $figs] { append t "$line\n\n" }
+        } elseif {[dict exists $spec mc]} {
             set off [::noble::spec::values $figs mc offset]
             append t "\nMonte Carlo ([llength $off] seeds): offset mean [format %.4g [::noble::pick::mean $off]] V, "
             append t "sigma [format %.4g [::noble::pick::sigma $off]] V, |mean| + 3 sigma [format %.4g [::noble::pick::mean_3sigma $off]] V\n\n"

@@ -23,7 +23,7 @@ proc ::noble::spec::_words {path} {
 # list of dicts {name text figure kind limit where}; kind is max, min or absmax.
 proc ::noble::spec::load {path} {
     set w [_words $path]
-    set d [dict create rows {} agree {} file $path]
+    set d [dict create rows {} agree {} agree_mc {} file $path]
     set i 0
     set n [llength $w]
     while {$i < $n} {
@@ -39,14 +39,14 @@ proc ::noble::spec::load {path} {
                 set body [lindex $w [incr i]]
                 dict lappend d rows [_row $path $name $body]
             }
-            agree {
-                if {$i + 4 >= $n} { error "noble: $path: agree needs: A B rel|abs TOL" }
+            agree - agree_mc {
+                if {$i + 4 >= $n} { error "noble: $path: $key needs: A B rel|abs TOL" }
                 set a [lindex $w [incr i]]; set b [lindex $w [incr i]]
                 set how [lindex $w [incr i]]; set tol [lindex $w [incr i]]
                 if {$how ni {rel abs} || ![::noble::match::is_number $tol] || $tol <= 0} {
-                    error "noble: $path: agree $a $b: '$how $tol' is not rel|abs and a positive number"
+                    error "noble: $path: $key $a $b: '$how $tol' is not rel|abs and a positive number"
                 }
-                dict lappend d agree [dict create a $a b $b how $how tol $tol]
+                dict lappend d $key [dict create a $a b $b how $how tol $tol]
             }
             default { error "noble: $path: unknown key '$key'" }
         }
@@ -68,18 +68,107 @@ proc ::noble::spec::load {path} {
             error "noble: $path: corner $c needs mos and cap"
         }
     }
-    if {![dict exists $d mc]} { return $d }
+    if {![dict exists $d mc]} {
+        if {[llength [dict get $d agree_mc]]} { error "noble: $path: agree_mc without mc" }
+        foreach r [dict get $d rows] {
+            if {[dict get $r where] eq "mc"} { error "noble: $path: row [dict get $r name] is judged over the Monte Carlo (where mc) and the spec has no mc" }
+        }
+        return $d
+    }
+    _check_mc $path $d
+    return $d
+}
+
+# The Monte Carlo section, in one of two forms:
+#   one set   {mos M cap C runs N seeds {...}}: judged at corner name "mc", its nominal
+#             corner the pair of the spec whose sections are M and C without "_mismatch"
+#             (the spine's form);
+#   sets      {runs N seeds {...} ?runs_long N seeds_long {...}? sets {NAME {mos M cap C
+#             nominal CORNER} ...}}: every set runs every seed of the form that runs (seeds;
+#             seeds_long with `noble-settle bench --long`), a `where mc` row is judged once
+#             per set (its corner column is the set's name), and each set has one mismatch-free
+#             run at its nominal corner pair, whose sections are M and C without "_mismatch".
+# Seeds are literal integers (the decks take them as `setseed N`), unique, as many as runs.
+proc ::noble::spec::_check_mc {path d} {
     set mc [dict get $d mc]
-    foreach k {mos cap runs seeds} {
+    if {[catch {dict size $mc}]} { error "noble: $path: mc is not key/value pairs" }
+    if {[dict exists $mc sets]} {
+        set known {runs seeds runs_long seeds_long sets}
+        set need {runs seeds sets}
+    } else {
+        set known {mos cap runs seeds}
+        set need $known
+    }
+    foreach k [dict keys $mc] {
+        if {$k ni $known} { error "noble: $path: mc: unknown key '$k' (this form has: $known)" }
+    }
+    foreach k $need {
         if {![dict exists $mc $k]} { error "noble: $path: mc '$k' missing" }
     }
-    if {[llength [dict get $mc seeds]] != [dict get $mc runs]} {
-        error "noble: $path: mc has [dict get $mc runs] runs but [llength [dict get $mc seeds]] seeds"
+    if {[dict exists $mc runs_long] != [dict exists $mc seeds_long]} {
+        error "noble: $path: mc needs both runs_long and seeds_long, or neither"
     }
-    if {[llength [lsort -unique [dict get $mc seeds]]] != [llength [dict get $mc seeds]]} {
-        error "noble: $path: mc seeds repeat"
+    foreach {rk sk} {runs seeds runs_long seeds_long} {
+        if {![dict exists $mc $rk]} continue
+        set runs [dict get $mc $rk]
+        set seeds [dict get $mc $sk]
+        if {![string is integer -strict $runs] || $runs < 2} { error "noble: $path: mc $rk must be an integer of 2 or more, not '$runs'" }
+        foreach s $seeds {
+            if {![regexp {^[0-9]+$} $s]} { error "noble: $path: mc $sk: '$s' is not a literal non-negative integer" }
+        }
+        if {[llength $seeds] != $runs} {
+            error "noble: $path: mc has $runs $rk but [llength $seeds] $sk"
+        }
+        if {[llength [lsort -unique -integer $seeds]] != [llength $seeds]} {
+            error "noble: $path: mc $sk repeat"
+        }
     }
-    return $d
+    if {![dict exists $mc sets]} return
+    set sets [dict get $mc sets]
+    if {[catch {dict size $sets} ns] || !$ns} { error "noble: $path: mc sets must name one set or more, each {mos M cap C nominal CORNER}" }
+    set names [lmap {k v} $sets {set k}]
+    if {[llength $names] != [llength [lsort -unique $names]]} { error "noble: $path: mc sets: a set name repeats" }
+    set corners [dict get $d corners]
+    dict for {name set} $sets {
+        if {$name eq "mc" || [dict exists $corners $name]} { error "noble: $path: mc set '$name' has the name of a corner" }
+        if {[catch {dict size $set}]} { error "noble: $path: mc set $name is not key/value pairs" }
+        foreach k [dict keys $set] {
+            if {$k ni {mos cap nominal}} { error "noble: $path: mc set $name: unknown key '$k'" }
+        }
+        foreach k {mos cap nominal} {
+            if {![dict exists $set $k]} { error "noble: $path: mc set $name: '$k' missing" }
+        }
+        set nom [dict get $set nominal]
+        if {![dict exists $corners $nom]} {
+            error "noble: $path: mc set $name: nominal corner '$nom' is not a corner of the spec (has: [dict keys $corners])"
+        }
+        foreach k {mos cap} {
+            set want "[dict get $corners $nom $k]_mismatch"
+            if {[dict get $set $k] ne $want} {
+                error "noble: $path: mc set $name: $k [dict get $set $k] does not match its nominal corner $nom ($k $want)"
+            }
+        }
+    }
+}
+
+# 1 when the spec's Monte Carlo names sets (the sets form), 0 for the one-set form.
+proc ::noble::spec::mc_has_sets {spec} {
+    return [expr {[dict exists $spec mc] && [dict exists $spec mc sets]}]
+}
+
+# Names of the Monte Carlo sets, in the spec's order ("mc" for the one-set form).
+proc ::noble::spec::mc_set_names {spec} {
+    if {![dict exists $spec mc]} { return {} }
+    if {[mc_has_sets $spec]} { return [dict keys [dict get $spec mc sets]] }
+    return mc
+}
+
+# Seeds of FORM (short: seeds; long: seeds_long when the spec has them, else seeds).
+proc ::noble::spec::mc_seeds {spec {form short}} {
+    if {$form ni {short long}} { error "noble: form must be short or long, not $form" }
+    set mc [dict get $spec mc]
+    if {$form eq "long" && [dict exists $mc seeds_long]} { return [list {*}[dict get $mc seeds_long]] }
+    return [list {*}[dict get $mc seeds]]
 }
 
 proc ::noble::spec::_row {path name body} {
@@ -117,7 +206,10 @@ proc ::noble::spec::file_of {block} {
 
 # Corner names a row is judged at.
 proc ::noble::spec::row_corners {spec row} {
-    if {[dict get $row where] eq "mc"} { return mc }
+    if {[dict get $row where] eq "mc"} {
+        if {![dict exists $spec mc]} { return mc }
+        return [mc_set_names $spec]
+    }
     return [dict keys [dict get $spec corners]]
 }
 
@@ -166,6 +258,40 @@ proc ::noble::spec::rel_err {name corner measured predicted} {
     return [expr {($p - $m) / $m}]
 }
 
+# The per-run values of FIGURE in Monte Carlo set SET of a sets-form spec, in run order; an error
+# (with the reason) unless the set holds exactly the spec's runs for the form that ran: the
+# row "SET mc_long 0|1" names the form, the rows "SET offset_seed N" must be that form's seeds
+# (no run missing, none twice, none foreign), and FIGURE must have one value a run.
+proc ::noble::spec::mc_values {spec figs set figure} {
+    if {![mc_has_sets $spec]} {
+        if {$set ne "mc"} { error "no Monte Carlo set $set" }
+        set v [values $figs mc $figure]
+        set runs [dict get $spec mc runs]
+        if {[llength $v] != $runs} { error "$figure: [llength $v] Monte Carlo runs, the spec asks $runs" }
+        return $v
+    }
+    if {$set ni [mc_set_names $spec]} { error "no Monte Carlo set $set in the spec" }
+    set long [value $figs $set mc_long]
+    if {$long ni {0 1}} { error "$set mc_long must be 0 or 1, not $long" }
+    set form [expr {$long ? "long" : "short"}]
+    set want [mc_seeds $spec $form]
+    set seeds [values $figs $set offset_seed]
+    set v [values $figs $set $figure]
+    if {[llength $seeds] != [llength $want]} {
+        error "$set: [llength $seeds] Monte Carlo runs, the spec asks [llength $want] ($form form)"
+    }
+    if {[lsort -integer $seeds] ne [lsort -integer $want]} {
+        error "$set: the runs' seeds are not the spec's $form-form seeds"
+    }
+    if {[llength $v] != [llength $want]} {
+        error "$figure: [llength $v] values in $set, the spec asks [llength $want] runs ($form form)"
+    }
+    foreach x $v {
+        if {![::noble::match::is_number $x]} { error "$figure in $set is not a number: $x" }
+    }
+    return $v
+}
+
 # The figure a row judges, at one corner, from the measured and the predicted figures.
 # Returns the value; an error (with a reason) when it cannot be formed.
 proc ::noble::spec::derive {spec figure corner measured predicted} {
@@ -188,10 +314,52 @@ proc ::noble::spec::derive {spec figure corner measured predicted} {
             return [::noble::pick::worst [list [value $measured $corner idd_op] [value $measured $corner idd_avg]] max]
         }
         offset {
-            set runs [dict get $spec mc runs]
-            set v [values $measured mc offset]
-            if {[llength $v] != $runs} { error "offset: [llength $v] Monte Carlo runs, the spec asks $runs" }
-            return [::noble::pick::mean_3sigma $v]
+            # |mean| + 3 sigma of the set's offsets.
+            if {$corner eq "mc" && ![mc_has_sets $spec]} {
+                set runs [dict get $spec mc runs]
+                set v [values $measured mc offset]
+                if {[llength $v] != $runs} { error "offset: [llength $v] Monte Carlo runs, the spec asks $runs" }
+                return [::noble::pick::mean_3sigma $v]
+            }
+            return [::noble::pick::mean_3sigma [mc_values $spec $measured $corner offset]]
+        }
+        cm_err_mc {
+            # The output common-mode error over the set's runs: the largest in magnitude.
+            return [::noble::pick::worst_magnitude [mc_values $spec $measured $corner cm_out]]
+        }
+        offset_model_err {
+            # The tool's offset sigma at the set's nominal corner pair against the set's sample
+            # sigma: (predicted - measured) / measured.
+            if {![mc_has_sets $spec]} { error "offset_model_err needs the sets form of mc" }
+            set sig [::noble::pick::sigma [mc_values $spec $measured $corner offset]]
+            set p [value $predicted [dict get $spec mc sets $corner nominal] vos_sigma]
+            if {$sig <= 0 || $p <= 0} { error "offset sigma must be positive (measured $sig, predicted $p)" }
+            return [expr {($p - $sig) / $sig}]
+        }
+        noise_err {
+            # The tool's integrated noise against .noise on the two static phase circuits.
+            set m [value $measured $corner noise_ac]
+            set p [value $predicted $corner noise]
+            if {$m <= 0 || $p <= 0} { error "noise must be positive (measured $m, predicted $p)" }
+            return [expr {($p - $m) / $m}]
+        }
+        tr_err {
+            # Each phase's static transient with the trnoise sources against .noise of the same
+            # sources: the larger relative error in magnitude of the two phases.
+            set e {}
+            foreach k {1 2} {
+                set m [value $measured $corner n${k}_placed]
+                if {$m <= 0} { error "n${k}_placed must be positive ($m)" }
+                lappend e [expr {([value $measured $corner tr$k] - $m) / $m}]
+            }
+            return [::noble::pick::worst_magnitude $e]
+        }
+        ge_settle {
+            # The 1 V step's gain error from the settling bench: its settled step's static error
+            # with the dynamic error left at the end of a regular phase.
+            set v [value $measured $corner vod_step]
+            set e [value $measured $corner settle_err]
+            return [expr {1.0 - $v * (1.0 - $e)}]
         }
         default {
             # pred.NAME: the tool's prediction of NAME at the corner.
@@ -266,8 +434,49 @@ proc ::noble::spec::verdict {spec figs} {
                 lappend out $v
             }
         }
+        # Agreement run by run over each Monte Carlo set: every run's A against the same run's
+        # B; the row shows the run farthest apart.
+        foreach ag [dict get $spec agree_mc] {
+            foreach set [mc_set_names $spec] {
+                set v [dict create row "agree:[dict get $ag a]~[dict get $ag b]" view $view corner $set \
+                    figure [dict get $ag a] limit [dict get $ag tol] kind [dict get $ag how] \
+                    value "" verdict MISSING note ""]
+                if {![dict exists $figs $view]} {
+                    dict set v note "view $view not run"
+                } elseif {[catch {agree_runs $spec [dict get $figs $view measured] $set $ag} res]} {
+                    dict set v note $res
+                } else {
+                    lassign $res ok a b seed nbad n
+                    dict set v value "[format %.4g $a] vs [format %.4g $b]"
+                    dict set v verdict [expr {$ok ? "pass" : "FAIL"}]
+                    set what [expr {$seed eq "" ? "" : " (seed $seed)"}]
+                    dict set v note "farthest apart of $n runs$what; $nbad outside"
+                }
+                lappend out $v
+            }
+        }
     }
     return $out
+}
+
+# One agree_mc line over set SET: {ok a b seed nbad n}, A and B of the run farthest apart
+# (relative or absolute, as the line says), its seed, and the count of runs outside.
+proc ::noble::spec::agree_runs {spec figs set ag} {
+    set as [mc_values $spec $figs $set [dict get $ag a]]
+    set bs [mc_values $spec $figs $set [dict get $ag b]]
+    set seeds [expr {[mc_has_sets $spec] ? [values $figs $set offset_seed] : [lrepeat [llength $as] ""]}]
+    set tol [dict get $ag tol]
+    set rel [expr {[dict get $ag how] eq "rel"}]
+    set nbad 0
+    set worst -1.0
+    foreach a $as b $bs s $seeds {
+        set ok [expr {$rel ? [::noble::match::close $a $b $tol 0] : [::noble::match::close $a $b 0 $tol]}]
+        if {!$ok} { incr nbad }
+        set d [expr {abs($a - $b)}]
+        if {$rel} { set d [expr {$d / max(abs($a), abs($b), 1e-300)}] }
+        if {$d > $worst} { set worst $d; set wa $a; set wb $b; set ws $s }
+    }
+    return [list [expr {$nbad == 0}] $wa $wb $ws $nbad [llength $as]]
 }
 
 # The figures of a block as the benches and the sizing left them in the build folder.

@@ -1,0 +1,117 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {amp4_tb-settle: dynamic settling error of the amplification phase after a 1 V differential step (transient)} -900 -900 0 0 0.4 0.4 {}
+T {One sampling phase, then a long amplification phase (tb_tlong = 2 us, some 80 tau) with a 1 V differential output step (gain x 2 tb_a).} -900 -860 0 0 0.25 0.25 {}
+T {settle_err = |VOD(tclk - tnov - tedge) - VOD(end)| / |VOD(end)|: the error left where a regular amplification phase ends, against the} -900 -835 0 0 0.25 0.25 {}
+T {settled value of the same step (its static gain error cancels). The clocks run one period only (PHI2 stays on for tb_tlong).} -900 -810 0 0 0.25 0.25 {}
+T {Time step at most tclk/tb_steps: corner.lib, written by the runner, sets tb_steps (2500 in the short form that CI runs, 10000 with noble-settle bench --long).} -900 -785 0 0 0.25 0.25 {}
+C {vsource.sym} -600 -450 0 0 {name=Vdd
+value="\{vdd\}"
+savecurrent=false}
+C {lab_pin.sym} -600 -480 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -600 -420 0 0 {name=l2 sig_type=std_logic lab=GND}
+C {vsource.sym} -480 -450 0 0 {name=Vcm
+value="\{vcm\}"
+savecurrent=false}
+C {lab_pin.sym} -480 -480 0 0 {name=l3 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} -480 -420 0 0 {name=l4 sig_type=std_logic lab=GND}
+C {isource.sym} -360 -450 0 0 {name=Ibias
+value=6.672u}
+C {lab_pin.sym} -360 -480 0 0 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -360 -420 0 0 {name=l6 sig_type=std_logic lab=ibias}
+C {capa.sym} 300 -60 0 0 {name=Clp
+value="\{cl\}"
+m=1}
+C {lab_pin.sym} 300 -90 0 0 {name=l7 sig_type=std_logic lab=voutp}
+C {lab_pin.sym} 300 -30 0 0 {name=l8 sig_type=std_logic lab=GND}
+C {capa.sym} 420 -60 0 0 {name=Cln
+value="\{cl\}"
+m=1}
+C {lab_pin.sym} 420 -90 0 0 {name=l9 sig_type=std_logic lab=voutn}
+C {lab_pin.sym} 420 -30 0 0 {name=l10 sig_type=std_logic lab=GND}
+C {vsource.sym} -600 -300 0 0 {name=Vphi1
+value="PULSE(\{vdd\} 0 \{tclk/2-tnov-tedge\} \{tedge\} \{tedge\} 1 2)"
+savecurrent=false}
+C {lab_pin.sym} -600 -330 0 0 {name=l11 sig_type=std_logic lab=phi1}
+C {lab_pin.sym} -600 -270 0 0 {name=l12 sig_type=std_logic lab=GND}
+C {vsource.sym} -480 -300 0 0 {name=Vphi1b
+value="PULSE(0 \{vdd\} \{tclk/2-tnov-tedge\} \{tedge\} \{tedge\} 1 2)"
+savecurrent=false}
+C {lab_pin.sym} -480 -330 0 0 {name=l13 sig_type=std_logic lab=phi1b}
+C {lab_pin.sym} -480 -270 0 0 {name=l14 sig_type=std_logic lab=GND}
+C {vsource.sym} -360 -300 0 0 {name=Vphi1e
+value="PULSE(\{vdd\} 0 \{tclk/2-tnov-tedge-tearly\} \{tedge\} \{tedge\} 1 2)"
+savecurrent=false}
+C {lab_pin.sym} -360 -330 0 0 {name=l15 sig_type=std_logic lab=phi1e}
+C {lab_pin.sym} -360 -270 0 0 {name=l16 sig_type=std_logic lab=GND}
+C {vsource.sym} -240 -300 0 0 {name=Vphi1eb
+value="PULSE(0 \{vdd\} \{tclk/2-tnov-tedge-tearly\} \{tedge\} \{tedge\} 1 2)"
+savecurrent=false}
+C {lab_pin.sym} -240 -330 0 0 {name=l17 sig_type=std_logic lab=phi1eb}
+C {lab_pin.sym} -240 -270 0 0 {name=l18 sig_type=std_logic lab=GND}
+C {vsource.sym} -120 -300 0 0 {name=Vphi2
+value="PULSE(0 \{vdd\} \{tclk/2\} \{tedge\} \{tedge\} \{tb_tlong\} 2)"
+savecurrent=false}
+C {lab_pin.sym} -120 -330 0 0 {name=l19 sig_type=std_logic lab=phi2}
+C {lab_pin.sym} -120 -270 0 0 {name=l20 sig_type=std_logic lab=GND}
+C {vsource.sym} 0 -300 0 0 {name=Vphi2b
+value="PULSE(\{vdd\} 0 \{tclk/2\} \{tedge\} \{tedge\} \{tb_tlong\} 2)"
+savecurrent=false}
+C {lab_pin.sym} 0 -330 0 0 {name=l21 sig_type=std_logic lab=phi2b}
+C {lab_pin.sym} 0 -270 0 0 {name=l22 sig_type=std_logic lab=GND}
+C {vsource.sym} -240 -450 0 0 {name=Vinp
+value="\{tb_a\}"
+savecurrent=false}
+C {lab_pin.sym} -240 -480 0 0 {name=l23 sig_type=std_logic lab=vinp}
+C {lab_pin.sym} -240 -420 0 0 {name=l24 sig_type=std_logic lab=vcm}
+C {vsource.sym} -120 -450 0 0 {name=Vinn
+value="\{tb_a\}"
+savecurrent=false}
+C {lab_pin.sym} -120 -480 0 0 {name=l25 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} -120 -420 0 0 {name=l26 sig_type=std_logic lab=vinn}
+C {amp4.sym} 0 0 0 0 {name=xdut}
+C {lab_pin.sym} 0 -260 0 0 {name=l27 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 260 0 0 {name=l28 sig_type=std_logic lab=GND}
+C {lab_pin.sym} -140 -200 0 0 {name=l29 sig_type=std_logic lab=vinp}
+C {lab_pin.sym} -140 -160 0 0 {name=l30 sig_type=std_logic lab=vinn}
+C {lab_pin.sym} -140 -80 0 0 {name=l31 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} -140 -40 0 0 {name=l32 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -140 0 0 0 {name=l33 sig_type=std_logic lab=phi1}
+C {lab_pin.sym} -140 40 0 0 {name=l34 sig_type=std_logic lab=phi1b}
+C {lab_pin.sym} -140 80 0 0 {name=l35 sig_type=std_logic lab=phi1e}
+C {lab_pin.sym} -140 120 0 0 {name=l36 sig_type=std_logic lab=phi1eb}
+C {lab_pin.sym} -140 160 0 0 {name=l37 sig_type=std_logic lab=phi2}
+C {lab_pin.sym} -140 200 0 0 {name=l38 sig_type=std_logic lab=phi2b}
+C {lab_pin.sym} 140 -200 0 1 {name=l39 sig_type=std_logic lab=voutp}
+C {lab_pin.sym} 140 -160 0 1 {name=l40 sig_type=std_logic lab=voutn}
+C {devices/code_shown.sym} -900 350 0 0 {name=PARAMS only_toplevel=true
+value=".param vdd=3.3 vcm=1.65 gain=4 cl=1p tclk=500n tnov=10n tearly=5n tedge=1n vcmfb0=0.7498"}
+C {devices/code_shown.sym} -900 410 0 0 {name=CORNER only_toplevel=true
+value="* the runner writes corner.lib (cornerMOShv and cornerCAP sections) into each run folder
+.include corner.lib"}
+C {devices/code_shown.sym} 700 -750 0 0 {name=NGSPICE only_toplevel=true
+value=".param tb_a=0.125 tb_tlong=2u
+.csparam tb_steps=\{tb_steps\}
+.csparam tb_tclk=\{tclk\}
+.csparam tb_tnov=\{tnov\}
+.csparam tb_tedge=\{tedge\}
+.csparam tb_tlong=\{tb_tlong\}
+.ic v(xdut.xota.cmfb)=\{vcmfb0\} v(voutp)=\{vcm\} v(voutn)=\{vcm\}
+.options reltol=1e-5
+.control
+let tmax = tb_tclk/tb_steps
+let tend = tb_tclk/2 + tb_tlong
+* where a regular amplification phase ends: PHI2 rises at tclk/2 and would fall at tclk - tnov - tedge
+let t2 = tb_tclk - tb_tnov - tb_tedge
+tran $&tmax $&tend 0 $&tmax
+let vod = v(voutp)-v(voutn)
+meas tran vfin find vod at=$&tend
+meas tran v2 find vod at=$&t2
+let settle_err = abs(v2 - vfin)/abs(vfin)
+echo noble: settle_err $&settle_err
+echo noble: vod_step $&vfin
+.endc"}

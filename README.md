@@ -11,8 +11,9 @@ prove it, laid out and signed off. The binding document is the noble-settle spec
 - the first release's amplifier, `amp4` (with its OTA `fcota`), pre-layout: the non-inverting
   gain-of-4 amplifier of section 13.3, fully differential, C1 = 4 C2 in unit `cap_cmim`,
   complementary switches, bottom-plate timing, clocked at 2 MHz, around a fully differential
-  folded-cascode OTA with the switched-capacitor CMFB of section 13.5. Its layout, noise and
-  offset are not built yet (the unmet list says so row by row).
+  folded-cascode OTA with the switched-capacitor CMFB of section 13.5. Its layout and noise
+  are not built yet, and its output offset over the mismatch Monte Carlo is not met (the unmet
+  list says so row by row).
 
 ## The two commands
 
@@ -34,7 +35,8 @@ Make prerequisites (the tables, the sizing, the pre-layout benches), for either 
 | `make tables-bench` | a benchmark, not a test: the full grid built on every core and on one worker, wall times and their ratio |
 | `make size` | `noble-settle size requests/BLOCK.req`: sizes the block from the tables, writes W, L, ng, m (and capacitor sizes) into its schematics (for amp4 also `blocks/fcota/fcota.sch`), the bias current and clock parameters into the benches, the prediction per corner pair and the design into `build/BLOCK/size/`, and the CACE datasheet `blocks/BLOCK/BLOCK.yaml` |
 | `make vcvs` | the ideal-VCVS bench of the unity-gain sampler's Vo = A/(A+1)·Vin + A/(A+1)²·Vos ("Exercise 2") at two values each of A and Vos |
-| `make bench` | `noble-settle bench BLOCK --view pre`: the block's benches at every corner pair of its spec file; the spine: `spine_tb-tau`, `-loopgain`, `-supply`, `-vos` at tt, ss, ff and `spine_tb-mc`, 20 fixed seeds; amp4: `amp4_tb-gain`, `-tau`, `-loopgain`, `-supply` at the nine corner pairs |
+| `make bench` | `noble-settle bench BLOCK --view pre`: the block's benches at every corner pair of its spec file; the spine: `spine_tb-tau`, `-loopgain`, `-supply`, `-vos` at tt, ss, ff and `spine_tb-mc`, 20 fixed seeds; amp4: `amp4_tb-gain`, `-tau`, `-loopgain`, `-supply` at the nine corner pairs and `amp4_tb-mc`, three mismatch sets of 20 fixed seeds |
+| `make mc-long` | `noble-settle bench BLOCK --view pre --long --mc-only`: the Monte Carlo alone in its long form (amp4: the 60 seeds of `seeds_long`, 10000 time steps a period); the collected figures then hold its rows only |
 | `make layout`, `drc`, `lvs`, `extract` | one step each (KLayout PCells assembled in Magic; the kit's KLayout DRC and LVS decks; Magic flat extraction) |
 | `make bench-post` | the same benches on the extracted netlist |
 | `make check` | every figure against the block's limits, per corner pair and view: the verdict table |
@@ -163,14 +165,23 @@ differential loop with the switches held in the amplification phase: Tian's prob
 outputs and Middlebrook's double injection at its inputs, through the runner's `noble-break`
 netlist rewrite; the feedback factor X/VOUT; the operating point's supply current) and
 `amp4_tb-supply` (average supply current over whole clock periods, common mode at zero input).
+The mismatch Monte Carlo (`amp4_tb-mc`, zero input, six clock periods from the operating point
+in the sampling phase): three sets, the kit's mismatch sections of mos_tt/cap_typ,
+mos_ss/cap_wcs and mos_ff/cap_bcs, each at the spec's 20 seeds (60 with `--long`) and once at
+its mismatch-free pair; per run the output offset at the end of the last amplification phase,
+the output common mode there, and the differential output at the operating point (the OTA's
+offset in unity gain, the same draw).
 Rows (`blocks/amp4/amp4.spec`, pre-layout): gain error after the 1 V step (the
 specification's), after the 2 V step (the project's), phase margin, supply current, output
 common-mode error, tau within 25 % of the prediction, the feedback factor within 2 % of the
-prediction (the project's tolerance: the input pair's Cin is 5 to 10 % of C1 + C2 + Cin), and
-the stretch row 0.2 % (printed, gating nothing). The figures' independent checks: tau against
-1/(2π f_u), Tian against Middlebrook, the operating-point current against the transient's,
-the loop gain at 100 Hz against the tool's beta A0, and the common mode of the stepped cycles
-against a zero-input run.
+prediction (the project's tolerance: the input pair's Cin is 5 to 10 % of C1 + C2 + Cin), the
+stretch row 0.2 % (printed, gating nothing), and per Monte Carlo set the output offset
+(|mean| + 3 sigma, 5 mV) and the common-mode error of every run (30 mV). The figures'
+independent checks: tau against 1/(2π f_u), Tian against Middlebrook, the operating-point
+current against the transient's, the loop gain at 100 Hz against the tool's beta A0, the
+common mode of the stepped cycles against a zero-input run, and run by run the Monte Carlo's
+offset against the operating point's offset plus the nominal run's charge step (0.3 mV), and
+its last period against the one before (settled).
 
 The sized design, its figures at the nine corner pairs and the verdict of the last recorded run
 are in `blocks/amp4/reports/` (and the OTA's in `blocks/fcota/reports/`), each naming the run
