@@ -526,6 +526,6 @@ test bench-analyses "a block's analyses come from its spec: corner benches, Mont
     set s [::noble::spec::load [file join $::root_dir blocks amp4 amp4.spec]]
     lassign [::noble::bench::analyses $s] cb mb req
     list $cb $mb [dict get $req loopgain]
-} -result {{gain tau loopgain supply} mc {idd_op t_lf t_lf_alt fu pm fu_alt pm_alt beta}}
+} -result {{gain tau loopgain supply noise settle} mc {idd_op t_lf t_lf_alt fu pm fu_alt pm_alt beta}}
 
 cleanupTests

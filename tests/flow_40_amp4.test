@@ -7,11 +7,11 @@ source [file join $::tests_dir flow.tcl]
 # project: the patch that drops Cin from the tool's tau and feedback factor, after which the
 # prediction-agreement check on the amplifier must fail.
 
-test flow-amp4-size "noble-settle size requests/amp4.req: both input types sized, one kept, nine corner pairs predicted" -body {
+test flow-amp4-size "noble-settle size requests/amp4.req: both input types sized, one kept (the other type's current, or that none of it meets every row), nine corner pairs predicted" -body {
     lassign [ns size [file join $::root_dir requests amp4.req]] rc out
     set p [::noble::spec::read_figures [::noble::env::build amp4 size predicted.txt]]
     set pairs [lsort -unique [lmap r $p {lindex $r 0}]]
-    list $rc [llength $pairs] [regexp {input (nmos|pmos) kept: the least supply current that meets every row, \S+ against \S+ with a (nmos|pmos) input} $out] \
+    list $rc [llength $pairs] [regexp {input (nmos|pmos) kept: the least supply current that meets every row, (\S+ against \S+ with a (nmos|pmos) input|\S+; no (nmos|pmos)-input point meets every row)} $out] \
          [regexp {wall time of the sizing: [0-9.]+ s} $out]
 } -result {0 9 1 1}
 

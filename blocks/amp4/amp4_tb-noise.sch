@@ -211,44 +211,64 @@ echo noble: c1 $&c1v
 echo noble: c2 $&c2v
 let sid_ms1pn = @n.xdut.xms1pn.nsg13_hv_nmos[sid]
 set sid_ms1pn = \"$&sid_ms1pn\"
+echo density: ms1pn sid $&sid_ms1pn A^2/Hz
 let sid_ms1pp = @n.xdut.xms1pp.nsg13_hv_pmos[sid]
 set sid_ms1pp = \"$&sid_ms1pp\"
+echo density: ms1pp sid $&sid_ms1pp A^2/Hz
 let sid_ms1nn = @n.xdut.xms1nn.nsg13_hv_nmos[sid]
 set sid_ms1nn = \"$&sid_ms1nn\"
+echo density: ms1nn sid $&sid_ms1nn A^2/Hz
 let sid_ms1np = @n.xdut.xms1np.nsg13_hv_pmos[sid]
 set sid_ms1np = \"$&sid_ms1np\"
+echo density: ms1np sid $&sid_ms1np A^2/Hz
 let sid_ms2pn = @n.xdut.xms2pn.nsg13_hv_nmos[sid]
 set sid_ms2pn = \"$&sid_ms2pn\"
+echo density: ms2pn sid $&sid_ms2pn A^2/Hz
 let sid_ms2pp = @n.xdut.xms2pp.nsg13_hv_pmos[sid]
 set sid_ms2pp = \"$&sid_ms2pp\"
+echo density: ms2pp sid $&sid_ms2pp A^2/Hz
 let sid_ms2nn = @n.xdut.xms2nn.nsg13_hv_nmos[sid]
 set sid_ms2nn = \"$&sid_ms2nn\"
+echo density: ms2nn sid $&sid_ms2nn A^2/Hz
 let sid_ms2np = @n.xdut.xms2np.nsg13_hv_pmos[sid]
 set sid_ms2np = \"$&sid_ms2np\"
+echo density: ms2np sid $&sid_ms2np A^2/Hz
 let sid_m1 = @n.xdut.xota.xm1.nsg13_hv_nmos[sid]
 set sid_m1 = \"$&sid_m1\"
+echo density: m1 sid $&sid_m1 A^2/Hz
 let sid_m2 = @n.xdut.xota.xm2.nsg13_hv_nmos[sid]
 set sid_m2 = \"$&sid_m2\"
+echo density: m2 sid $&sid_m2 A^2/Hz
 let sid_m3 = @n.xdut.xota.xm3.nsg13_hv_pmos[sid]
 set sid_m3 = \"$&sid_m3\"
+echo density: m3 sid $&sid_m3 A^2/Hz
 let sid_m4 = @n.xdut.xota.xm4.nsg13_hv_pmos[sid]
 set sid_m4 = \"$&sid_m4\"
+echo density: m4 sid $&sid_m4 A^2/Hz
 let sid_m5 = @n.xdut.xota.xm5.nsg13_hv_pmos[sid]
 set sid_m5 = \"$&sid_m5\"
+echo density: m5 sid $&sid_m5 A^2/Hz
 let sid_m6 = @n.xdut.xota.xm6.nsg13_hv_pmos[sid]
 set sid_m6 = \"$&sid_m6\"
+echo density: m6 sid $&sid_m6 A^2/Hz
 let sid_m7 = @n.xdut.xota.xm7.nsg13_hv_nmos[sid]
 set sid_m7 = \"$&sid_m7\"
+echo density: m7 sid $&sid_m7 A^2/Hz
 let sid_m8 = @n.xdut.xota.xm8.nsg13_hv_nmos[sid]
 set sid_m8 = \"$&sid_m8\"
+echo density: m8 sid $&sid_m8 A^2/Hz
 let sid_m9 = @n.xdut.xota.xm9.nsg13_hv_nmos[sid]
 set sid_m9 = \"$&sid_m9\"
+echo density: m9 sid $&sid_m9 A^2/Hz
 let sid_m10 = @n.xdut.xota.xm10.nsg13_hv_nmos[sid]
 set sid_m10 = \"$&sid_m10\"
+echo density: m10 sid $&sid_m10 A^2/Hz
 let sid_m11 = @n.xdut.xota.xm11.nsg13_hv_nmos[sid]
 set sid_m11 = \"$&sid_m11\"
+echo density: m11 sid $&sid_m11 A^2/Hz
 let sid_m12 = @n.xdut.xota.xm12.nsg13_hv_nmos[sid]
 set sid_m12 = \"$&sid_m12\"
+echo density: m12 sid $&sid_m12 A^2/Hz
 noise v(qp,qn) vinp dec 20 1 100g 1
 rusage time
 let k2 = (tb_cq/$c1v)^2
@@ -459,12 +479,16 @@ reset
 op
 let sid_ms3pn = @n.xdut.xms3pn.nsg13_hv_nmos[sid]
 set sid_ms3pn = \"$&sid_ms3pn\"
+echo density: ms3pn sid $&sid_ms3pn A^2/Hz
 let sid_ms3pp = @n.xdut.xms3pp.nsg13_hv_pmos[sid]
 set sid_ms3pp = \"$&sid_ms3pp\"
+echo density: ms3pp sid $&sid_ms3pp A^2/Hz
 let sid_ms3nn = @n.xdut.xms3nn.nsg13_hv_nmos[sid]
 set sid_ms3nn = \"$&sid_ms3nn\"
+echo density: ms3nn sid $&sid_ms3nn A^2/Hz
 let sid_ms3np = @n.xdut.xms3np.nsg13_hv_pmos[sid]
 set sid_ms3np = \"$&sid_ms3np\"
+echo density: ms3np sid $&sid_ms3np A^2/Hz
 noise v(voutp,voutn) vinp dec 20 1 100g 1
 rusage time
 let k2 = ($c2v/$c1v)^2

@@ -557,6 +557,23 @@ proc ::noble::fcamp::speed_misses {f req} {
 }
 
 # Every row of the request, with its margin, missed at figures F (an empty list: all met).
+# The specification's limits that the predicted figures F of one corner pair miss (no design
+# margin): gain errors, phase margin estimate, current, common-mode error, and the noise and the
+# offset, which the scan does not hold (the noise is set by the capacitors the request gives:
+# too much of it asks for a larger C1). Returns a list of "figure value" texts.
+proc ::noble::fcamp::limit_misses {f req} {
+    set bad {}
+    foreach k {1 2} {
+        if {[dict get $f gain_err_$k] > [dict get $req gain_error_max]} { lappend bad "gain_err_$k [format %.3g [dict get $f gain_err_$k]]" }
+    }
+    if {[dict get $f pm_est] < [dict get $req pm_min]} { lappend bad "pm_est [format %.1f [dict get $f pm_est]]" }
+    if {[dict get $f idd] > [dict get $req i_max]} { lappend bad "idd [::noble::size::si [dict get $f idd]]A" }
+    if {abs([dict get $f cm_error]) > [dict get $req cm_error_max]} { lappend bad "cm_error [format %.3g [dict get $f cm_error]]" }
+    if {[dict get $f noise] > [dict get $req noise_max]} { lappend bad "noise [::noble::size::si [dict get $f noise]]V (raise c1)" }
+    if {[dict get $f vos_3sigma] > [dict get $req offset_max]} { lappend bad "vos_3sigma [::noble::size::si [dict get $f vos_3sigma]]V" }
+    return $bad
+}
+
 # The offset row of the sizing: 3 sigma at most margin x offset_max.
 proc ::noble::fcamp::misses_offset {f req} {
     if {[dict get $f vos_3sigma] > [dict get $req margin] * [dict get $req offset_max]} { return offset }
@@ -1034,13 +1051,7 @@ proc ::noble::fcamp::size {req} {
     dict for {pair -} $corners { dict set pred $pair [predict $req $des $pair] }
     # Every corner pair must meet the specification's limits (without the design margin).
     dict for {pair f} $pred {
-        set bad {}
-        foreach k {1 2} {
-            if {[dict get $f gain_err_$k] > [dict get $req gain_error_max]} { lappend bad "gain_err_$k [format %.3g [dict get $f gain_err_$k]]" }
-        }
-        if {[dict get $f pm_est] < [dict get $req pm_min]} { lappend bad "pm_est [format %.1f [dict get $f pm_est]]" }
-        if {[dict get $f idd] > [dict get $req i_max]} { lappend bad "idd [::noble::size::si [dict get $f idd]]A" }
-        if {abs([dict get $f cm_error]) > [dict get $req cm_error_max]} { lappend bad "cm_error [format %.3g [dict get $f cm_error]]" }
+        set bad [limit_misses $f $req]
         if {[llength $bad]} { error "noble: the design misses at $pair: [join $bad {, }]" }
     }
     return [dict create design $des scan $rows chosen $chosen why $why notes $notes predicted $pred \
@@ -1275,9 +1286,9 @@ proc ::noble::fcamp::run {req reqfile blocksdir} {
         "$block: input pair [dict get $ch t] L [$um [dict get $ch L]] gm/ID [dict get $ch gmid] W [$um [dict get $des devices in w]]; sources' L [$um [dict get $ch ls]] gm/ID [dict get $ch gs], cascodes' L [$um [dict get $ch lc]] gm/ID [dict get $ch gc]; reference current [$si [dict get $des ibias]]A"]
     foreach n [dict get $res notes] { lappend sum "note: $n" }
     dict for {c f} [dict get $res predicted] {
-        lappend sum [format "%s tau %ss beta %.4f A0 %.0f gain_err_1 %.3g gain_err_2 %.3g pm_est %.1f idd %sA cm_error %.3g" $c \
+        lappend sum [format "%s tau %ss beta %.4f A0 %.0f gain_err_1 %.3g gain_err_2 %.3g pm_est %.1f idd %sA cm_error %.3g noise %sV vos_3sigma %sV" $c \
             [$si [dict get $f tau]] [dict get $f beta] [dict get $f a0] [dict get $f gain_err_1] [dict get $f gain_err_2] \
-            [dict get $f pm_est] [$si [dict get $f idd]] [dict get $f cm_error]]
+            [dict get $f pm_est] [$si [dict get $f idd]] [dict get $f cm_error] [$si [dict get $f noise]] [$si [dict get $f vos_3sigma]]]
     }
     lappend sum "wall time of the sizing: [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
     dict set res files $files

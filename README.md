@@ -11,9 +11,10 @@ prove it, laid out and signed off. The binding document is the noble-settle spec
 - the first release's amplifier, `amp4` (with its OTA `fcota`), pre-layout: the non-inverting
   gain-of-4 amplifier of section 13.3, fully differential, C1 = 4 C2 in unit `cap_cmim`,
   complementary switches, bottom-plate timing, clocked at 2 MHz, around a fully differential
-  folded-cascode OTA with the switched-capacitor CMFB of section 13.5. Its layout and noise
-  are not built yet, and its output offset over the mismatch Monte Carlo is not met (the unmet
-  list says so row by row).
+  folded-cascode OTA with the switched-capacitor CMFB of section 13.5, with its noise (the
+  tool's two-phase model, `.noise` and transient noise) and its offset (the kit's mismatch in
+  the sizing, a three-set Monte Carlo). Its layout is not built yet (the unmet list says so
+  row by row).
 
 ## The two commands
 
@@ -35,7 +36,7 @@ Make prerequisites (the tables, the sizing, the pre-layout benches), for either 
 | `make tables-bench` | a benchmark, not a test: the full grid built on every core and on one worker, wall times and their ratio |
 | `make size` | `noble-settle size requests/BLOCK.req`: sizes the block from the tables, writes W, L, ng, m (and capacitor sizes) into its schematics (for amp4 also `blocks/fcota/fcota.sch`), the bias current and clock parameters into the benches, the prediction per corner pair and the design into `build/BLOCK/size/`, and the CACE datasheet `blocks/BLOCK/BLOCK.yaml` |
 | `make vcvs` | the ideal-VCVS bench of the unity-gain sampler's Vo = A/(A+1)·Vin + A/(A+1)²·Vos ("Exercise 2") at two values each of A and Vos |
-| `make bench` | `noble-settle bench BLOCK --view pre`: the block's benches at every corner pair of its spec file; the spine: `spine_tb-tau`, `-loopgain`, `-supply`, `-vos` at tt, ss, ff and `spine_tb-mc`, 20 fixed seeds; amp4: `amp4_tb-gain`, `-tau`, `-loopgain`, `-supply` at the nine corner pairs and `amp4_tb-mc`, three mismatch sets of 20 fixed seeds |
+| `make bench` | `noble-settle bench BLOCK --view pre`: the block's benches at every corner pair of its spec file; the spine: `spine_tb-tau`, `-loopgain`, `-supply`, `-vos` at tt, ss, ff and `spine_tb-mc`, 20 fixed seeds; amp4: `amp4_tb-gain`, `-tau`, `-loopgain`, `-supply`, `-noise`, `-settle` at the nine corner pairs and `amp4_tb-mc`, three mismatch sets of 20 fixed seeds |
 | `make mc-long` | `noble-settle bench BLOCK --view pre --long --mc-only`: the Monte Carlo alone in its long form (amp4: the 60 seeds of `seeds_long`, 10000 time steps a period); the collected figures then hold its rows only |
 | `make layout`, `drc`, `lvs`, `extract` | one step each (KLayout PCells assembled in Magic; the kit's KLayout DRC and LVS decks; Magic flat extraction) |
 | `make bench-post` | the same benches on the extracted netlist |
@@ -175,18 +176,99 @@ Rows (`blocks/amp4/amp4.spec`, pre-layout): gain error after the 1 V step (the
 specification's), after the 2 V step (the project's), phase margin, supply current, output
 common-mode error, tau within 25 % of the prediction, the feedback factor within 2 % of the
 prediction (the project's tolerance: the input pair's Cin is 5 to 10 % of C1 + C2 + Cin), the
-stretch row 0.2 % (printed, gating nothing), and per Monte Carlo set the output offset
-(|mean| + 3 sigma, 5 mV) and the common-mode error of every run (30 mV). The figures'
-independent checks: tau against 1/(2π f_u), Tian against Middlebrook, the operating-point
-current against the transient's, the loop gain at 100 Hz against the tool's beta A0, the
-common mode of the stepped cycles against a zero-input run, and run by run the Monte Carlo's
-offset against the operating point's offset plus the nominal run's charge step (0.3 mV), and
-its last period against the one before (settled).
+stretch rows 0.2 % and 0.01 % settling (printed, gating nothing), the noise (150 µV, the
+clocked transient), the tool's noise within 20 % of `.noise` (the specification's), each
+phase's trnoise sources within 20 % of `.noise` of the same devices (the project's), and per
+Monte Carlo set the output offset (|mean| + 3 sigma, 5 mV), the common-mode error of every run
+(30 mV) and the tool's offset sigma within 45 % of the set's sample sigma (the project's: the
+95 % interval of a 20-run sigma spans -24 % to +46 % of it). The figures' independent checks:
+tau against 1/(2π f_u), Tian against Middlebrook, the operating-point current against the
+transient's, the loop gain at 100 Hz against the tool's beta A0, the common mode of the
+stepped cycles against a zero-input run, the clocked transient's noise against `.noise` of the
+two phases, each phase's `.noise` against the tool's term, the gain bench's ge_1 against the
+settling bench, and run by run the Monte Carlo's offset against the operating point's offset
+plus the nominal run's charge step (0.3 mV), and its last period against the one before
+(settled).
+
+### Offset in the sizing
+
+The sizing holds the output offset too: 3 sigma at most 0.6 of the specification's 5 mV
+(`offset_max`). The model (`::noble::fcamp::vos_sigma`, `lib/noble/mismatch.tcl`) reads the kit's
+own mismatch parameters from its `sg13g2_moshv_mismatch.lib` under `PDK_ROOT` at run time: a
+threshold shift of 7 mV·µm/sqrt(WL) (pmos 4.5), a mobility factor of 0.5 %·µm/sqrt(WL) (0.4),
+and width and length shifts of 3 nm whatever the size. Each input device's, folding source's
+and far-side source's drain-current sigma (the far-side sources in their two parts, one on
+IBIAS and one on CMFB) is referred to the input through gm of the input device; the length
+shift enters through dlnI/dL at the device's bias, read off the tables. Near the least L the
+threshold's roll-off makes that term dominant: at L = 0.45 µm and gm/ID 28 it alone gave the
+input pair 2.6 mV a device. The first design of the amplifier (input pair L 0.45 µm, gm/ID 28,
+W 130 µm), sized before the offset row, came out at |mean| + 3 sigma 11.4 mV (tt), 9.7 mV (ss)
+and 12.9 mV (ff) over the Monte Carlo (a run of `noble-settle bench amp4 --view pre` on the
+working tree of this issue, 2026-12-17) and the model predicted sigma 3.94, 3.28 and 4.57 mV
+against the Monte Carlo's 3.71, 3.15 and 4.24 mV. Sized with the row, the input pair is
+L 1 µm, gm/ID 26, W 227 µm, and the supply current rises from 88 to 102 µA.
+
+### Noise
+
+The tool's model (`lib/noble/noise.tcl`, its header gives the circuits) solves one side of the
+differential half circuit in each phase as a three-node linear circuit (C1's bottom plate P, the
+summing node X, the output) over frequency and integrates each source on a log grid:
+- sampling phase: S1's and S2's channel noise and the OTA's (its output current noise, sid of
+  the input device, the folding source and the far-side source, from the tables); the
+  quantity is the charge frozen on X when S2 opens, over C1 (the amplification phase moves it
+  onto C2, so it is the input-referred value);
+- amplification phase: S3's and the OTA's noise at the output at the end of the phase, over
+  the gain C1/C2;
+- the two phases are added in power, both sides of the differential circuit too.
+Its hand-value tests are in `tests/noise.test`. Flicker noise is left out: the unity-gain phase
+stores the OTA's low-frequency noise on C1 and the amplification phase takes it off again;
+`.noise` reports it with the parasitic resistances as `n1_other`, `n2_other` (19 and 23 µV at
+tt_typ from 1 Hz, before that cancellation).
+
+`amp4_tb-noise` runs, per corner pair, one ngspice control script:
+- `.noise` on the static circuit of each phase: the clocks held by a parameter `ph` (switches
+  as kit devices held on or off); S2 moved off X by the runner's `noble-break`, its current
+  integrated on a 1 pF capacitor by a CCCS (the charge frozen on X); each device's `idid` and
+  `igig` entries summed (the kit's PSP model reports its channel thermal noise split in two;
+  the operating point's `sid` is the whole: on the input device idid came to 0.74 sid and igig
+  to 0.30 sid);
+- trnoise current sources, one across the channel of each switch (gated by its clock: zero when
+  open) and of each OTA core device, each a unit generator into 1 Ω scaled by a parameter set
+  from the operating point's `sid` (one-sided density NA sqrt(2 NT), NT = 1 ns); each phase's
+  static transient (5 µs, 20 µs in the long form) against `.noise` of the same devices
+  (`trnoise_check`, the project's tolerance 20 %: about three standard deviations of the rms
+  of a 5 µs record whose correlation time is some 20 to 50 ns);
+- the clocked amplifier with those sources, 31 periods (125 in the long form, `make
+  bench-long`), fixed seeds: the rms of VOUTP - VOUTN at the end of each amplification phase
+  over the gain is the row's figure (`noise`, 150 µV). Its 31 samples give it a standard
+  deviation of about 13 %: its agreement with `.noise` of the two phases is held at 40 %.
+
+Figures of a run of `noble-settle bench amp4 --view pre` on the working tree of b88728a
+(2026-12-17), input-referred, differential, µV rms:
+
+| pair | tool | .noise (n1, n2) | clocked transient |
+|---|---|---|---|
+| tt_typ | 108 | 108 (88.9, 61.1) | 106 |
+| ss_wcs | 102 | 104 (83.1, 62.7) | 94 |
+| ff_bcs | 114 | 114 (95.6, 61.4) | 107 |
+
+(all nine pairs: the tool within 2 % of `.noise`, the transient between 93 and 130 µV.) The
+sampling phase's terms at tt_typ: S1 32 µV, S2 49 µV, the OTA 67 µV; the amplification
+phase's: S3 22 µV, the OTA 57 µV.
+
+The settling bench (`amp4_tb-settle`: one long amplification phase after a 1 V differential
+step) gives the dynamic error left where a regular phase ends, 0.7e-4 to 2.5e-4 over the nine
+pairs in the same run, against the stretch row's 0.01 % (met at three pairs; it gates
+nothing); its settled step's static error with that dynamic error is held against the gain
+bench's ge_1 (within 5e-5). The OTA's area is estimated by the sizing (device footprints
+times 2.5 for wiring, wells and rings, plus the CMFB caps): 0.009 mm² against the stretch row's
+0.04 mm², until the layout gives the real one.
 
 The sized design, its figures at the nine corner pairs and the verdict of the last recorded run
 are in `blocks/amp4/reports/` (and the OTA's in `blocks/fcota/reports/`), each naming the run
 that made it. The long form of the amplifier's benches (`make bench-long`, four times the time
-steps a clock period) runs behind a make target; CI runs the short form.
+steps a clock period, the noise bench's transients four times as long, the Monte Carlo's 60
+seeds) runs behind a make target; CI runs the short form.
 
 Sizing benchmark: `noble-settle size requests/amp4.req` (one process, one core; it prints its
 wall time as its last figure line) took 28.3 s in `bash .ci/run` on a clean clone of 485e9c4
@@ -214,7 +296,11 @@ sizes 416 points in the first stage and 32 in the second.
   predict`, from the design the sizing saved), and the spec check against the same design's
   measured figures must fail the feedback factor's agreement at every corner pair. The must-fail
   cases of every amp4 row (`tests/spec_amp4.test`): just past its limit at one corner pair
-  alone, each side and each term, a figure removed, a garbled file.
+  alone, each side and each term, a figure removed, a garbled file. The same patch run
+  again against the noise agreement passes it at every pair (printed by the test): the noise
+  model takes Cin from the figure the patch leaves, and Cin dropped from the noise model too
+  moved the predicted noise by -10 % at tt_typ (a run of the model on the design of b88728a),
+  inside the 20 % agreement; the feedback factor's 2 % agreement is the one that sees Cin.
 - Planted faults on copies of the signed-off layout (`tests/flow_30_faults.test`): a spacing
   cut (DRC), a VOUT–X short and an open X via (LVS and the spec check), the tail device at half
   width (LVS, and tau_agree fails in the spec check). LVS alone also fails netlist copies with
