@@ -33,4 +33,30 @@ test bench-noise-empty "no output at all: every figure missing" -body {
     catch {::noble::spice::figures "" $want}
 } -result 1
 
+
+# The transient noise generators under a fixed seed. ngspice's trrandom (Gaussian) follows
+# `setseed N` and `reset`: the same deck gives the same waveform in two processes, another seed
+# another one. ngspice 45's trnoise does not: its Gaussian pool is filled at start-up from a
+# seed of its own (the process id), which setseed does not reach; two processes differ. The
+# noise bench uses trrandom for that reason; this case shows the behaviour it rests on, and
+# fails when a new ngspice changes it.
+proc rng_run {name source seed} {
+    set dir [file join [::noble::env::build tests rng] $name]
+    file delete -force $dir
+    file mkdir $dir
+    ::noble::env::spit [file join $dir r.spice] "* generator under a fixed seed\nInz 0 nz dc 0 $source\nRnz nz 0 1\n.control\nsetseed $seed\nreset\ntran 1n 2u\nlet m = mean(v(nz)^2)\necho noble: m \$&m\n.endc\n.end\n"
+    return [dict get [::noble::spice::figures [::noble::spice::run $dir r.spice] m] m]
+}
+test bench-noise-seed-trrandom "trrandom: one seed, two processes, the same waveform; another seed, another waveform" -body {
+    set a [rng_run a {trrandom(2 1n 0 1 0)} 7]
+    set b [rng_run b {trrandom(2 1n 0 1 0)} 7]
+    set c [rng_run c {trrandom(2 1n 0 1 0)} 8]
+    list [expr {$a == $b}] [expr {$a != $c}]
+} -result {1 1}
+test bench-noise-seed-trnoise "trnoise (ngspice 45): one seed, two processes, two different waveforms" -body {
+    set a [rng_run d {trnoise(1 1n 0 0)} 7]
+    set b [rng_run e {trnoise(1 1n 0 0)} 7]
+    expr {$a != $b}
+} -result 1
+
 cleanupTests

@@ -127,7 +127,7 @@ proc binding_line {phrase} {
     if {$i < 0} { error "no binding row '$phrase' in the specification" }
     return [lindex [split [string range $::spectext $i end] \n] 0]
 }
-test unmet-amp4-vs-spec "amp4's rows carry the specification's kinds and limits (gain error, phase margin, current, common mode, tau, stretch)" -body {
+test unmet-amp4-vs-spec "amp4's rows carry the specification's kinds and limits (gain error, phase margin, current, common mode, offset, noise, tau, noise agreement, stretch)" -body {
     set out {}
     foreach {row phrase kindfix} {
         gain_error "gain error at the end of a 250 ns amplification phase" max
@@ -136,6 +136,7 @@ test unmet-amp4-vs-spec "amp4's rows carry the specification's kinds and limits 
         cm_error "output common-mode error from 1.65 V" absmax
         cm_error_mc "output common-mode error from 1.65 V" absmax
         offset "output-referred offset, 3 sigma" max
+        noise "input-referred integrated noise, differential" max
     } {
         set words [binding_line $phrase]
         lassign [amp_row $row] kind lim
@@ -147,8 +148,12 @@ test unmet-amp4-vs-spec "amp4's rows carry the specification's kinds and limits 
     lappend out [expr {$k eq "max" && [::noble::match::close $l [spec_number [lindex [regexp -inline {Stretch rows: gain error [0-9.]+ %} $spectext] 0]]]}]
     lassign [amp_row gain_error_2v] k l
     lappend out [expr {$k eq "max" && [::noble::match::close $l [spec_number [binding_line "gain error at the end of a 250 ns amplification phase"]]]}]
+    lassign [amp_row noise_agree] k l
+    lappend out [expr {$k eq "absmax" && [::noble::match::close $l [spec_number [lindex [regexp -inline {20 % on integrated noise} $spectext] 0]]]}]
+    lassign [amp_row settling_stretch] k l
+    lappend out [expr {$k eq "max" && [::noble::match::close $l [spec_number [lindex [regexp -inline {[0-9.]+ % settling} $spectext] 0]]]}]
     set out
-} -result {1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
 test unmet-amp4-corners "amp4's corner pairs: typical, slow and fast of cornerMOShv each with typical, slow and fast of cornerCAP" -body {
     set pairs [lsort [lmap {c p} [dict get $amp corners] {list [dict get $p mos] [dict get $p cap]}]]
     set want {}
@@ -162,11 +167,19 @@ test unmet-amp4-request-vs-spec "the amplifier's request carries the specificati
          [::noble::match::close [dict get $r i_max] [spec_number [binding_line "OTA plus CMFB supply current"]]] \
          [::noble::match::close [dict get $r cm_error_max] [spec_number [binding_line "output common-mode error"]]] \
          [::noble::match::close [dict get $r noise_max] [spec_number [binding_line "input-referred integrated noise"]]] \
+         [::noble::match::close [dict get $r offset_max] [spec_number [binding_line "output-referred offset, 3 sigma"]]] \
          [regexp {at 3\.3 V} $spectext] [::noble::match::close [dict get $r vdd] 3.3] \
          [regexp {clocked at 2 MHz} $spectext] [::noble::match::close [dict get $r f_clk] 2e6] \
          [regexp {gain-of-4} $spectext] [::noble::match::close [dict get $r gain] 4] \
          [regexp {common-mode error from 1\.65 V} $spectext] [::noble::match::close [dict get $r vcm] 1.65]
-} -result {1 1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test unmet-fcota-area-vs-spec "the OTA's area row (on the sizing's estimate) carries the specification's stretch limit" -body {
+    set ota [::noble::spec::load [file join $::root_dir blocks fcota fcota.spec]]
+    foreach r [dict get $ota rows] { if {[dict get $r name] eq "area_stretch"} { set row $r } }
+    list [dict get $row kind] [::noble::match::close [dict get $row limit] [spec_number [lindex [regexp -inline {OTA area [0-9.]+ mm²} $spectext] 0]]] \
+         [dict get $row stretch]
+} -result {max 1 1}
 
 # ---- status of a verdict row: met, unmet with the worst figure, not measured ------------
 proc vrow {row view corner value verdict {kind min} {limit 60}} {

@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {amp4_tb-noise: noise of the amplifier, input-referred and differential: .noise on the static circuit of each phase, trnoise in transient} -900 -1100 0 0 0.4 0.4 {}
+T {amp4_tb-noise: noise of the amplifier, input-referred and differential: .noise on the static circuit of each phase, transient noise} -900 -1100 0 0 0.4 0.4 {}
 T {The clock sources take ph: 1 holds the sampling phase (PHI1, PHI1E on), 2 the amplification phase (PHI2 on), 0 clocks them (the control block sets ph} -900 -1060 0 0 0.25 0.25 {}
 T {with alterparam and reset). Sampling phase: the charge that S2 carries off X is integrated on Cq (Vsp/Vsn, Fqp/Fqn in the NOISE block); when S2 opens} -900 -1035 0 0 0.25 0.25 {}
 T {that charge is frozen on X, and q/C1 is its input-referred value. Amplification phase: VOUTP - VOUTN over the gain C1/C2. The runner reads the noble-break} -900 -1010 0 0 0.25 0.25 {}
 T {lines and moves S2 off X onto XPS (XNS) in a copy of amp4 (amp4_brk), with xp xps xn xns appended to xdut. n1_*, n2_*: channel thermal noise (idid and igig) of} -900 -985 0 0 0.25 0.25 {}
-T {each group of devices from .noise; n*_other: the rest of onoise_total (flicker, gate, bulk and well resistances, junctions). trnoise sources (NOISE block) sit} -900 -960 0 0 0.25 0.25 {}
+T {each group of devices from .noise; n*_other: the rest of onoise_total (flicker, gate, bulk and well resistances, junctions). Noise sources (NOISE block) sit} -900 -960 0 0 0.25 0.25 {}
 T {across the channel of each switch (gated by its clock) and each OTA core device, sized from the op sid (the channel noise that .noise splits into idid and igig); tr1, tr2: the} -900 -935 0 0 0.25 0.25 {}
 T {static transients against n1_placed, n2_placed; noise_tr: the rms of VOUTP - VOUTN at the end of each amplification phase of the clocked run, over the gain.} -900 -910 0 0 0.25 0.25 {}
 C {vsource.sym} -600 -880 0 0 {name=Vinp
@@ -113,81 +113,82 @@ Rqn qn 0 1e9 noisy=0
 * CMFB DC through 1e12 H (open at the frequencies of .noise and over a transient): the SC CMFB's steady state
 Ecm cmdrv 0 vol='(v(voutp)+v(voutn))/2 - v(vcm) + v(ibias)'
 Lcm cmdrv xdut.xota.cmfb 1e12
-* the phase (1 sampling, 2 amplification, 0 clocked), Cq, and the trnoise step
+* the phase (1 sampling, 2 amplification, 0 clocked), Cq, and the noise sources' step
 .param ph=1 cq=1p nt=1n
-* trnoise sources: a unit generator into 1 Ohm each, scaled by a_k (set by the control block) into a current across the
+* transient noise: ngspice's trrandom Gaussian generators (trnoise ignores setseed in ngspice 45: its pool is seeded at
+* start-up), one-sided density sqrt(2 nt) each into 1 Ohm, scaled by a_k (set by the control block) into a current across the
 * channel of its device; a switch's source follows its clock (zero when open)
 .param a_ms1pn=0 a_ms1pp=0 a_ms1nn=0 a_ms1np=0 a_ms2pn=0 a_ms2pp=0 a_ms2nn=0 a_ms2np=0 a_ms3pn=0 a_ms3pp=0 a_ms3nn=0 a_ms3np=0 a_m1=0 a_m2=0 a_m3=0 a_m4=0 a_m5=0 a_m6=0 a_m7=0 a_m8=0 a_m9=0 a_m10=0 a_m11=0 a_m12=0
-Inz_ms1pn 0 nz_ms1pn trnoise(1 \{nt\} 0 0)
+Inz_ms1pn 0 nz_ms1pn dc 0 trrandom(2 \{nt\} 0 1 0)
 Rnz_ms1pn nz_ms1pn 0 1 noisy=0
 Bn_ms1pn vinp xdut.pp I = \{a_ms1pn\} * v(nz_ms1pn) * v(phi1)/\{vdd\}
-Inz_ms1pp 0 nz_ms1pp trnoise(1 \{nt\} 0 0)
+Inz_ms1pp 0 nz_ms1pp dc 0 trrandom(2 \{nt\} 0 1 0)
 Rnz_ms1pp nz_ms1pp 0 1 noisy=0
 Bn_ms1pp xdut.pp vinp I = \{a_ms1pp\} * v(nz_ms1pp) * (1 - v(phi1b)/\{vdd\})
-Inz_ms1nn 0 nz_ms1nn trnoise(1 \{nt\} 0 0)
+Inz_ms1nn 0 nz_ms1nn dc 0 trrandom(2 \{nt\} 0 1 0)
 Rnz_ms1nn nz_ms1nn 0 1 noisy=0
 Bn_ms1nn vinn xdut.pn I = \{a_ms1nn\} * v(nz_ms1nn) * v(phi1)/\{vdd\}
-Inz_ms1np 0 nz_ms1np trnoise(1 \{nt\} 0 0)
+Inz_ms1np 0 nz_ms1np dc 0 trrandom(2 \{nt\} 0 1 0)
 Rnz_ms1np nz_ms1np 0 1 noisy=0
 Bn_ms1np xdut.pn vinn I = \{a_ms1np\} * v(nz_ms1np) * (1 - v(phi1b)/\{vdd\})
-Inz_ms2pn 0 nz_ms2pn trnoise(1 \{nt\} 0 0)
+Inz_ms2pn 0 nz_ms2pn dc 0 trrandom(2 \{nt\} 0 1 0)
 Rnz_ms2pn nz_ms2pn 0 1 noisy=0
 Bn_ms2pn xps voutp I = \{a_ms2pn\} * v(nz_ms2pn) * v(phi1e)/\{vdd\}
-Inz_ms2pp 0 nz_ms2pp trnoise(1 \{nt\} 0 0)
+Inz_ms2pp 0 nz_ms2pp dc 0 trrandom(2 \{nt\} 0 1 0)
 Rnz_ms2pp nz_ms2pp 0 1 noisy=0
 Bn_ms2pp voutp xps I = \{a_ms2pp\} * v(nz_ms2pp) * (1 - v(phi1eb)/\{vdd\})
-Inz_ms2nn 0 nz_ms2nn trnoise(1 \{nt\} 0 0)
+Inz_ms2nn 0 nz_ms2nn dc 0 trrandom(2 \{nt\} 0 1 0)
 Rnz_ms2nn nz_ms2nn 0 1 noisy=0
 Bn_ms2nn xns voutn I = \{a_ms2nn\} * v(nz_ms2nn) * v(phi1e)/\{vdd\}
-Inz_ms2np 0 nz_ms2np trnoise(1 \{nt\} 0 0)
+Inz_ms2np 0 nz_ms2np dc 0 trrandom(2 \{nt\} 0 1 0)
 Rnz_ms2np nz_ms2np 0 1 noisy=0
 Bn_ms2np voutn xns I = \{a_ms2np\} * v(nz_ms2np) * (1 - v(phi1eb)/\{vdd\})
-Inz_ms3pn 0 nz_ms3pn trnoise(1 \{nt\} 0 0)
+Inz_ms3pn 0 nz_ms3pn dc 0 trrandom(2 \{nt\} 0 1 0)
 Rnz_ms3pn nz_ms3pn 0 1 noisy=0
 Bn_ms3pn xdut.pp vcm I = \{a_ms3pn\} * v(nz_ms3pn) * v(phi2)/\{vdd\}
-Inz_ms3pp 0 nz_ms3pp trnoise(1 \{nt\} 0 0)
+Inz_ms3pp 0 nz_ms3pp dc 0 trrandom(2 \{nt\} 0 1 0)
 Rnz_ms3pp nz_ms3pp 0 1 noisy=0
 Bn_ms3pp vcm xdut.pp I = \{a_ms3pp\} * v(nz_ms3pp) * (1 - v(phi2b)/\{vdd\})
-Inz_ms3nn 0 nz_ms3nn trnoise(1 \{nt\} 0 0)
+Inz_ms3nn 0 nz_ms3nn dc 0 trrandom(2 \{nt\} 0 1 0)
 Rnz_ms3nn nz_ms3nn 0 1 noisy=0
 Bn_ms3nn xdut.pn vcm I = \{a_ms3nn\} * v(nz_ms3nn) * v(phi2)/\{vdd\}
-Inz_ms3np 0 nz_ms3np trnoise(1 \{nt\} 0 0)
+Inz_ms3np 0 nz_ms3np dc 0 trrandom(2 \{nt\} 0 1 0)
 Rnz_ms3np nz_ms3np 0 1 noisy=0
 Bn_ms3np vcm xdut.pn I = \{a_ms3np\} * v(nz_ms3np) * (1 - v(phi2b)/\{vdd\})
-Inz_m1 0 nz_m1 trnoise(1 \{nt\} 0 0)
+Inz_m1 0 nz_m1 dc 0 trrandom(2 \{nt\} 0 1 0)
 Rnz_m1 nz_m1 0 1 noisy=0
 Bn_m1 xdut.xota.fn xdut.xota.nt I = \{a_m1\} * v(nz_m1)
-Inz_m2 0 nz_m2 trnoise(1 \{nt\} 0 0)
+Inz_m2 0 nz_m2 dc 0 trrandom(2 \{nt\} 0 1 0)
 Rnz_m2 nz_m2 0 1 noisy=0
 Bn_m2 xdut.xota.fp xdut.xota.nt I = \{a_m2\} * v(nz_m2)
-Inz_m3 0 nz_m3 trnoise(1 \{nt\} 0 0)
+Inz_m3 0 nz_m3 dc 0 trrandom(2 \{nt\} 0 1 0)
 Rnz_m3 nz_m3 0 1 noisy=0
 Bn_m3 xdut.xota.fn vdd I = \{a_m3\} * v(nz_m3)
-Inz_m4 0 nz_m4 trnoise(1 \{nt\} 0 0)
+Inz_m4 0 nz_m4 dc 0 trrandom(2 \{nt\} 0 1 0)
 Rnz_m4 nz_m4 0 1 noisy=0
 Bn_m4 xdut.xota.fp vdd I = \{a_m4\} * v(nz_m4)
-Inz_m5 0 nz_m5 trnoise(1 \{nt\} 0 0)
+Inz_m5 0 nz_m5 dc 0 trrandom(2 \{nt\} 0 1 0)
 Rnz_m5 nz_m5 0 1 noisy=0
 Bn_m5 voutn xdut.xota.fn I = \{a_m5\} * v(nz_m5)
-Inz_m6 0 nz_m6 trnoise(1 \{nt\} 0 0)
+Inz_m6 0 nz_m6 dc 0 trrandom(2 \{nt\} 0 1 0)
 Rnz_m6 nz_m6 0 1 noisy=0
 Bn_m6 voutp xdut.xota.fp I = \{a_m6\} * v(nz_m6)
-Inz_m7 0 nz_m7 trnoise(1 \{nt\} 0 0)
+Inz_m7 0 nz_m7 dc 0 trrandom(2 \{nt\} 0 1 0)
 Rnz_m7 nz_m7 0 1 noisy=0
 Bn_m7 voutn xdut.xota.sn I = \{a_m7\} * v(nz_m7)
-Inz_m8 0 nz_m8 trnoise(1 \{nt\} 0 0)
+Inz_m8 0 nz_m8 dc 0 trrandom(2 \{nt\} 0 1 0)
 Rnz_m8 nz_m8 0 1 noisy=0
 Bn_m8 voutp xdut.xota.sp I = \{a_m8\} * v(nz_m8)
-Inz_m9 0 nz_m9 trnoise(1 \{nt\} 0 0)
+Inz_m9 0 nz_m9 dc 0 trrandom(2 \{nt\} 0 1 0)
 Rnz_m9 nz_m9 0 1 noisy=0
 Bn_m9 xdut.xota.sn 0 I = \{a_m9\} * v(nz_m9)
-Inz_m10 0 nz_m10 trnoise(1 \{nt\} 0 0)
+Inz_m10 0 nz_m10 dc 0 trrandom(2 \{nt\} 0 1 0)
 Rnz_m10 nz_m10 0 1 noisy=0
 Bn_m10 xdut.xota.sp 0 I = \{a_m10\} * v(nz_m10)
-Inz_m11 0 nz_m11 trnoise(1 \{nt\} 0 0)
+Inz_m11 0 nz_m11 dc 0 trrandom(2 \{nt\} 0 1 0)
 Rnz_m11 nz_m11 0 1 noisy=0
 Bn_m11 xdut.xota.sn 0 I = \{a_m11\} * v(nz_m11)
-Inz_m12 0 nz_m12 trnoise(1 \{nt\} 0 0)
+Inz_m12 0 nz_m12 dc 0 trrandom(2 \{nt\} 0 1 0)
 Rnz_m12 nz_m12 0 1 noisy=0
 Bn_m12 xdut.xota.sp 0 I = \{a_m12\} * v(nz_m12)"}
 C {devices/code_shown.sym} 2600 -900 0 0 {name=NGSPICE only_toplevel=true
@@ -650,7 +651,7 @@ let a_ms3np = sqrt($sid_ms3np / (2 * tb_nt))
 alterparam a_ms3np = $&a_ms3np
 let n_ac = sqrt($n1_all^2 + $n2_all^2)
 echo noble: noise_ac $&n_ac
-* ---- phase 1 static, trnoise sources on: variance against the .noise of the placed sources
+* ---- phase 1 static, the noise sources on: variance against the .noise of the placed sources
 alterparam ph=1
 reset
 setseed 101
@@ -663,7 +664,7 @@ let d = (v(qp)-v(qn)) * tb_cq/$c1v
 let dm = d - mean(d)
 let trn = sqrt(mean(dm*dm))
 echo noble: tr1 $&trn
-* ---- phase 2 static, trnoise sources on: variance against the .noise of the placed sources
+* ---- phase 2 static, the noise sources on: variance against the .noise of the placed sources
 alterparam ph=2
 reset
 setseed 102
@@ -676,7 +677,7 @@ let d = (v(voutp)-v(voutn)) * $c2v/$c1v
 let dm = d - mean(d)
 let trn = sqrt(mean(dm*dm))
 echo noble: tr2 $&trn
-* ---- clocked, trnoise sources on: the differential output at the end of each amplification phase
+* ---- clocked, the noise sources on: the differential output at the end of each amplification phase
 alterparam ph=0
 reset
 setseed 103

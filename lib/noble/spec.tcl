@@ -344,7 +344,7 @@ proc ::noble::spec::derive {spec figure corner measured predicted} {
             return [expr {($p - $m) / $m}]
         }
         tr_err {
-            # Each phase's static transient with the trnoise sources against .noise of the same
+            # Each phase's static transient with the noise sources against .noise of the same
             # sources: the larger relative error in magnitude of the two phases.
             set e {}
             foreach k {1 2} {

@@ -178,7 +178,7 @@ common-mode error, tau within 25 % of the prediction, the feedback factor within
 prediction (the project's tolerance: the input pair's Cin is 5 to 10 % of C1 + C2 + Cin), the
 stretch rows 0.2 % and 0.01 % settling (printed, gating nothing), the noise (150 µV, the
 clocked transient), the tool's noise within 20 % of `.noise` (the specification's), each
-phase's trnoise sources within 20 % of `.noise` of the same devices (the project's), and per
+phase's transient noise sources within 20 % of `.noise` of the same devices (the project's), and per
 Monte Carlo set the output offset (|mean| + 3 sigma, 5 mV), the common-mode error of every run
 (30 mV) and the tool's offset sigma within 45 % of the set's sample sigma (the project's: the
 95 % interval of a 20-run sigma spans -24 % to +46 % of it). The figures' independent checks:
@@ -232,29 +232,35 @@ tt_typ from 1 Hz, before that cancellation).
   `igig` entries summed (the kit's PSP model reports its channel thermal noise split in two;
   the operating point's `sid` is the whole: on the input device idid came to 0.74 sid and igig
   to 0.30 sid);
-- trnoise current sources, one across the channel of each switch (gated by its clock: zero when
-  open) and of each OTA core device, each a unit generator into 1 Ω scaled by a parameter set
-  from the operating point's `sid` (one-sided density NA sqrt(2 NT), NT = 1 ns); each phase's
-  static transient (5 µs, 20 µs in the long form) against `.noise` of the same devices
-  (`trnoise_check`, the project's tolerance 20 %: about three standard deviations of the rms
-  of a 5 µs record whose correlation time is some 20 to 50 ns);
+- transient noise current sources, one across the channel of each switch (gated by its clock:
+  zero when open) and of each OTA core device, each a unit Gaussian generator into 1 Ω scaled
+  by a parameter set from the operating point's `sid` (one-sided density sqrt(2 NT), NT = 1 ns);
+  each phase's static transient (5 µs, 20 µs in the long form) against `.noise` of the same
+  devices (`trnoise_check`, the project's tolerance 20 %: about three standard deviations of
+  the rms of a 5 µs record whose correlation time is some 20 to 50 ns). The generators are
+  ngspice's `trrandom` sources, not the `trnoise` sources the specification names: ngspice 45
+  fills trnoise's Gaussian pool once at start-up from a seed of its own (the process id), which
+  `setseed` does not reach, so the same deck gave a different noise_tr in each run (95 to
+  117 µV at tt_typ in four runs); `trrandom` follows `setseed` (`tests/bench_noise.test` shows
+  both) and has the same one-sided density, sigma sqrt(2 TS) (through an RC filter of 100 ns:
+  5.14e-3 V² against 5.0e-3 expected; trnoise 4.89e-3);
 - the clocked amplifier with those sources, 31 periods (125 in the long form, `make
   bench-long`), fixed seeds: the rms of VOUTP - VOUTN at the end of each amplification phase
   over the gain is the row's figure (`noise`, 150 µV). Its 31 samples give it a standard
   deviation of about 13 %: its agreement with `.noise` of the two phases is held at 40 %.
 
-Figures of a run of `noble-settle bench amp4 --view pre` on the working tree of b88728a
-(2026-12-17), input-referred, differential, µV rms:
+Figures of RUNREF, input-referred, differential, µV rms:
 
 | pair | tool | .noise (n1, n2) | clocked transient |
 |---|---|---|---|
-| tt_typ | 108 | 108 (88.9, 61.1) | 106 |
-| ss_wcs | 102 | 104 (83.1, 62.7) | 94 |
-| ff_bcs | 114 | 114 (95.6, 61.4) | 107 |
+| tt_typ | 108 | 108 (88.9, 61.1) | 101 |
+| ss_wcs | 102 | 104 (83.1, 62.7) | 96 |
+| ff_bcs | 114 | 114 (95.6, 61.4) | 108 |
 
-(all nine pairs: the tool within 2 % of `.noise`, the transient between 93 and 130 µV.) The
-sampling phase's terms at tt_typ: S1 32 µV, S2 49 µV, the OTA 67 µV; the amplification
-phase's: S3 22 µV, the OTA 57 µV.
+(all nine pairs: the tool within 2 % of `.noise`, the transient between 96 and 108 µV; every
+pair runs the same seeds, so the transient's sampling error is alike at each pair: 6 % under
+`.noise` here.) The sampling phase's terms at tt_typ: S1 32 µV, S2 49 µV, the OTA 67 µV; the
+amplification phase's: S3 22 µV, the OTA 57 µV.
 
 The settling bench (`amp4_tb-settle`: one long amplification phase after a 1 V differential
 step) gives the dynamic error left where a regular phase ends, 0.7e-4 to 2.5e-4 over the nine
