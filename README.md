@@ -249,7 +249,8 @@ tt_typ from 1 Hz, before that cancellation).
   over the gain is the row's figure (`noise`, 150 µV). Its 31 samples give it a standard
   deviation of about 13 %: its agreement with `.noise` of the two phases is held at 40 %.
 
-Figures of RUNREF, input-referred, differential, µV rms:
+Figures of `bash .ci/run` on a clean clone of 2127d28 (2026-12-17, 2 cores, empty HOME; the
+reports in `blocks/amp4/reports/` come from the same run), input-referred, differential, µV rms:
 
 | pair | tool | .noise (n1, n2) | clocked transient |
 |---|---|---|---|
@@ -277,8 +278,9 @@ steps a clock period, the noise bench's transients four times as long, the Monte
 seeds) runs behind a make target; CI runs the short form.
 
 Sizing benchmark: `noble-settle size requests/amp4.req` (one process, one core; it prints its
-wall time as its last figure line) took 28.3 s in `bash .ci/run` on a clean clone of 485e9c4
-(2026-12-17, 2 cores with `taskset -c 0,1`, while the other tests of the run waited); its scan
+wall time as its last figure line) took 42.5 s in `bash .ci/run` on a clean clone of 2127d28
+(2026-12-17, 2 cores with `taskset -c 0,1`, while the other tests of the run waited; 28.3 s in
+the run of 485e9c4, before the offset model added a length sensitivity per role); its scan
 sizes 416 points in the first stage and 32 in the second.
 
 ## Gates
@@ -305,7 +307,7 @@ sizes 416 points in the first stage and 32 in the second.
   alone, each side and each term, a figure removed, a garbled file. The same patch run
   again against the noise agreement passes it at every pair (printed by the test): the noise
   model takes Cin from the figure the patch leaves, and Cin dropped from the noise model too
-  moved the predicted noise by -10 % at tt_typ (a run of the model on the design of b88728a),
+  moved the predicted noise by -10 % at tt_typ (the model run on the design of 2127d28 with Cp = Cx),
   inside the 20 % agreement; the feedback factor's 2 % agreement is the one that sees Cin.
 - Planted faults on copies of the signed-off layout (`tests/flow_30_faults.test`): a spacing
   cut (DRC), a VOUT–X short and an open X via (LVS and the spec check), the tail device at half

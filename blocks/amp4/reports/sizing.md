@@ -1,6 +1,6 @@
 # amp4: sizing
 
-Made by `bash .ci/run` on a clean clone of 8135fc0 (2026-12-17, 2 cores with `taskset -c 0,1`, empty HOME; 803 passed, 0 failed, make test 2047 s), at commit 8135fc0; gathered by `noble-settle report amp4`.
+Made by `bash .ci/run` on a clean clone of 2127d28 (2026-12-17, 2 cores with `taskset -c 0,1`, empty HOME; 806 passed, 0 failed, make test 1873 s), at commit 2127d28; gathered by `noble-settle report amp4`.
 
 
 Made by `noble-settle size amp4.req` from the gm/ID tables of grid `short`.

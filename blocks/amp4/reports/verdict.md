@@ -1,6 +1,6 @@
 # amp4: pre-layout verdict (no layout yet)
 
-Made by `bash .ci/run` on a clean clone of 8135fc0 (2026-12-17, 2 cores with `taskset -c 0,1`, empty HOME; 803 passed, 0 failed, make test 2047 s), at commit 8135fc0; gathered by `noble-settle report amp4`.
+Made by `bash .ci/run` on a clean clone of 2127d28 (2026-12-17, 2 cores with `taskset -c 0,1`, empty HOME; 806 passed, 0 failed, make test 1873 s), at commit 2127d28; gathered by `noble-settle report amp4`.
 
 ## verdict.txt
 
@@ -75,15 +75,15 @@ offset                 pre  ff_mc  offset     0.002691                   max 5e-
 cm_error_mc            pre  tt_mc  cm_err_mc  0.02015                    absmax 30e-3 pass     
 cm_error_mc            pre  ss_mc  cm_err_mc  0.01832                    absmax 30e-3 pass     
 cm_error_mc            pre  ff_mc  cm_err_mc  0.02235                    absmax 30e-3 pass     
-noise                  pre  tt_typ noise_tr   9.533e-05                  max 150e-6 pass     
-noise                  pre  tt_wcs noise_tr   9.995e-05                  max 150e-6 pass     
-noise                  pre  tt_bcs noise_tr   0.0001225                  max 150e-6 pass     
-noise                  pre  ss_typ noise_tr   0.0001036                  max 150e-6 pass     
-noise                  pre  ss_wcs noise_tr   9.593e-05                  max 150e-6 pass     
-noise                  pre  ss_bcs noise_tr   0.0001285                  max 150e-6 pass     
-noise                  pre  ff_typ noise_tr   0.0001056                  max 150e-6 pass     
-noise                  pre  ff_wcs noise_tr   0.0001022                  max 150e-6 pass     
-noise                  pre  ff_bcs noise_tr   9.912e-05                  max 150e-6 pass     
+noise                  pre  tt_typ noise_tr   0.0001013                  max 150e-6 pass     
+noise                  pre  tt_wcs noise_tr   9.649e-05                  max 150e-6 pass     
+noise                  pre  tt_bcs noise_tr   0.0001073                  max 150e-6 pass     
+noise                  pre  ss_typ noise_tr   0.0001008                  max 150e-6 pass     
+noise                  pre  ss_wcs noise_tr   9.633e-05                  max 150e-6 pass     
+noise                  pre  ss_bcs noise_tr   0.0001063                  max 150e-6 pass     
+noise                  pre  ff_typ noise_tr   0.0001022                  max 150e-6 pass     
+noise                  pre  ff_wcs noise_tr   9.701e-05                  max 150e-6 pass     
+noise                  pre  ff_bcs noise_tr   0.0001084                  max 150e-6 pass     
 noise_agree            pre  tt_typ noise_err  -0.002021                  absmax 0.20 pass     
 noise_agree            pre  tt_wcs noise_err  -0.002679                  absmax 0.20 pass     
 noise_agree            pre  tt_bcs noise_err  -0.00132                   absmax 0.20 pass     
@@ -93,15 +93,15 @@ noise_agree            pre  ss_bcs noise_err  -0.017                     absmax 
 noise_agree            pre  ff_typ noise_err  0.004072                   absmax 0.20 pass     
 noise_agree            pre  ff_wcs noise_err  0.003605                   absmax 0.20 pass     
 noise_agree            pre  ff_bcs noise_err  0.004551                   absmax 0.20 pass     
-trnoise_check          pre  tt_typ tr_err     -0.05828                   absmax 0.20 pass     
-trnoise_check          pre  tt_wcs tr_err     -0.07923                   absmax 0.20 pass     
-trnoise_check          pre  tt_bcs tr_err     -0.06554                   absmax 0.20 pass     
-trnoise_check          pre  ss_typ tr_err     0.01527                    absmax 0.20 pass     
-trnoise_check          pre  ss_wcs tr_err     -0.03063                   absmax 0.20 pass     
-trnoise_check          pre  ss_bcs tr_err     -0.05825                   absmax 0.20 pass     
-trnoise_check          pre  ff_typ tr_err     -0.04452                   absmax 0.20 pass     
-trnoise_check          pre  ff_wcs tr_err     0.06074                    absmax 0.20 pass     
-trnoise_check          pre  ff_bcs tr_err     -0.05302                   absmax 0.20 pass     
+trnoise_check          pre  tt_typ tr_err     0.04241                    absmax 0.20 pass     
+trnoise_check          pre  tt_wcs tr_err     0.04256                    absmax 0.20 pass     
+trnoise_check          pre  tt_bcs tr_err     0.04199                    absmax 0.20 pass     
+trnoise_check          pre  ss_typ tr_err     0.04388                    absmax 0.20 pass     
+trnoise_check          pre  ss_wcs tr_err     0.04376                    absmax 0.20 pass     
+trnoise_check          pre  ss_bcs tr_err     0.04375                    absmax 0.20 pass     
+trnoise_check          pre  ff_typ tr_err     0.04068                    absmax 0.20 pass     
+trnoise_check          pre  ff_wcs tr_err     0.04105                    absmax 0.20 pass     
+trnoise_check          pre  ff_bcs tr_err     0.04002                    absmax 0.20 pass     
 offset_model           pre  tt_mc  offset_model_err 0.3137                     absmax 0.45 pass     
 offset_model           pre  ss_mc  offset_model_err 0.3197                     absmax 0.45 pass     
 offset_model           pre  ff_mc  offset_model_err 0.3073                     absmax 0.45 pass     
@@ -168,15 +168,15 @@ agree:cm_err~cm_zero   pre  ss_bcs cm_err     0.008506 vs 0.008072       abs 0.0
 agree:cm_err~cm_zero   pre  ff_typ cm_err     0.00922 vs 0.009021        abs 0.005 pass     
 agree:cm_err~cm_zero   pre  ff_wcs cm_err     0.008433 vs 0.008258       abs 0.005 pass     
 agree:cm_err~cm_zero   pre  ff_bcs cm_err     0.01017 vs 0.009959        abs 0.005 pass     
-agree:noise_tr~noise_ac pre  tt_typ noise_tr   9.533e-05 vs 0.0001079     rel 0.40 pass     
-agree:noise_tr~noise_ac pre  tt_wcs noise_tr   9.995e-05 vs 0.000103      rel 0.40 pass     
-agree:noise_tr~noise_ac pre  tt_bcs noise_tr   0.0001225 vs 0.0001136     rel 0.40 pass     
-agree:noise_tr~noise_ac pre  ss_typ noise_tr   0.0001036 vs 0.000109      rel 0.40 pass     
-agree:noise_tr~noise_ac pre  ss_wcs noise_tr   9.593e-05 vs 0.0001041     rel 0.40 pass     
-agree:noise_tr~noise_ac pre  ss_bcs noise_tr   0.0001285 vs 0.0001147     rel 0.40 pass     
-agree:noise_tr~noise_ac pre  ff_typ noise_tr   0.0001056 vs 0.0001078     rel 0.40 pass     
-agree:noise_tr~noise_ac pre  ff_wcs noise_tr   0.0001022 vs 0.0001029     rel 0.40 pass     
-agree:noise_tr~noise_ac pre  ff_bcs noise_tr   9.912e-05 vs 0.0001136     rel 0.40 pass     
+agree:noise_tr~noise_ac pre  tt_typ noise_tr   0.0001013 vs 0.0001079     rel 0.40 pass     
+agree:noise_tr~noise_ac pre  tt_wcs noise_tr   9.649e-05 vs 0.000103      rel 0.40 pass     
+agree:noise_tr~noise_ac pre  tt_bcs noise_tr   0.0001073 vs 0.0001136     rel 0.40 pass     
+agree:noise_tr~noise_ac pre  ss_typ noise_tr   0.0001008 vs 0.000109      rel 0.40 pass     
+agree:noise_tr~noise_ac pre  ss_wcs noise_tr   9.633e-05 vs 0.0001041     rel 0.40 pass     
+agree:noise_tr~noise_ac pre  ss_bcs noise_tr   0.0001063 vs 0.0001147     rel 0.40 pass     
+agree:noise_tr~noise_ac pre  ff_typ noise_tr   0.0001022 vs 0.0001078     rel 0.40 pass     
+agree:noise_tr~noise_ac pre  ff_wcs noise_tr   9.701e-05 vs 0.0001029     rel 0.40 pass     
+agree:noise_tr~noise_ac pre  ff_bcs noise_tr   0.0001084 vs 0.0001136     rel 0.40 pass     
 agree:n1~pred.n1       pre  tt_typ n1         8.889e-05 vs 8.858e-05     rel 0.20 pass     
 agree:n1~pred.n1       pre  tt_wcs n1         8.4e-05 vs 8.373e-05       rel 0.20 pass     
 agree:n1~pred.n1       pre  tt_bcs n1         9.469e-05 vs 9.435e-05     rel 0.20 pass     
@@ -254,11 +254,11 @@ agree:cm_out~cm_prev   pre  ff_mc  cm_out     0.007124 vs 0.007108       abs 0.1
 | n2_placed | 6.114e-05 | 5.961e-05 | 6.282e-05 | 6.432e-05 | 6.27e-05 | 6.611e-05 | 5.982e-05 | 5.835e-05 | 6.145e-05 |
 | n2_other | 2.288e-05 | 2.244e-05 | 2.339e-05 | 2.553e-05 | 2.504e-05 | 2.61e-05 | 2.167e-05 | 2.126e-05 | 2.215e-05 |
 | noise_ac | 0.0001079 | 0.000103 | 0.0001136 | 0.000109 | 0.0001041 | 0.0001147 | 0.0001078 | 0.0001029 | 0.0001136 |
-| tr1 | 9.224e-05 | 8.18e-05 | 9.366e-05 | 8.909e-05 | 8.037e-05 | 9.203e-05 | 8.833e-05 | 8.762e-05 | 9.517e-05 |
-| tr2 | 5.757e-05 | 5.489e-05 | 5.87e-05 | 6.379e-05 | 6.135e-05 | 6.226e-05 | 5.716e-05 | 6.189e-05 | 5.819e-05 |
-| noise_tr | 9.533e-05 | 9.995e-05 | 0.0001225 | 0.0001036 | 9.593e-05 | 0.0001285 | 0.0001056 | 0.0001022 | 9.912e-05 |
+| tr1 | 9.243e-05 | 8.735e-05 | 9.844e-05 | 9.16e-05 | 8.654e-05 | 9.758e-05 | 9.311e-05 | 8.802e-05 | 9.914e-05 |
+| tr2 | 6.007e-05 | 5.853e-05 | 6.178e-05 | 6.408e-05 | 6.244e-05 | 6.593e-05 | 5.864e-05 | 5.715e-05 | 6.033e-05 |
+| noise_tr | 0.0001013 | 9.649e-05 | 0.0001073 | 0.0001008 | 9.633e-05 | 0.0001063 | 0.0001022 | 9.701e-05 | 0.0001084 |
 | noise_n | 31 | 31 | 31 | 31 | 31 | 31 | 31 | 31 | 31 |
-| vos_tr | -1.332e-05 | 0.0001144 | -6.185e-05 | -3.188e-05 | 0.0001303 | 2.727e-05 | -6.236e-05 | -8.886e-05 | 2.433e-05 |
+| vos_tr | 4.233e-05 | 3.964e-05 | 4.642e-05 | 3.909e-05 | 3.729e-05 | 4.217e-05 | 4.616e-05 | 4.272e-05 | 5.116e-05 |
 | settle_err | 0.0001302 | 0.0001761 | 9.614e-05 | 0.0001836 | 0.000252 | 0.000133 | 9.363e-05 | 0.0001244 | 7.06e-05 |
 | vod_step | 0.9986 | 0.9986 | 0.9985 | 0.9985 | 0.9986 | 0.9985 | 0.9986 | 0.9986 | 0.9985 |
 | idd | 0.0001019 | 0.0001019 | 0.0001019 | 0.0001013 | 0.0001013 | 0.0001013 | 0.0001026 | 0.0001026 | 0.0001026 |
