@@ -14,6 +14,13 @@ test noise-c-1 {complex solve of a 2x2 system} -body {
     list {*}[lmap v [concat $x $y] {format %.9f $v}]
 } -result {1.000000000 0.000000000 1.000000000 0.000000000}
 
+test noise-c-many {two right-hand sides, one elimination: each solution as a single solve gives it} -body {
+    set y {{{1 1} {2 0}} {{1 0} {0 -1}}}
+    lassign [::noble::noise::csolve_many $y {{{3 1} {1 -1}} {{2 0} {0 1}}}] a b
+    list [lmap v [concat {*}$a] {format %.9f $v}] \
+         [expr {[lmap v [concat {*}$b] {format %.9f $v}] eq [lmap v [concat {*}[::noble::noise::csolve $y {{2 0} {0 1}}]] {format %.9f $v}]}]
+} -result {{1.000000000 0.000000000 1.000000000 0.000000000} 1}
+
 test noise-c-2 {a singular matrix is an error} -body {
     ::noble::noise::csolve {{{1 0} {2 0}} {{2 0} {4 0}}} {{1 0} {2 0}}
 } -returnCodes error -match glob -result {*singular*}

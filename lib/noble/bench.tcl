@@ -576,22 +576,32 @@ proc ::noble::bench::set_rows {spec done mc_benches required form} {
                 if {$k ne "vos_out"} { lappend rows [list $set $k $v] }
             }
         }
-        set n [llength $offs]
-        set sig [::noble::pick::sigma $offs]
-        lassign [::noble::stats::sigma_interval $sig $n] lo hi
-        set cw [::noble::pick::worst_magnitude $cms]
-        set st [dict create mean [::noble::pick::mean $offs] sigma $sig sigma_lo $lo sigma_hi $hi \
-            three_sigma [expr {3.0 * $sig}] mean_3sigma [::noble::pick::mean_3sigma $offs] n $n inj $inj \
-            cm_worst $cw cm_worst_seed [lindex $seeds [lsearch -exact $cms $cw]] \
-            pred_err [::noble::pick::greatest $errs] form $form]
+        set st [dict merge [mc_stats $offs $errs $cms $seeds] [dict create inj $inj form $form]]
         dict set stats $set $st
-        lappend rows [list $set offset_mean [dict get $st mean]] [list $set offset_sigma $sig] \
+        lappend rows [list $set offset_mean [dict get $st mean]] [list $set offset_sigma [dict get $st sigma]] \
             [list $set offset_3sigma [dict get $st three_sigma]] [list $set offset_m3s [dict get $st mean_3sigma]] \
-            [list $set offset_sigma_lo $lo] [list $set offset_sigma_hi $hi] \
+            [list $set offset_sigma_lo [dict get $st sigma_lo]] [list $set offset_sigma_hi [dict get $st sigma_hi]] \
             [list $set offset_pred_err [dict get $st pred_err]] \
-            [list $set cm_worst $cw] [list $set cm_worst_seed [dict get $st cm_worst_seed]]
+            [list $set cm_worst [dict get $st cm_worst]] [list $set cm_worst_seed [dict get $st cm_worst_seed]]
     }
     return [dict create rows $rows mc $stats]
+}
+
+# Statistics of one Monte Carlo set from its runs (lists in run order): OFFS the offsets, ERRS
+# each run's |offset - offset_pred|, CMS the common modes, SEEDS the seeds. Returns a dict: n,
+# mean, sigma (n - 1), sigma_lo, sigma_hi (95 % interval), three_sigma, mean_3sigma, cm_worst
+# (the greatest magnitude, with its sign) and cm_worst_seed, pred_err (the largest error) and
+# pred_err_seed. The one place both the collected rows and the summary take them from.
+proc ::noble::bench::mc_stats {offs errs cms seeds} {
+    set n [llength $offs]
+    set sig [::noble::pick::sigma $offs]
+    lassign [::noble::stats::sigma_interval $sig $n] lo hi
+    set cw [::noble::pick::worst_magnitude $cms]
+    set ew [::noble::pick::greatest $errs]
+    return [dict create n $n mean [::noble::pick::mean $offs] sigma $sig sigma_lo $lo sigma_hi $hi \
+        three_sigma [expr {3.0 * $sig}] mean_3sigma [::noble::pick::mean_3sigma $offs] \
+        cm_worst $cw cm_worst_seed [lindex $seeds [lsearch -exact $cms $cw]] \
+        pred_err $ew pred_err_seed [lindex $seeds [lsearch -exact $errs $ew]]]
 }
 
 # Figures of one run: dict for analysis A at corner C (seed "" for corner runs).
@@ -719,26 +729,18 @@ proc ::noble::bench::mc_summary {spec rows} {
     dict for {set def} [dict get $spec mc sets] {
         if {[catch {
             set v [::noble::spec::values $rows $set offset]
-            set cms [::noble::spec::values $rows $set cm_out]
-            set seeds [::noble::spec::values $rows $set offset_seed]
-            set n [llength $v]
-            set mean [::noble::pick::mean $v]
-            set sig [::noble::pick::sigma $v]
-            lassign [::noble::stats::sigma_interval $sig $n] lo hi
-            set cw [::noble::pick::worst_magnitude $cms]
-            set cs [lindex $seeds [lsearch -exact $cms $cw]]
             set errs [lmap o $v p [::noble::spec::values $rows $set offset_pred] {expr {abs($o - $p)}}]
-            set ew [::noble::pick::greatest $errs]
-            set es [lindex $seeds [lsearch -exact $errs $ew]]
+            set st [mc_stats $v $errs [::noble::spec::values $rows $set cm_out] [::noble::spec::values $rows $set offset_seed]]
             set long [::noble::spec::value $rows $set mc_long]
         } msg]} {
             lappend out "Monte Carlo $set: no figures ($msg)"
             continue
         }
+        dict with st {}
         lappend out [format "Monte Carlo %s (%d runs, %s form; %s with %s, nominal %s): offset mean %s, sigma %s (95 %% interval %s .. %s), 3 sigma %s, |mean| + 3 sigma %s; worst cm %s at seed %s (run %s-%s); offset against offset_pred: largest miss %s at seed %s" \
             $set $n [expr {$long ? "long" : "short"}] [dict get $def mos] [dict get $def cap] [dict get $def nominal] \
-            [_mv $mean] [_mv $sig] [_mv $lo] [_mv $hi] [_mv [expr {3.0 * $sig}]] [_mv [expr {abs($mean) + 3.0 * $sig}]] \
-            [_mv $cw] $cs $set $cs [_mv $ew] $es]
+            [_mv $mean] [_mv $sigma] [_mv $sigma_lo] [_mv $sigma_hi] [_mv $three_sigma] [_mv $mean_3sigma] \
+            [_mv $cm_worst] $cm_worst_seed $set $cm_worst_seed [_mv $pred_err] $pred_err_seed]
     }
     return $out
 }

@@ -49,11 +49,18 @@ proc ::noble::noise::cdiv {a b} {
 }
 proc ::noble::noise::cabs2 {a} { return [expr {[lindex $a 0] ** 2 + [lindex $a 1] ** 2}] }
 
-# Solve the complex linear system Y v = i (Y a list of rows, each a list of complex numbers)
-# by Gaussian elimination with partial pivoting. Returns v.
-proc ::noble::noise::csolve {y i} {
+# Solve the complex linear systems Y v = i for each right-hand side i of RHS (Y a list of rows,
+# each a list of complex numbers) by one Gaussian elimination with partial pivoting. Returns
+# the list of solutions v, one per right-hand side.
+proc ::noble::noise::csolve_many {y rhs} {
     set n [llength $y]
-    for {set r 0} {$r < $n} {incr r} { lset y $r [concat [lindex $y $r] [list [lindex $i $r]]] }
+    set m [llength $rhs]
+    for {set r 0} {$r < $n} {incr r} {
+        set row [lindex $y $r]
+        foreach i $rhs { lappend row [lindex $i $r] }
+        lset y $r $row
+    }
+    set w [expr {$n + $m}]
     for {set c 0} {$c < $n} {incr c} {
         set p $c
         for {set r [expr {$c + 1}]} {$r < $n} {incr r} {
@@ -67,19 +74,26 @@ proc ::noble::noise::csolve {y i} {
         }
         for {set r [expr {$c + 1}]} {$r < $n} {incr r} {
             set f [cdiv [lindex $y $r $c] [lindex $y $c $c]]
-            for {set k $c} {$k <= $n} {incr k} {
+            for {set k $c} {$k < $w} {incr k} {
                 lset y $r $k [csub [lindex $y $r $k] [cmul $f [lindex $y $c $k]]]
             }
         }
     }
-    set v [lrepeat $n {0 0}]
-    for {set r [expr {$n - 1}]} {$r >= 0} {incr r -1} {
-        set s [lindex $y $r $n]
-        for {set k [expr {$r + 1}]} {$k < $n} {incr k} { set s [csub $s [cmul [lindex $y $r $k] [lindex $v $k]]] }
-        lset v $r [cdiv $s [lindex $y $r $r]]
+    set out {}
+    for {set j 0} {$j < $m} {incr j} {
+        set v [lrepeat $n {0 0}]
+        for {set r [expr {$n - 1}]} {$r >= 0} {incr r -1} {
+            set s [lindex $y $r [expr {$n + $j}]]
+            for {set k [expr {$r + 1}]} {$k < $n} {incr k} { set s [csub $s [cmul [lindex $y $r $k] [lindex $v $k]]] }
+            lset v $r [cdiv $s [lindex $y $r $r]]
+        }
+        lappend out $v
     }
-    return $v
+    return $out
 }
+
+# One right-hand side: the solution v of Y v = i.
+proc ::noble::noise::csolve {y i} { return [lindex [csolve_many $y [list $i]] 0] }
 
 # ---------------------------------------------------------------- the two phase circuits
 
@@ -159,10 +173,11 @@ proc ::noble::noise::phase {p phase} {
         set f [expr {$f_lo * exp($j * $dl)}]
         set y [y_phase$phase $p [expr {$pi2 * $f}]]
         set wt [expr {($j == 0 || $j == $n) ? 0.5 * $dl * $f : $dl * $f}]
-        dict for {k s} $src {
-            lassign $s dens inj
-            set h [out_of $p $phase [csolve $y $inj]]
-            dict set var $k [expr {[dict get $var $k] + $wt * $dens * [cabs2 $h]}]
+        # One elimination per frequency for every source's injection.
+        set sols [csolve_many $y [lmap {k s} $src {lindex $s 1}]]
+        foreach {k s} $src v $sols {
+            set h [out_of $p $phase $v]
+            dict set var $k [expr {[dict get $var $k] + $wt * [lindex $s 0] * [cabs2 $h]}]
         }
     }
     return $var

@@ -250,10 +250,12 @@ proc ::noble::spec::values {figs corner figure} {
     return $out
 }
 
-# (predicted - measured) / measured of a positive figure NAME at CORNER.
-proc ::noble::spec::rel_err {name corner measured predicted} {
+# (predicted - measured) / measured of a positive figure at CORNER: NAME measured against the
+# prediction's PNAME (the same name unless given).
+proc ::noble::spec::rel_err {name corner measured predicted {pname ""}} {
+    if {$pname eq ""} { set pname $name }
     set m [value $measured $corner $name]
-    set p [value $predicted $corner $name]
+    set p [value $predicted $corner $pname]
     if {$m <= 0 || $p <= 0} { error "$name must be positive (measured $m, predicted $p)" }
     return [expr {($p - $m) / $m}]
 }
@@ -338,10 +340,7 @@ proc ::noble::spec::derive {spec figure corner measured predicted} {
         }
         noise_err {
             # The tool's integrated noise against .noise on the two static phase circuits.
-            set m [value $measured $corner noise_ac]
-            set p [value $predicted $corner noise]
-            if {$m <= 0 || $p <= 0} { error "noise must be positive (measured $m, predicted $p)" }
-            return [expr {($p - $m) / $m}]
+            return [rel_err noise_ac $corner $measured $predicted noise]
         }
         tr_err {
             # Each phase's static transient with the noise sources against .noise of the same

@@ -4,8 +4,8 @@
 # The chi-square quantile is found by bisection on its distribution function, the regularized
 # lower incomplete gamma function P(k/2, x/2) (series below a + 1, Lentz's continued fraction
 # above; ln Gamma by Lanczos' formula, g = 7, 9 terms): exact to about 1e-12, not an
-# approximation such as Wilson and Hilferty's (which ::noble::stats::chi2_wh gives, for the
-# tests to hold the two against each other).
+# approximation such as Wilson and Hilferty's (tests/stats.test holds the two against each
+# other).
 #
 # The interval of sigma: with n runs and sample sigma s (n - 1 in the denominator),
 # (n - 1) s^2 / sigma^2 follows chi-square with n - 1 degrees of freedom, so the two-sided
@@ -82,40 +82,6 @@ proc ::noble::stats::_dof {k} {
 }
 proc ::noble::stats::_prob {p} {
     if {![::noble::match::is_number $p] || $p <= 0 || $p >= 1} { error "noble: probability must lie strictly between 0 and 1, not $p" }
-}
-
-# Standard normal quantile (Acklam's rational approximation, relative error about 1e-9).
-proc ::noble::stats::normal_quantile {p} {
-    _prob $p
-    set a {-3.969683028665376e+01 2.209460984245205e+02 -2.759285104469687e+02 1.383577518672690e+02 -3.066479806614716e+01 2.506628277459239e+00}
-    set b {-5.447609879822406e+01 1.615858368580409e+02 -1.556989798598866e+02 6.680131188771972e+01 -1.328068155288572e+01}
-    set c {-7.784894002430293e-03 -3.223964580411365e-01 -2.400758277161838e+00 -2.549732539343734e+00 4.374664141464968e+00 2.938163982698783e+00}
-    set d {7.784695709041462e-03 3.224671290700398e-01 2.445134137142996e+00 3.754408661907416e+00}
-    lassign $a a1 a2 a3 a4 a5 a6
-    lassign $b b1 b2 b3 b4 b5
-    lassign $c c1 c2 c3 c4 c5 c6
-    lassign $d d1 d2 d3 d4
-    set pl 0.02425
-    if {$p < $pl} {
-        set q [expr {sqrt(-2.0 * log($p))}]
-        return [expr {((((($c1*$q+$c2)*$q+$c3)*$q+$c4)*$q+$c5)*$q+$c6) / (((($d1*$q+$d2)*$q+$d3)*$q+$d4)*$q+1.0)}]
-    }
-    if {$p > 1.0 - $pl} {
-        set q [expr {sqrt(-2.0 * log(1.0 - $p))}]
-        return [expr {-((((($c1*$q+$c2)*$q+$c3)*$q+$c4)*$q+$c5)*$q+$c6) / (((($d1*$q+$d2)*$q+$d3)*$q+$d4)*$q+1.0)}]
-    }
-    set q [expr {$p - 0.5}]
-    set r [expr {$q * $q}]
-    return [expr {((((($a1*$r+$a2)*$r+$a3)*$r+$a4)*$r+$a5)*$r+$a6)*$q / ((((($b1*$r+$b2)*$r+$b3)*$r+$b4)*$r+$b5)*$r+1.0)}]
-}
-
-# Wilson and Hilferty's approximation of the chi-square quantile (for the tests' cross-check).
-proc ::noble::stats::chi2_wh {p k} {
-    _prob $p
-    _dof $k
-    set z [normal_quantile $p]
-    set h [expr {2.0 / (9.0 * $k)}]
-    return [expr {$k * (1.0 - $h + $z * sqrt($h)) ** 3}]
 }
 
 # The P-quantile of chi-square with K degrees of freedom: the X with chi2_cdf(X, K) = P
