@@ -8,7 +8,8 @@
 #           project's own, its words from the block's spec file)
 #   find    a phrase found once in the noble-settle specification (its row or sentence)
 #   limit   the project's copy of a row's limit: {max|min|absmax VALUE}; a test compares it
-#           with the number in the specification's words
+#           with the number in the specification's words (an error, signed, "or less" is judged
+#           on its magnitude: absmax)
 #   check   none                       nothing checks it yet: printed as NOT BUILT, with WHY
 #           verdict BLOCK ROW VIEW      met when every corner of ROW in VIEW passes in the
 #                                       last verdict of BLOCK (build/BLOCK/verdict.tcl)
@@ -39,13 +40,13 @@ req amp4.block {
 req amp4.gain_error.pre {
     kind binding
     find "- gain error at the end of a 250 ns amplification phase, 1 V differential step: 1 % or less"
-    limit {max 0.01}
+    limit {absmax 0.01}
     check {verdict amp4 gain_error pre}
 }
 req amp4.gain_error.post {
     kind binding
     find "- gain error at the end of a 250 ns amplification phase, 1 V differential step: 1 % or less"
-    limit {max 0.01}
+    limit {absmax 0.01}
     check none
     why "after extraction: the amplifier is not laid out yet (the issue on the whole amplifier's layout)"
 }
@@ -104,13 +105,13 @@ req amp4.offset.post {
 req amp4.cm_error.pre {
     kind binding
     find "- output common-mode error from 1.65 V: 30 mV or less"
-    limit {max 30e-3}
+    limit {absmax 30e-3}
     check {verdict amp4 cm_error pre}
 }
 req amp4.cm_error.post {
     kind binding
     find "- output common-mode error from 1.65 V: 30 mV or less"
-    limit {max 30e-3}
+    limit {absmax 30e-3}
     check none
     why "after extraction: the amplifier is not laid out yet"
 }
@@ -119,7 +120,7 @@ req amp4.cm_error.post {
 req amp4.cm_error_mc.pre {
     kind binding
     find "- output common-mode error from 1.65 V: 30 mV or less"
-    limit {max 30e-3}
+    limit {absmax 30e-3}
     check {verdict amp4 cm_error_mc pre}
 }
 # The project's own rows of the amplifier (blocks/amp4/amp4.spec), set by the issue "The
@@ -130,6 +131,16 @@ req amp4.beta_agree.pre    { kind project check {verdict amp4 beta_agree pre} }
 # The project's rows of the issue "Noise and offset of the gain-of-4 amplifier": the tool's
 # offset sigma against the Monte Carlo's.
 req amp4.offset_model.pre  { kind project check {verdict amp4 offset_model pre} }
+# The project's rows of the issue "Gates that see what a fault draw planted": the nominal output
+# offset at zero input (blocks/amp4/amp4.spec, row vos_nominal), and the structural check that
+# every switch is driven by the phase its topology names (row switch_phases: the amplifier's own
+# switches and its OTA's CMFB switches; the OTA's on its own; the spine's before and after
+# extraction).
+req amp4.vos_nominal.pre     { kind project check {verdict amp4 vos_nominal pre} }
+req amp4.switch_phases.pre   { kind project check {verdict amp4 switch_phases pre} }
+req fcota.switch_phases.pre  { kind project check {verdict fcota switch_phases pre} }
+req spine.switch_phases.pre  { kind spine check {verdict spine switch_phases pre} }
+req spine.switch_phases.post { kind spine check {verdict spine switch_phases post} }
 # The amplifier's OTA on its own (blocks/fcota/fcota.spec): its gain at the ends of the swing.
 req fcota.a_swing_p.pre    { kind project check {verdict fcota a_swing_p pre} }
 req fcota.a_swing_n.pre    { kind project check {verdict fcota a_swing_n pre} }
@@ -164,7 +175,7 @@ req stretch.gain_error {
     kind stretch
     find "Stretch rows: gain error 0.2 %, 0.01 % settling, OTA area 0.04 mm²."
     part "gain error 0.2 %"
-    limit {max 0.002}
+    limit {absmax 0.002}
     check {verdict amp4 gain_error_stretch pre}
 }
 req stretch.settling {

@@ -528,4 +528,36 @@ test bench-analyses "a block's analyses come from its spec: corner benches, Mont
     list $cb $mb [dict get $req loopgain]
 } -result {{gain tau loopgain supply noise settle} mc {idd_op t_lf t_lf_alt fu pm fu_alt pm_alt beta}}
 
+# A failed run does not hide the others' figures: the runner leaves it out of DONE (and lists it in
+# failed.txt); the collected rows keep every other run's figures, and the spec check then fails
+# the failed run's own row and every row its figures would have fed.
+test bench-failed-run-rows "the noise run at ff_bcs failed: its figures are absent, ff_bcs keeps the gain bench's, tt_typ keeps all" -body {
+    set s [::noble::spec::load [file join $::root_dir blocks amp4 amp4.spec]]
+    lassign [::noble::bench::analyses $s] cb mb req
+    set done {}
+    foreach c {tt_typ ff_bcs} {
+        foreach a $cb {
+            if {$c eq "ff_bcs" && $a eq "noise"} continue
+            set f [dict create]
+            foreach n [dict get $req $a] { dict set f $n 1e-3 }
+            lappend done [list $a $c "" /x $f ""]
+        }
+    }
+    set rows [dict get [::noble::bench::rows $done {tt_typ ff_bcs} 0 $cb $req] rows]
+    set v [::noble::spec::verdict $s [dict create pre [dict create measured $rows predicted {} failed {{noise ff_bcs {timestep too small}}}]]]
+    set at [lmap x $v {expr {[dict get $x corner] eq "ff_bcs" && [dict get $x row] in {run:noise gain_error noise} ? "[dict get $x row] [dict get $x verdict]" : [continue]}}]
+    list [llength [::noble::spec::values $rows ff_bcs ge_1]] [llength [::noble::spec::values $rows ff_bcs noise_tr]] \
+         [llength [::noble::spec::values $rows tt_typ noise_tr]] [llength [::noble::spec::values $rows ff_bcs idd]] $at
+} -result {1 0 1 1 {{run:noise FAIL} {gain_error pass} {noise MISSING}}}
+test bench-failed-read "failed.txt: one line a run (analysis, label, reason); none when the file is missing; a garbled line is an error" -setup {
+    set d [makeDirectory bfail]
+    set f1 [makeFile "# runs that failed\nnoise ff_bcs rc=0 timestep too small\nmc tt_mc-12 no figure vos_out\n" f1.txt $d]
+    set f2 [makeFile "noise\n" f2.txt $d]
+} -body {
+    list [::noble::spec::read_failed $f1] [::noble::spec::read_failed [file join $d none.txt]] [catch {::noble::spec::read_failed $f2}]
+} -cleanup { removeDirectory bfail } -result {{{noise ff_bcs {rc=0 timestep too small}} {mc tt_mc-12 {no figure vos_out}}} {} 1}
+test bench-benches-option "--benches picks corner benches; an unknown one is an error" -body {
+    list [catch {::noble::bench::run amp4 pre {tt_typ} 0 short 0 {gain nonesuch}} m] [string match "*no corner bench nonesuch*" $m]
+} -result {1 1}
+
 cleanupTests

@@ -69,12 +69,28 @@ test bench-mc-long "the long form writes mc_long 1" -body {
     ::noble::spec::value [dict get $r rows] ff_mc mc_long
 } -result 1
 
-test bench-mc-bad "a set without its nominal run, or benches that do not print vos_out, cm_out and vos_op: errors" -body {
+test bench-mc-bad "benches that do not print vos_out, cm_out and vos_op: an error" -body {
     set d [fake_done [alt 1e-3 20] [lrepeat 20 0] [lrepeat 20 0.004]]
-    set nonom [lsearch -all -inline -not -regexp $d {^mc ss_mc-nom }]
-    list [catch {::noble::bench::set_rows $amp $nonom $mb $req short} m1] [string match "*no nominal run of Monte Carlo set ss_mc*" $m1] \
-         [catch {::noble::bench::set_rows $amp $d $mb [dict create mc {vos_out cm_out}] short} m2] [string match "*must print*" $m2]
-} -result {1 1 1 1}
+    list [catch {::noble::bench::set_rows $amp $d $mb [dict create mc {vos_out cm_out}] short} m2] [string match "*must print*" $m2]
+} -result {1 1}
+
+# A run that failed is not in DONE (the runner lists it in failed.txt): the other sets keep all
+# their rows, the set that lost a run keeps the runs that ended and writes no statistics, so that
+# its rows are missing in the verdict (never a pass); a set without its nominal run writes none.
+test bench-mc-failed-run "seed 15 of ss_mc failed: ss_mc keeps 19 runs and no statistics, tt_mc and ff_mc are whole; the verdict has ss_mc MISSING, the others judged" -body {
+    set d [lsearch -all -inline -not -regexp [fake_done [alt 1e-3 20] [lrepeat 20 1e-5] [lrepeat 20 0.004]] {^mc ss_mc-15 }]
+    set r [::noble::bench::set_rows $amp $d $mb $req short]
+    set rows [dict get $r rows]
+    set v [::noble::spec::verdict $amp [dict create pre [dict create measured $rows predicted {}]]]
+    set off [lmap x $v {expr {[dict get $x row] eq "offset" ? "[dict get $x corner] [dict get $x verdict]" : [continue]}}]
+    list [llength [::noble::spec::values $rows ss_mc offset]] [llength [::noble::spec::values $rows ss_mc offset_mean]] \
+         [llength [::noble::spec::values $rows tt_mc offset_mean]] [dict keys [dict get $r mc]] $off
+} -result {19 0 1 {tt_mc ff_mc} {{tt_mc pass} {ss_mc MISSING} {ff_mc pass}}}
+test bench-mc-failed-nominal "ff_mc's nominal run failed: no row of ff_mc (its rows MISSING), the other sets whole" -body {
+    set d [lsearch -all -inline -not -regexp [fake_done [alt 1e-3 20] [lrepeat 20 0] [lrepeat 20 0.004]] {^mc ff_mc-nom }]
+    set r [::noble::bench::set_rows $amp $d $mb $req short]
+    list [llength [lsearch -all -exact -index 0 [dict get $r rows] ff_mc]] [dict keys [dict get $r mc]]
+} -result {0 {tt_mc ss_mc}}
 
 test bench-mc-runner-args "the runner refuses --mc-only without a Monte Carlo or with --corners, and a bad form" -body {
     list [catch {::noble::bench::run amp4 pre {} 0 short 1} m1] [string match "*--mc-only*" $m1] \

@@ -10,10 +10,10 @@ test flow-signoff "noble-settle signoff spine: every step ok and every row met" 
     list $rc [regexp -all -line {^\S+\s+ok$} $steps]
 } -result {0 6}
 
-test flow-verdict "the verdict holds every row at every corner, pre and post, all pass" -body {
+test flow-verdict "the verdict holds every row at every corner, pre and post, and the switches' check of each view, all pass" -body {
     set v [::noble::unmet::last_verdict spine]
     set views [lsort -unique [lmap r $v {dict get $r view}]]
     set bad [lmap r $v {expr {[dict get $r verdict] eq "pass" ? [continue] : "[dict get $r row] [dict get $r view] [dict get $r corner]"}}]
     list $views [llength $v] $bad
-} -result {{post pre} 38 {}}
+} -result {{post pre} 46 {}}
 cleanupTests

@@ -60,7 +60,7 @@ foreach kind {short open} {
         lassign [ns_in $dir check spine] rc out
         list $rc [expr {[llength [rows_with $dir FAIL]] + [llength [rows_with $dir MISSING]] > 0}] \
              [llength [lsearch -all -inline [rows_with $dir pass] "* pre *"]]
-    } -result {1 1 19}
+    } -result {1 1 23}
 }
 
 test fault-missized-lvs "mis-sized tail device M5 (half width): LVS fails on its parameters" -body {

@@ -92,6 +92,11 @@ foreach view {pre post} {
     test spec-idd-inside-$view "100.00 uA in both terms passes ($view)" -body {
         failing [verdict_with $view [edit [edit $base_m ss idd_op 100.0e-6] ss idd_avg 100.0e-6]]
     } -result {}
+    # The supply current is drawn from VDD: the row (positive) fails a value of zero or less.
+    test spec-idd-sign-$view "supply current -1e-12 A in both terms (a sign error) at ff alone fails; +1e-12 A passes ($view)" -body {
+        list [failing [verdict_with $view [edit [edit $base_m ff idd_op -1e-12] ff idd_avg -1e-12]]] \
+             [failing [verdict_with $view [edit [edit $base_m ff idd_op 1e-12] ff idd_avg 1e-12]]]
+    } -result [list [list "idd $view ff FAIL"] {}]
 }
 
 # Offset: |mean| + 3 sigma; each term alone pushed just past 5 mV, both signs of the mean.

@@ -58,7 +58,7 @@ test amp4-spec-load "amp4's spec: pins, the nine corner pairs, pre view, benches
     list [dict get $amp block] [dict get $amp pins] [llength $corners] [dict get $amp views] \
         [dict keys [dict get $amp benches]] \
         [lmap r [dict get $amp rows] {list [dict get $r name] [dict get $r figure] [dict get $r kind] [dict get $r limit]}]
-} -result {amp4 {VDD VSS VINP VINN VOUTP VOUTN VCM IBIAS PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B} 9 pre {gain tau loopgain supply noise settle} {{gain_error ge_1 max 0.01} {gain_error_2v ge_2 max 0.01} {pm pm min 60} {idd idd max 500e-6} {cm_error cm_err absmax 30e-3} {gain_error_stretch ge_1 max 0.002} {tau_agree tau_err absmax 0.25} {offset offset max 5e-3} {cm_error_mc cm_err_mc absmax 30e-3} {noise noise_tr max 150e-6} {noise_agree noise_err absmax 0.20} {trnoise_check tr_err absmax 0.20} {offset_model offset_model_err absmax 0.45} {settling_stretch settle_err max 1e-4} {beta_agree beta_err absmax 0.02}}}
+} -result {amp4 {VDD VSS VINP VINN VOUTP VOUTN VCM IBIAS PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B} 9 pre {gain tau loopgain supply noise settle} {{gain_error ge_1 absmax 0.01} {gain_error_2v ge_2 absmax 0.01} {vos_nominal vos_out absmax 2e-3} {pm pm min 60} {idd idd max 500e-6} {cm_error cm_err absmax 30e-3} {gain_error_stretch ge_1 absmax 0.002} {tau_agree tau_err absmax 0.25} {offset offset max 5e-3} {cm_error_mc cm_err_mc absmax 30e-3} {noise noise_tr max 150e-6} {noise_agree noise_err absmax 0.20} {trnoise_check tr_err absmax 0.20} {offset_model offset_model_err absmax 0.45} {settling_stretch settle_err max 1e-4} {beta_agree beta_err absmax 0.02}}}
 
 test amp4-spec-pairs "the corner pairs: every MOS corner with every cap corner" -body {
     dict map {c p} [dict get $amp corners] { list [dict get $p mos] [dict get $p cap] }
@@ -81,22 +81,50 @@ test amp4-ge1 "gain error (1 V step) 1e-6 over 1 % at tt_wcs alone fails; at 1 %
 test amp4-ge2 "gain error (2 V step) just over 1 % at ss_bcs alone fails" -body {
     list [failing [verdict_of [edit $base_m ss_bcs ge_2 0.01000001]]] [failing [verdict_of [edit $base_m ss_bcs ge_2 0.0099999]]]
 } -result {{{gain_error_2v ss_bcs FAIL}} {}}
+# The gain error rows judge the magnitude: a gain above C1/C2 (ge < 0) is as much an error.
+test amp4-ge1-neg "gain error (1 V step) at -1.000001 % (gain above C1/C2) at ff_typ alone fails; at -1 % it passes; -5 % at tt_typ (the fault draw's survivor, the settling bench beside it) fails the row" -body {
+    list [failing [verdict_of [ge1_edit $base_m ff_typ -0.01000001]]] [failing [verdict_of [ge1_edit $base_m ff_typ -0.01]]] \
+         [failing [verdict_of [ge1_edit $base_m tt_typ -0.05]]]
+} -result {{{gain_error ff_typ FAIL}} {} {{gain_error tt_typ FAIL}}}
+test amp4-ge2-neg "gain error (2 V step) -0.011 at ss_wcs alone (the fault draw's survivor) fails; -1.000001 % fails; -0.99999 % passes" -body {
+    list [failing [verdict_of [edit $base_m ss_wcs ge_2 -0.011]]] [failing [verdict_of [edit $base_m tt_typ ge_2 -0.01000001]]] \
+         [failing [verdict_of [edit $base_m tt_typ ge_2 -0.0099999]]]
+} -result {{{gain_error_2v ss_wcs FAIL}} {{gain_error_2v tt_typ FAIL}} {}}
+test amp4-ge-stretch-neg "the stretch row on |ge_1|: -0.21 % at tt_bcs is judged FAIL and gates nothing" -body {
+    set v [verdict_of [ge1_edit $base_m tt_bcs -0.0021]]
+    list [lsearch -all -inline [lmap x $v {list [dict get $x row] [dict get $x corner] [dict get $x verdict]}] {gain_error_stretch tt_bcs FAIL}] \
+         [::noble::spec::misses $v]
+} -result {{{gain_error_stretch tt_bcs FAIL}} 0}
+# The nominal output offset at zero input (the gain bench's vos_out, mismatch-free): 2 mV in
+# magnitude, each sign, one pair alone (vos_pre beside it, so that the settled reading holds).
+test amp4-vos-nominal "the nominal output offset 2.0001 mV at tt_wcs or -2.0001 mV at ss_bcs alone fails; +-2 mV passes" -body {
+    list [failing [verdict_of [edits $base_m tt_wcs {vos_out 2.0001e-3 vos_pre 2.0001e-3}]]] \
+         [failing [verdict_of [edits $base_m ss_bcs {vos_out -2.0001e-3 vos_pre -2.0001e-3}]]] \
+         [failing [verdict_of [edits $base_m tt_wcs {vos_out 2e-3 vos_pre 2e-3}]]] \
+         [failing [verdict_of [edits $base_m ss_bcs {vos_out -2e-3 vos_pre -2e-3}]]]
+} -result {{{vos_nominal tt_wcs FAIL}} {{vos_nominal ss_bcs FAIL}} {} {}}
+test amp4-vos-nominal-half-input "-28 mV (one input device at half width, the fault draw's survivor) at every pair fails at every pair" -body {
+    set m $base_m
+    foreach c $corners { set m [edits $m $c {vos_out -28e-3 vos_pre -28e-3}] }
+    lsort -unique [lmap x [failing [verdict_of $m]] {lrange $x 0 0}]
+} -result {vos_nominal}
 test amp4-pm "phase margin just under 60 degrees at ff_typ alone fails (pm_alt beside it, so only the row fails)" -body {
     list [failing [verdict_of [edits $base_m ff_typ {pm 59.99999 pm_alt 60.5}]]] \
          [failing [verdict_of [edits $base_m ff_typ {pm 60.0 pm_alt 60.5}]]]
 } -result {{{pm ff_typ FAIL}} {}}
+# (the prediction moved beside it, so that idd's agreement with it holds and only the row fails)
 test amp4-idd-op "supply current: the operating point's term just over 500 uA at tt_bcs alone fails" -body {
-    failing [verdict_of [edits $base_m tt_bcs {idd_op 500.0005e-6 idd_avg 499e-6}]]
+    failing [verdict_of [edits $base_m tt_bcs {idd_op 500.0005e-6 idd_avg 499e-6}] [edit $base_p tt_bcs idd 500e-6]]
 } -result {{idd tt_bcs FAIL}}
 test amp4-idd-avg "supply current: the transient average's term just over 500 uA at ss_typ alone fails" -body {
-    list [failing [verdict_of [edits $base_m ss_typ {idd_op 499e-6 idd_avg 500.0005e-6}]]] \
-         [failing [verdict_of [edits $base_m ss_typ {idd_op 499e-6 idd_avg 500e-6}]]]
+    list [failing [verdict_of [edits $base_m ss_typ {idd_op 499e-6 idd_avg 500.0005e-6}] [edit $base_p ss_typ idd 500e-6]]] \
+         [failing [verdict_of [edits $base_m ss_typ {idd_op 499e-6 idd_avg 500e-6}] [edit $base_p ss_typ idd 500e-6]]]
 } -result {{{idd ss_typ FAIL}} {}}
 foreach term {cm_1p cm_1n cm_2p cm_2n} corner {ss_wcs ff_wcs tt_typ ff_bcs} {
     foreach sign {1 -1} {
-        test amp4-cm-$term-$sign "common-mode error: $term at [expr {$sign * 30}].0001 mV at $corner alone fails (cm_zero beside it)" -body {
-            set m [edits $base_m $corner [list $term [expr {$sign * 0.0300001}] cm_zero [expr {$sign * 0.029}]]]
-            set ok [edits $base_m $corner [list $term [expr {$sign * 0.03}] cm_zero [expr {$sign * 0.029}]]]
+        test amp4-cm-$term-$sign "common-mode error: $term at [expr {$sign * 30}].0001 mV at $corner alone fails (cm_zero and the period before it beside it)" -body {
+            set m [edits $base_m $corner [list $term [expr {$sign * 0.0300001}] cm_zero [expr {$sign * 0.029}] cm_zero_prev [expr {$sign * 0.029}]]]
+            set ok [edits $base_m $corner [list $term [expr {$sign * 0.03}] cm_zero [expr {$sign * 0.029}] cm_zero_prev [expr {$sign * 0.029}]]]
             list [failing [verdict_of $m]] [failing [verdict_of $ok]]
         } -result [list [list "cm_error $corner FAIL"] {}]
     }
@@ -150,10 +178,10 @@ test amp4-missing-beta "the measured feedback factor missing: beta_agree MISSING
     failing [verdict_of [edit $base_m tt_typ beta ""]]
 } -result {{beta_agree tt_typ MISSING}}
 test amp4-not-run "no figures (the benches did not run): every row MISSING" -body {
-    # 12 rows and 9 agreements at 9 corner pairs, 3 rows and 3 run-by-run agreements at 3 sets
+    # 13 rows and 13 agreements at 9 corner pairs, 3 rows and 3 run-by-run agreements at 3 sets
     set v [::noble::spec::verdict $amp [dict create]]
     list [llength $v] [llength [lsearch -all -exact [lmap x $v {dict get $x verdict}] MISSING]]
-} -result {207 207}
+} -result {252 252}
 test amp4-garbled "a garbled figures file is an error" -setup {
     set d [makeDirectory amp4g]
     set f [makeFile "tt_typ ge_1 0.002\ntt_typ ge_2\n" g.txt $d]
@@ -170,9 +198,9 @@ test amp4-agree-pm "pm_alt 6 degrees from pm fails; 4 passes" -body {
     set pm [::noble::spec::value $base_m ss_typ pm]
     list [failing [verdict_of [edit $base_m ss_typ pm_alt [expr {$pm + 6}]]]] [failing [verdict_of [edit $base_m ss_typ pm_alt [expr {$pm - 4}]]]]
 } -result {{{agree:pm~pm_alt ss_typ FAIL}} {}}
-test amp4-agree-idd "idd_avg 12.5 % over idd_op fails" -body {
+test amp4-agree-idd "idd_avg 12.5 % over idd_op fails (the prediction beside the greater one)" -body {
     set i [::noble::spec::value $base_m ff_typ idd_op]
-    failing [verdict_of [edit $base_m ff_typ idd_avg [expr {1.125 * $i}]]]
+    failing [verdict_of [edit $base_m ff_typ idd_avg [expr {1.125 * $i}]] [edit $base_p ff_typ idd [expr {1.125 * $i}]]]
 } -result {{agree:idd_op~idd_avg ff_typ FAIL}}
 test amp4-agree-tau "tau twice 1/(2 pi fu) fails the agreement" -body {
     set fu [::noble::spec::value $base_m tt_typ fu]
@@ -180,7 +208,7 @@ test amp4-agree-tau "tau twice 1/(2 pi fu) fails the agreement" -body {
 } -result {{agree:tau~tau_fu tt_typ FAIL}}
 test amp4-agree-cm "the stepped cycles' common mode 6 mV from the zero-input run's fails" -body {
     set z [::noble::spec::value $base_m ff_bcs cm_zero]
-    failing [verdict_of [edit $base_m ff_bcs cm_zero [expr {$z + 0.015}]]]
+    failing [verdict_of [edits $base_m ff_bcs [list cm_zero [expr {$z + 0.015}] cm_zero_prev [expr {$z + 0.015}]]]]
 } -result {{agree:cm_err~cm_zero ff_bcs FAIL}}
 
 # --- derived figures: the worst of several, both orders -------------------------------------
@@ -193,6 +221,52 @@ test amp4-cm-worst "cm_err is the term of the greatest magnitude, with its sign,
     }
     set out
 } -result {-0.004 -0.004 0.004}
+# The supply current is a magnitude with a sign of its own (drawn from VDD): a sign error fails
+# the row (positive) and its agreement with the tool's prediction.
+test amp4-idd-negative "idd of -102 uA at ss_wcs alone (a sign error, the fault draw's survivor) fails the row and the prediction's agreement" -body {
+    failing [verdict_of [edits $base_m ss_wcs {idd_op -102e-6 idd_avg -102e-6}]]
+} -result {{idd ss_wcs FAIL} {agree:idd~pred.idd ss_wcs FAIL}}
+proc idd_row {v corner} {
+    lmap x $v {expr {[dict get $x row] eq "idd" && [dict get $x corner] eq $corner ? [dict get $x verdict] : [continue]}}
+}
+test amp4-idd-sign "the row alone: -1e-12 A or 0 A fails (not positive), 1e-12 A passes, at one pair" -body {
+    list [idd_row [verdict_of [edits $base_m ff_wcs {idd_op -1e-12 idd_avg -1e-12}]] ff_wcs] \
+         [idd_row [verdict_of [edits $base_m ff_wcs {idd_op 0 idd_avg 0}]] ff_wcs] \
+         [idd_row [verdict_of [edits $base_m ff_wcs {idd_op 1e-12 idd_avg 1e-12}]] ff_wcs]
+} -result {FAIL FAIL pass}
+# idd against pred.idd, rel 0.05 (::noble::match::close: of the greater of the two): each side,
+# each term, one pair alone.
+proc idd_to {corner k} {
+    set p [::noble::spec::value $::base_p $corner idd]
+    return [list idd_op [expr {$k * $p}] idd_avg [expr {$k * $p}]]
+}
+test amp4-agree-idd-pred "idd 5 % off the prediction (above: p/0.9499 at tt_typ; below: 0.9499 p at ff_bcs) fails there alone; p/0.9501 and 0.9501 p pass" -body {
+    list [failing [verdict_of [edits $base_m tt_typ [idd_to tt_typ [expr {1/0.9499}]]]]] \
+         [failing [verdict_of [edits $base_m tt_typ [idd_to tt_typ [expr {1/0.9501}]]]]] \
+         [failing [verdict_of [edits $base_m ff_bcs [idd_to ff_bcs 0.9499]]]] \
+         [failing [verdict_of [edits $base_m ff_bcs [idd_to ff_bcs 0.9501]]]]
+} -result {{{agree:idd~pred.idd tt_typ FAIL}} {} {{agree:idd~pred.idd ff_bcs FAIL}} {}}
+test amp4-agree-idd-pred-p "the predicted idd moved 5.3 % either way at ss_typ alone fails the agreement" -body {
+    set m [::noble::spec::derive $amp idd ss_typ $base_m $base_p]
+    list [failing [verdict_of $base_m [edit $base_p ss_typ idd [expr {$m * 1.053}]]]] [failing [verdict_of $base_m [edit $base_p ss_typ idd [expr {$m * 0.947}]]]]
+} -result {{{agree:idd~pred.idd ss_typ FAIL}} {{agree:idd~pred.idd ss_typ FAIL}}}
+# The settled readings: each pair of periods 0.1 mV (common mode) or 10 uV (output) apart and a
+# little more, each sign, one pair alone.
+test amp4-agree-settled "cm_pre 0.11 mV from cm_pre2, vos_out 11 uV from vos_pre, cm_zero 0.11 mV from cm_zero_prev fail there alone; 0.09 mV and 9 uV pass" -body {
+    set out {}
+    foreach {c a b d ok} {tt_typ cm_pre cm_pre2 0.11e-3 0.09e-3 ss_wcs vos_out vos_pre -11e-6 -9e-6 ff_bcs cm_zero cm_zero_prev -0.11e-3 0.09e-3} {
+        set vb [::noble::spec::value $base_m $c $b]
+        lappend out [failing [verdict_of [edit $base_m $c $a [expr {$vb + $d}]]]] [failing [verdict_of [edit $base_m $c $a [expr {$vb + $ok}]]]]
+    }
+    set out
+} -result {{{agree:cm_pre~cm_pre2 tt_typ FAIL}} {} {{agree:vos_out~vos_pre ss_wcs FAIL}} {} {{agree:cm_zero~cm_zero_prev ff_bcs FAIL}} {}}
+# A bench run that failed (failed.txt): its own FAIL row, and the rows its figures fed MISSING;
+# the other benches' rows are judged as they are.
+test amp4-failed-run "the noise run at ff_bcs failed: run:noise FAIL, the noise rows there MISSING, the gain rows judged" -body {
+    set m [lsearch -all -inline -not -regexp $base_m {^ff_bcs (c1|c2|n1\S*|n2\S*|noise_ac|tr1|tr2|noise_tr|noise_n|vos_tr) }]
+    set v [::noble::spec::verdict $amp [dict create pre [dict create measured $m predicted $base_p failed {{noise ff_bcs {rc=0 timestep too small}}}]]]
+    list [failing $v] [lmap x $v {expr {[dict get $x row] eq "gain_error" && [dict get $x corner] eq "ff_bcs" ? [dict get $x verdict] : [continue]}}]
+} -result {{{run:noise ff_bcs FAIL} {noise ff_bcs MISSING} {noise_agree ff_bcs MISSING} {trnoise_check ff_bcs MISSING} {agree:noise_tr~noise_ac ff_bcs MISSING} {agree:n1~pred.n1 ff_bcs MISSING} {agree:n2~pred.n2 ff_bcs MISSING}} pass}
 test amp4-idd-worst "idd is the greater of the two measurements, both orders" -body {
     list [::noble::spec::derive $amp idd tt_typ [edits $base_m tt_typ {idd_op 2e-4 idd_avg 1e-4}] $base_p] \
          [::noble::spec::derive $amp idd tt_typ [edits $base_m tt_typ {idd_op 1e-4 idd_avg 2e-4}] $base_p]

@@ -15,9 +15,11 @@ proc spec_number {words} {
         mm² { return [expr {$n * 1e-6}] }
     }
 }
+# An error (signed: a gain error, a common-mode error) "or less" is judged on its magnitude.
 proc spec_kind {words} {
     if {[regexp {or more} $words]} { return min }
     if {[regexp {within} $words]} { return absmax }
+    if {[regexp {error} $words]} { return absmax }
     return max
 }
 
@@ -49,14 +51,15 @@ test unmet-limits-count "all six binding rows (pre and post), the common-mode ro
     llength [lsearch -all -inline -index 1 [lmap r $reqs {list [lindex $r 0] [dict exists [lindex $r 1] limit]}] 1]
 } -result 18
 
-test unmet-issue-rows-2 "none of the named rows is missing" -body {
+test unmet-issue-rows-2 "none of the named rows is missing (the issues' rows, the nominal offset and the switches' check among them)" -body {
     set ids [lmap r $reqs {lindex $r 0}]
     set miss {}
     foreach n {amp4.gain_error.pre amp4.gain_error.post amp4.noise.pre amp4.noise.post amp4.pm.pre amp4.pm.post amp4.idd.pre amp4.idd.post
                amp4.offset.pre amp4.offset.post amp4.cm_error.pre amp4.cm_error.post amp4.cm_error_mc.pre amp4.gain_error_2v.pre amp4.beta_agree.pre amp4.offset_model.pre tool.tau_agree.amp4 tool.noise_agree tool.noise_model
                stretch.gain_error stretch.settling stretch.area fault.c1_halved fault.drop_cin
                layout.cc_pair layout.cc_caps layout.guard_rings layout.ring_dummy_check
-               flow.cace flow.trnoise next.miller next.mc200 release.first} {
+               flow.cace flow.trnoise next.miller next.mc200 release.first
+               amp4.vos_nominal.pre amp4.switch_phases.pre fcota.switch_phases.pre spine.switch_phases.pre spine.switch_phases.post} {
         if {$n ni $ids} { lappend miss $n }
     }
     set miss
@@ -130,7 +133,7 @@ proc binding_line {phrase} {
 test unmet-amp4-vs-spec "amp4's rows carry the specification's kinds and limits (gain error, phase margin, current, common mode, offset, noise, tau, noise agreement, stretch)" -body {
     set out {}
     foreach {row phrase kindfix} {
-        gain_error "gain error at the end of a 250 ns amplification phase" max
+        gain_error "gain error at the end of a 250 ns amplification phase" absmax
         pm "loop-gain phase margin, measured with a probe" min
         idd "OTA plus CMFB supply current" max
         cm_error "output common-mode error from 1.65 V" absmax
@@ -145,9 +148,9 @@ test unmet-amp4-vs-spec "amp4's rows carry the specification's kinds and limits 
     lassign [amp_row tau_agree] k l
     lappend out [expr {$k eq "absmax" && [::noble::match::close $l [spec_number [lindex [regexp -inline {within 25 % on tau} $spectext] 0]]]}]
     lassign [amp_row gain_error_stretch] k l
-    lappend out [expr {$k eq "max" && [::noble::match::close $l [spec_number [lindex [regexp -inline {Stretch rows: gain error [0-9.]+ %} $spectext] 0]]]}]
+    lappend out [expr {$k eq "absmax" && [::noble::match::close $l [spec_number [lindex [regexp -inline {Stretch rows: gain error [0-9.]+ %} $spectext] 0]]]}]
     lassign [amp_row gain_error_2v] k l
-    lappend out [expr {$k eq "max" && [::noble::match::close $l [spec_number [binding_line "gain error at the end of a 250 ns amplification phase"]]]}]
+    lappend out [expr {$k eq "absmax" && [::noble::match::close $l [spec_number [binding_line "gain error at the end of a 250 ns amplification phase"]]]}]
     lassign [amp_row noise_agree] k l
     lappend out [expr {$k eq "absmax" && [::noble::match::close $l [spec_number [lindex [regexp -inline {20 % on integrated noise} $spectext] 0]]]}]
     lassign [amp_row settling_stretch] k l

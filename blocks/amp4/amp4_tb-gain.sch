@@ -9,7 +9,10 @@ T {Differential input: 0 in cycles 0..5 (the SC CMFB settles: its error halves e
 T {(tb_a1 = 0.125 V, tb_a2 = 0.25 V on each side: 1 V and 2 V differential output steps); each value is set} -900 -1060 0 0 0.25 0.25 {}
 T {inside the amplification phase before it is sampled (S1 is open then). VOD = V(voutp) - V(voutn) is read at the end of each} -900 -1035 0 0 0.25 0.25 {}
 T {amplification phase, (k+1) tclk - tnov - tedge: ge_1 = 1 - (o2 - o3)/(4 gain tb_a1), ge_2 = 1 - (o4 - o5)/(4 gain tb_a2) (o2..o6: cycles 6..10),} -900 -1010 0 0 0.25 0.25 {}
-T {vos_out = o6 (zero input); cm_1p, cm_1n, cm_2p, cm_2n = output common mode - vcm at the end of the four steps. The CMFB node starts at vcmfb0 (.ic).} -900 -985 0 0 0.25 0.25 {}
+T {vos_out = o6 (zero input); cm_1p, cm_1n, cm_2p, cm_2n = output common mode - vcm at the end of the four steps.} -900 -985 0 0 0.25 0.25 {}
+T {The transient starts from the operating point of the sampling phase at the corner pair that runs: until the first edge, Ecmop} 700 -1010 0 0 0.25 0.25 {}
+T {through Scmop holds the CMFB node at the SC CMFB's DC relation V(cmfb) = V(ibias) + output CM - vcm (as in amp4_tb-mc).} 700 -985 0 0 0.25 0.25 {}
+T {vos_pre, cm_pre, cm_pre2: the zero-input output and common mode at the end of cycles 5 and 4, before the steps (settled: the last two agree).} 700 -960 0 0 0.25 0.25 {}
 T {Clocks (PHI1 sampling, PHI1E opens tearly before PHI1, PHI2 amplification, each with its complement) as in the other benches.} -900 -960 0 0 0.25 0.25 {}
 T {Time step at most tclk/tb_steps: corner.lib, written by the runner, sets tb_steps (2500 in the short form that CI runs, 10000 with noble-settle bench --long).} -900 -935 0 0 0.25 0.25 {}
 C {vsource.sym} -600 -880 0 0 {name=Vinp
@@ -92,7 +95,7 @@ C {lab_pin.sym} -140 200 0 0 {name=l38 sig_type=std_logic lab=phi2b}
 C {lab_pin.sym} 140 -200 0 1 {name=l39 sig_type=std_logic lab=voutp}
 C {lab_pin.sym} 140 -160 0 1 {name=l40 sig_type=std_logic lab=voutn}
 C {devices/code_shown.sym} -900 350 0 0 {name=PARAMS only_toplevel=true
-value=".param vdd=3.3 vcm=1.65 gain=4 cl=1p tclk=500n tnov=10n tearly=5n tedge=1n vcmfb0=0.7498"}
+value=".param vdd=3.3 vcm=1.65 gain=4 cl=1p tclk=500n tnov=10n tearly=5n tedge=1n"}
 C {devices/code_shown.sym} -900 410 0 0 {name=CORNER only_toplevel=true
 value="* the runner writes corner.lib (cornerMOShv and cornerCAP sections) into each run folder
 .include corner.lib"}
@@ -106,7 +109,11 @@ value=".param tb_a1=0.125 tb_a2=0.25
 .csparam tb_gain=\{gain\}
 .csparam tb_a1=\{tb_a1\}
 .csparam tb_a2=\{tb_a2\}
-.ic v(xdut.xota.cmfb)=\{vcmfb0\} v(voutp)=\{vcm\} v(voutn)=\{vcm\}
+* the operating point's common-mode loop (see the text): open from the first clock edge on
+Ecmop cmop 0 vol='v(ibias) + (v(voutp) + v(voutn))/2 - vcm'
+Scmop xdut.xota.cmfb cmop cmctl 0 swcmop
+Vcmctl cmctl 0 PWL(0 1 \{tedge\} 0)
+.model swcmop sw vt=0.5 vh=0.1 ron=1 roff=1e15
 .options reltol=1e-5
 .control
 let tmax = tb_tclk/tb_steps
@@ -115,11 +122,16 @@ tran $&tmax $&tend 0 $&tmax
 let vod = v(voutp)-v(voutn)
 let vocm = (v(voutp)+v(voutn))/2 - tb_vcm
 * the end of the amplification phase of cycle k: (k+1) T - tnov - tedge
+let t0 = 6*tb_tclk - tb_tnov - tb_tedge
+let tp = 5*tb_tclk - tb_tnov - tb_tedge
 let t2 = 7*tb_tclk - tb_tnov - tb_tedge
 let t3 = 8*tb_tclk - tb_tnov - tb_tedge
 let t4 = 9*tb_tclk - tb_tnov - tb_tedge
 let t5 = 10*tb_tclk - tb_tnov - tb_tedge
 let t6 = 11*tb_tclk - tb_tnov - tb_tedge
+meas tran o0 find vod at=$&t0
+meas tran c0 find vocm at=$&t0
+meas tran cp find vocm at=$&tp
 meas tran o2 find vod at=$&t2
 meas tran o3 find vod at=$&t3
 meas tran o4 find vod at=$&t4
@@ -138,4 +150,7 @@ echo noble: cm_1p $&c2
 echo noble: cm_1n $&c3
 echo noble: cm_2p $&c4
 echo noble: cm_2n $&c5
+echo noble: vos_pre $&o0
+echo noble: cm_pre $&c0
+echo noble: cm_pre2 $&cp
 .endc"}

@@ -141,7 +141,7 @@ value="dc 0 ac 0"}
 C {lab_pin.sym} 760 470 0 0 {name=l59 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 760 530 0 0 {name=l60 sig_type=std_logic lab=xn}
 C {devices/code_shown.sym} -900 700 0 0 {name=PARAMS only_toplevel=true
-value=".param vdd=3.3 vcm=1.65 gain=4 cl=1p tclk=500n tnov=10n tearly=5n tedge=1n vcmfb0=0.7498"}
+value=".param vdd=3.3 vcm=1.65 gain=4 cl=1p tclk=500n tnov=10n tearly=5n tedge=1n"}
 C {devices/code_shown.sym} -900 760 0 0 {name=CORNER only_toplevel=true
 value="* the runner writes corner.lib (cornerMOShv and cornerCAP sections) into each run folder
 .include corner.lib"}

@@ -92,7 +92,7 @@ C {lab_pin.sym} -140 200 0 0 {name=l38 sig_type=std_logic lab=phi2b}
 C {lab_pin.sym} 140 -200 0 1 {name=l39 sig_type=std_logic lab=voutp}
 C {lab_pin.sym} 140 -160 0 1 {name=l40 sig_type=std_logic lab=voutn}
 C {devices/code_shown.sym} -900 350 0 0 {name=PARAMS only_toplevel=true
-value=".param vdd=3.3 vcm=1.65 gain=4 cl=1p tclk=500n tnov=10n tearly=5n tedge=1n vcmfb0=0.7498"}
+value=".param vdd=3.3 vcm=1.65 gain=4 cl=1p tclk=500n tnov=10n tearly=5n tedge=1n"}
 C {devices/code_shown.sym} -900 410 0 0 {name=CORNER only_toplevel=true
 value="* the runner writes corner.lib (cornerMOShv and cornerCAP sections) into each run folder
 .include corner.lib"}

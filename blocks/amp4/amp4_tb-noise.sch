@@ -4,14 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {amp4_tb-noise: noise of the amplifier, input-referred and differential: .noise on the static circuit of each phase, transient noise} -900 -1100 0 0 0.4 0.4 {}
-T {The clock sources take ph: 1 holds the sampling phase (PHI1, PHI1E on), 2 the amplification phase (PHI2 on), 0 clocks them (the control block sets ph} -900 -1060 0 0 0.25 0.25 {}
-T {with alterparam and reset). Sampling phase: the charge that S2 carries off X is integrated on Cq (Vsp/Vsn, Fqp/Fqn in the NOISE block); when S2 opens} -900 -1035 0 0 0.25 0.25 {}
-T {that charge is frozen on X, and q/C1 is its input-referred value. Amplification phase: VOUTP - VOUTN over the gain C1/C2. The runner reads the noble-break} -900 -1010 0 0 0.25 0.25 {}
-T {lines and moves S2 off X onto XPS (XNS) in a copy of amp4 (amp4_brk), with xp xps xn xns appended to xdut. n1_*, n2_*: channel thermal noise (idid and igig) of} -900 -985 0 0 0.25 0.25 {}
-T {each group of devices from .noise; n*_other: the rest of onoise_total (flicker, gate, bulk and well resistances, junctions). Noise sources (NOISE block) sit} -900 -960 0 0 0.25 0.25 {}
-T {across the channel of each switch (gated by its clock) and each OTA core device, sized from the op sid (the channel noise that .noise splits into idid and igig); tr1, tr2: the} -900 -935 0 0 0.25 0.25 {}
-T {static transients against n1_placed, n2_placed; noise_tr: the rms of VOUTP - VOUTN at the end of each amplification phase of the clocked run, over the gain.} -900 -910 0 0 0.25 0.25 {}
+T {amp4_tb-noise: noise of the amplifier, input-referred and differential: .noise on the static circuit of each phase, transient noise} -900 -1125 0 0 0.4 0.4 {}
+T {The clock sources take ph: 1 holds the sampling phase (PHI1, PHI1E on), 2 the amplification phase (PHI2 on), 0 clocks them (the control block sets ph} -900 -1085 0 0 0.25 0.25 {}
+T {with alterparam and reset). Sampling phase: the charge that S2 carries off X is integrated on Cq (Vsp/Vsn, Fqp/Fqn in the NOISE block); when S2 opens} -900 -1060 0 0 0.25 0.25 {}
+T {that charge is frozen on X, and q/C1 is its input-referred value. Amplification phase: VOUTP - VOUTN over the gain C1/C2. The runner reads the noble-break} -900 -1035 0 0 0.25 0.25 {}
+T {lines and moves S2 off X onto XPS (XNS) in a copy of amp4 (amp4_brk), with xp xps xn xns appended to xdut. n1_*, n2_*: channel thermal noise (idid and igig) of} -900 -1010 0 0 0.25 0.25 {}
+T {each group of devices from .noise; n*_other: the rest of onoise_total (flicker, gate, bulk and well resistances, junctions). Noise sources (NOISE block) sit} -900 -985 0 0 0.25 0.25 {}
+T {across the channel of each switch (gated by its clock) and each OTA core device, sized from the op sid (the channel noise that .noise splits into idid and igig); tr1, tr2: the} -900 -960 0 0 0.25 0.25 {}
+T {static transients against n1_placed, n2_placed; noise_tr: the rms of VOUTP - VOUTN at the end of each amplification phase of the clocked run, over the gain.} -900 -935 0 0 0.25 0.25 {}
+T {Every clock edge lies toff = 0.3 ns off the noise sources' time grid (multiples of nt = 1 ns): a clocked run whose edges fell on grid points stopped with "timestep too small".} -900 -910 0 0 0.25 0.25 {}
 C {vsource.sym} -600 -880 0 0 {name=Vinp
 value="dc 0 ac 1"
 savecurrent=false}
@@ -47,32 +48,32 @@ m=1}
 C {lab_pin.sym} 420 -90 0 0 {name=l13 sig_type=std_logic lab=voutn}
 C {lab_pin.sym} 420 -30 0 0 {name=l14 sig_type=std_logic lab=GND}
 C {vsource.sym} -600 -300 0 0 {name=Vphi1
-value="DC \{ph==2 ? 0 : vdd\} PULSE(\{ph==2 ? 0 : vdd\} \{ph==1 ? vdd : 0\} \{tclk/2-tnov-tedge\} \{tedge\} \{tedge\} \{tclk/2+tnov-tedge\} \{tclk\})"
+value="DC \{ph==2 ? 0 : vdd\} PULSE(\{ph==2 ? 0 : vdd\} \{ph==1 ? vdd : 0\} \{tclk/2-tnov-tedge+toff\} \{tedge\} \{tedge\} \{tclk/2+tnov-tedge\} \{tclk\})"
 savecurrent=false}
 C {lab_pin.sym} -600 -330 0 0 {name=l15 sig_type=std_logic lab=phi1}
 C {lab_pin.sym} -600 -270 0 0 {name=l16 sig_type=std_logic lab=GND}
 C {vsource.sym} -480 -300 0 0 {name=Vphi1b
-value="DC \{ph==2 ? vdd : 0\} PULSE(\{ph==2 ? vdd : 0\} \{ph==1 ? 0 : vdd\} \{tclk/2-tnov-tedge\} \{tedge\} \{tedge\} \{tclk/2+tnov-tedge\} \{tclk\})"
+value="DC \{ph==2 ? vdd : 0\} PULSE(\{ph==2 ? vdd : 0\} \{ph==1 ? 0 : vdd\} \{tclk/2-tnov-tedge+toff\} \{tedge\} \{tedge\} \{tclk/2+tnov-tedge\} \{tclk\})"
 savecurrent=false}
 C {lab_pin.sym} -480 -330 0 0 {name=l17 sig_type=std_logic lab=phi1b}
 C {lab_pin.sym} -480 -270 0 0 {name=l18 sig_type=std_logic lab=GND}
 C {vsource.sym} -360 -300 0 0 {name=Vphi1e
-value="DC \{ph==2 ? 0 : vdd\} PULSE(\{ph==2 ? 0 : vdd\} \{ph==1 ? vdd : 0\} \{tclk/2-tnov-tedge-tearly\} \{tedge\} \{tedge\} \{tclk/2+tnov-tedge+tearly\} \{tclk\})"
+value="DC \{ph==2 ? 0 : vdd\} PULSE(\{ph==2 ? 0 : vdd\} \{ph==1 ? vdd : 0\} \{tclk/2-tnov-tedge-tearly+toff\} \{tedge\} \{tedge\} \{tclk/2+tnov-tedge+tearly\} \{tclk\})"
 savecurrent=false}
 C {lab_pin.sym} -360 -330 0 0 {name=l19 sig_type=std_logic lab=phi1e}
 C {lab_pin.sym} -360 -270 0 0 {name=l20 sig_type=std_logic lab=GND}
 C {vsource.sym} -240 -300 0 0 {name=Vphi1eb
-value="DC \{ph==2 ? vdd : 0\} PULSE(\{ph==2 ? vdd : 0\} \{ph==1 ? 0 : vdd\} \{tclk/2-tnov-tedge-tearly\} \{tedge\} \{tedge\} \{tclk/2+tnov-tedge+tearly\} \{tclk\})"
+value="DC \{ph==2 ? vdd : 0\} PULSE(\{ph==2 ? vdd : 0\} \{ph==1 ? 0 : vdd\} \{tclk/2-tnov-tedge-tearly+toff\} \{tedge\} \{tedge\} \{tclk/2+tnov-tedge+tearly\} \{tclk\})"
 savecurrent=false}
 C {lab_pin.sym} -240 -330 0 0 {name=l21 sig_type=std_logic lab=phi1eb}
 C {lab_pin.sym} -240 -270 0 0 {name=l22 sig_type=std_logic lab=GND}
 C {vsource.sym} -120 -300 0 0 {name=Vphi2
-value="DC \{ph==2 ? vdd : 0\} PULSE(\{ph==2 ? vdd : 0\} \{ph==1 ? 0 : vdd\} \{tclk/2\} \{tedge\} \{tedge\} \{tclk/2-tnov-tedge\} \{tclk\})"
+value="DC \{ph==2 ? vdd : 0\} PULSE(\{ph==2 ? vdd : 0\} \{ph==1 ? 0 : vdd\} \{tclk/2+toff\} \{tedge\} \{tedge\} \{tclk/2-tnov-tedge\} \{tclk\})"
 savecurrent=false}
 C {lab_pin.sym} -120 -330 0 0 {name=l23 sig_type=std_logic lab=phi2}
 C {lab_pin.sym} -120 -270 0 0 {name=l24 sig_type=std_logic lab=GND}
 C {vsource.sym} 0 -300 0 0 {name=Vphi2b
-value="DC \{ph==2 ? 0 : vdd\} PULSE(\{ph==2 ? 0 : vdd\} \{ph==1 ? vdd : 0\} \{tclk/2\} \{tedge\} \{tedge\} \{tclk/2-tnov-tedge\} \{tclk\})"
+value="DC \{ph==2 ? 0 : vdd\} PULSE(\{ph==2 ? 0 : vdd\} \{ph==1 ? vdd : 0\} \{tclk/2+toff\} \{tedge\} \{tedge\} \{tclk/2-tnov-tedge\} \{tclk\})"
 savecurrent=false}
 C {lab_pin.sym} 0 -330 0 0 {name=l25 sig_type=std_logic lab=phi2b}
 C {lab_pin.sym} 0 -270 0 0 {name=l26 sig_type=std_logic lab=GND}
@@ -92,7 +93,7 @@ C {lab_pin.sym} -140 200 0 0 {name=l38 sig_type=std_logic lab=phi2b}
 C {lab_pin.sym} 140 -200 0 1 {name=l39 sig_type=std_logic lab=voutp}
 C {lab_pin.sym} 140 -160 0 1 {name=l40 sig_type=std_logic lab=voutn}
 C {devices/code_shown.sym} -900 350 0 0 {name=PARAMS only_toplevel=true
-value=".param vdd=3.3 vcm=1.65 gain=4 cl=1p tclk=500n tnov=10n tearly=5n tedge=1n vcmfb0=0.7498"}
+value=".param vdd=3.3 vcm=1.65 gain=4 cl=1p tclk=500n tnov=10n tearly=5n tedge=1n"}
 C {devices/code_shown.sym} -900 410 0 0 {name=CORNER only_toplevel=true
 value="* the runner writes corner.lib (cornerMOShv and cornerCAP sections) into each run folder
 .include corner.lib"}
@@ -110,11 +111,20 @@ Rqp qp 0 1e9 noisy=0
 Fqn 0 qn Vsn 1
 Cqn qn 0 \{cq\}
 Rqn qn 0 1e9 noisy=0
-* CMFB DC through 1e12 H (open at the frequencies of .noise and over a transient): the SC CMFB's steady state
+* DC of the nodes that only the clocked circuit defines, through noiseless resistors whose poles
+* lie below the band of .noise and whose time constants are far longer than a transient (a
+* 1e12 H inductor in their place stopped the static transients with timestep too small):
+* the CMFB node from the SC CMFB's steady state (1e10 Ohm; some 1 pF on the node), and each
+* summing node X from its output, as S2 sets it (1e11 Ohm with C1 + C2: below 1 Hz), so that
+* the amplification phase's static circuit has its operating point in unity gain, not open loop
 Ecm cmdrv 0 vol='(v(voutp)+v(voutn))/2 - v(vcm) + v(ibias)'
-Lcm cmdrv xdut.xota.cmfb 1e12
-* the phase (1 sampling, 2 amplification, 0 clocked), Cq, and the noise sources' step
-.param ph=1 cq=1p nt=1n
+Rcm cmdrv xdut.xota.cmfb 1e10 noisy=0
+Rxp xp voutp 1e11 noisy=0
+Rxn xn voutn 1e11 noisy=0
+* the phase (1 sampling, 2 amplification, 0 clocked), Cq, the noise sources' step nt, and the
+* clocks' offset toff: every clock edge 0.3 ns off the sources' time grid (an edge on a grid point
+* of the sources stopped clocked runs with: timestep too small)
+.param ph=1 cq=1p nt=1n toff=0.3n
 * transient noise: ngspice's trrandom Gaussian generators (trnoise ignores setseed in ngspice 45: its pool is seeded at
 * start-up), one-sided density sqrt(2 nt) each into 1 Ohm, scaled by a_k (set by the control block) into a current across the
 * channel of its device; a switch's source follows its clock (zero when open)
@@ -198,6 +208,7 @@ value=".csparam tb_steps=\{tb_steps\}
 .csparam tb_tedge=\{tedge\}
 .csparam tb_cq=\{cq\}
 .csparam tb_nt=\{nt\}
+.csparam tb_toff=\{toff\}
 .options reltol=1e-5
 .control
 * ---- phase 1: the static circuit (switches held), op and .noise
@@ -690,7 +701,7 @@ let s1 = 0
 let s2 = 0
 let k = 2
 while k < ncyc + 2
-  let tk = (k + 1) * tb_tclk - tb_tnov - tb_tedge
+  let tk = (k + 1) * tb_tclk - tb_tnov - tb_tedge + tb_toff
   meas tran ok find vod at=$&tk
   let s1 = s1 + ok
   let s2 = s2 + ok*ok

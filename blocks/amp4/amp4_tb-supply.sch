@@ -7,7 +7,9 @@ E {}
 T {amp4_tb-supply: the clocked transient's average supply current over whole periods, and the} -900 -900 0 0 0.4 0.4 {}
 T {output common mode at the end of an amplification phase with zero input.} -900 -860 0 0 0.25 0.25 {}
 T {idd_avg: -I(Vdd) averaged over [4 tclk, 8 tclk] (after four periods for the SC CMFB to settle) (Ibias hangs from vdd, so it counts); cm_zero: output common mode - vcm} -900 -835 0 0 0.25 0.25 {}
-T {at 8 tclk - tnov - tedge.} -900 -810 0 0 0.25 0.25 {}
+T {at 8 tclk - tnov - tedge, cm_zero_prev one period earlier (settled: the two agree).} -900 -810 0 0 0.25 0.25 {}
+T {The transient starts from the operating point of the sampling phase at the corner pair that runs: until the first edge, Ecmop} 700 -860 0 0 0.25 0.25 {}
+T {through Scmop holds the CMFB node at the SC CMFB's DC relation V(cmfb) = V(ibias) + output CM - vcm (as in amp4_tb-mc).} 700 -835 0 0 0.25 0.25 {}
 C {vsource.sym} -600 -450 0 0 {name=Vdd
 value="\{vdd\}"
 savecurrent=false}
@@ -88,7 +90,7 @@ C {lab_pin.sym} -140 200 0 0 {name=l38 sig_type=std_logic lab=phi2b}
 C {lab_pin.sym} 140 -200 0 1 {name=l39 sig_type=std_logic lab=voutp}
 C {lab_pin.sym} 140 -160 0 1 {name=l40 sig_type=std_logic lab=voutn}
 C {devices/code_shown.sym} -900 350 0 0 {name=PARAMS only_toplevel=true
-value=".param vdd=3.3 vcm=1.65 gain=4 cl=1p tclk=500n tnov=10n tearly=5n tedge=1n vcmfb0=0.7498"}
+value=".param vdd=3.3 vcm=1.65 gain=4 cl=1p tclk=500n tnov=10n tearly=5n tedge=1n"}
 C {devices/code_shown.sym} -900 410 0 0 {name=CORNER only_toplevel=true
 value="* the runner writes corner.lib (cornerMOShv and cornerCAP sections) into each run folder
 .include corner.lib"}
@@ -97,7 +99,11 @@ value=".csparam tb_tclk=\{tclk\}
 .csparam tb_tnov=\{tnov\}
 .csparam tb_tedge=\{tedge\}
 .csparam tb_vcm=\{vcm\}
-.ic v(xdut.xota.cmfb)=\{vcmfb0\} v(voutp)=\{vcm\} v(voutn)=\{vcm\}
+* the operating point's common-mode loop (see the text): open from the first clock edge on
+Ecmop cmop 0 vol='v(ibias) + (v(voutp) + v(voutn))/2 - vcm'
+Scmop xdut.xota.cmfb cmop cmctl 0 swcmop
+Vcmctl cmctl 0 PWL(0 1 \{tedge\} 0)
+.model swcmop sw vt=0.5 vh=0.1 ron=1 roff=1e15
 .options reltol=1e-5
 .control
 let tmax = tb_tclk/1000
@@ -108,7 +114,10 @@ meas tran iavg avg i(vdd) from=$&ta to=$&tb
 let idd_avg = -iavg
 let vocm = (v(voutp)+v(voutn))/2 - tb_vcm
 let t3 = 8*tb_tclk - tb_tnov - tb_tedge
+let t2 = 7*tb_tclk - tb_tnov - tb_tedge
 meas tran cz find vocm at=$&t3
+meas tran czp find vocm at=$&t2
 echo noble: idd_avg $&idd_avg
 echo noble: cm_zero $&cz
+echo noble: cm_zero_prev $&czp
 .endc"}

@@ -9,6 +9,8 @@ T {One sampling phase, then a long amplification phase (tb_tlong) with a small d
 T {(gain x 2 tb_a, in the linear range); tau from the exponential tail: the last crossings of |VOD - VOD(end)| at 10 % and 1 %} -900 -835 0 0 0.25 0.25 {}
 T {of VOD(end), tau = (t2 - t1)/ln(10). The clocks here run one period only (PHI2 stays on for tb_tlong).} -900 -810 0 0 0.25 0.25 {}
 T {Time step at most tclk/tb_steps: corner.lib, written by the runner, sets tb_steps (2500 in the short form that CI runs, 10000 with noble-settle bench --long).} -900 -785 0 0 0.25 0.25 {}
+T {The transient starts from the operating point of the sampling phase at the corner pair that runs: until the first edge, Ecmop} 700 -860 0 0 0.25 0.25 {}
+T {through Scmop holds the CMFB node at the SC CMFB's DC relation V(cmfb) = V(ibias) + output CM - vcm (as in amp4_tb-mc).} 700 -835 0 0 0.25 0.25 {}
 C {vsource.sym} -600 -450 0 0 {name=Vdd
 value="\{vdd\}"
 savecurrent=false}
@@ -89,7 +91,7 @@ C {lab_pin.sym} -140 200 0 0 {name=l38 sig_type=std_logic lab=phi2b}
 C {lab_pin.sym} 140 -200 0 1 {name=l39 sig_type=std_logic lab=voutp}
 C {lab_pin.sym} 140 -160 0 1 {name=l40 sig_type=std_logic lab=voutn}
 C {devices/code_shown.sym} -900 350 0 0 {name=PARAMS only_toplevel=true
-value=".param vdd=3.3 vcm=1.65 gain=4 cl=1p tclk=500n tnov=10n tearly=5n tedge=1n vcmfb0=0.7498"}
+value=".param vdd=3.3 vcm=1.65 gain=4 cl=1p tclk=500n tnov=10n tearly=5n tedge=1n"}
 C {devices/code_shown.sym} -900 410 0 0 {name=CORNER only_toplevel=true
 value="* the runner writes corner.lib (cornerMOShv and cornerCAP sections) into each run folder
 .include corner.lib"}
@@ -98,7 +100,11 @@ value=".param tb_a=0.0125 tb_tlong=1u
 .csparam tb_steps=\{tb_steps\}
 .csparam tb_tclk=\{tclk\}
 .csparam tb_tlong=\{tb_tlong\}
-.ic v(xdut.xota.cmfb)=\{vcmfb0\} v(voutp)=\{vcm\} v(voutn)=\{vcm\}
+* the operating point's common-mode loop (see the text): open from the first clock edge on
+Ecmop cmop 0 vol='v(ibias) + (v(voutp) + v(voutn))/2 - vcm'
+Scmop xdut.xota.cmfb cmop cmctl 0 swcmop
+Vcmctl cmctl 0 PWL(0 1 \{tedge\} 0)
+.model swcmop sw vt=0.5 vh=0.1 ron=1 roff=1e15
 .options reltol=1e-5
 .control
 let tmax = tb_tclk/tb_steps

@@ -18,8 +18,10 @@
 # instance INST is rewritten to the probe copy with XNET and XGNET on those pins. The same
 # rewrite runs on the schematic's subcircuit and on the extracted one.
 #
-# Any failed netlist, run, missing or unparsed figure is an error; the collected figures file
-# is removed first and written only when every run gave every figure.
+# Any failed netlist, run, missing or unparsed figure is an error. The collected figures file
+# (and failed.txt) is removed first; a run that ends without its figures does not hide the
+# others': the figures of the runs that ended are written, the failed runs are listed in
+# failed.txt beside them (the spec check fails each), and the step then ends in an error.
 namespace eval ::noble::bench {
     # Time steps a clock period of the benches that read tb_steps, per form.
     variable steps {short 2500 long 10000}
@@ -418,11 +420,18 @@ proc ::noble::bench::run_figures {dir output required} {
 # rows (the collected "corner figure value" rows), file (the collected figures file), mc
 # (statistics). FORM short or long: the time steps (tb_steps) and, in the sets form, the seed
 # list. MC_ONLY: the Monte Carlo benches alone (with the one-set form, the corner benches still
-# run at the nominal corner, whose figures its offset prediction needs).
-proc ::noble::bench::run {block view {corners {}} {mc 1} {form short} {mc_only 0}} {
+# run at the nominal corner, whose figures its offset prediction needs). BENCHES: only these
+# corner benches (analysis names; all when empty; the Monte Carlo runs as MC says).
+proc ::noble::bench::run {block view {corners {}} {mc 1} {form short} {mc_only 0} {benches {}}} {
     set spec [spec $block]
     lassign [analyses $spec] corner_benches mc_benches required
     if {$form ni {short long}} { error "noble: form must be short or long, not $form" }
+    if {[llength $benches]} {
+        foreach b $benches {
+            if {$b ni $corner_benches} { error "noble: $block has no corner bench $b (has: $corner_benches)" }
+        }
+        set corner_benches [lmap b $corner_benches {expr {$b in $benches ? $b : [continue]}}]
+    }
     if {$mc_only && (!$mc || ![llength $mc_benches])} { error "noble: $block: --mc-only, and no Monte Carlo to run" }
     if {$mc_only && [llength $corners]} { error "noble: --mc-only runs no corners; drop --corners" }
     if {![llength $mc_benches]} { set mc 0 }
@@ -441,7 +450,8 @@ proc ::noble::bench::run {block view {corners {}} {mc 1} {form short} {mc_only 0
         if {![dict exists $all $c]} { error "noble: corner $c is not in the spec of $block (has: [dict keys $all])" }
     }
     set collected [::noble::env::build $block $view figures.txt]
-    file delete -force $collected
+    set failedf [::noble::env::build $block $view failed.txt]
+    file delete -force $collected $failedf
     set analyses {}
     if {!$mc_only || !$sets} { lappend analyses {*}$corner_benches }
     if {$mc} { lappend analyses {*}$mc_benches }
@@ -495,11 +505,22 @@ proc ::noble::bench::run {block view {corners {}} {mc 1} {form short} {mc_only 0
         lappend jobs [list $dir ${block}_tb-$a.spice]
         lappend runs [list $a $c $seed $dir $set]
     }
-    set results [::noble::spice::run_many $jobs]
+    # A run that fails (ngspice's error, or a figure missing from its output) leaves the
+    # others' figures standing: it is listed in failed.txt beside the collected figures, the
+    # rows it would have fed are missing (so the spec check cannot pass), and the step ends
+    # in an error once everything is written.
+    set results [::noble::spice::run_many $jobs "" 1]
     set done {}
+    set failed {}
     foreach r $runs res $results {
         lassign $r a c seed dir set
-        lappend done [list $a $c $seed $dir [run_figures $dir [dict get $res output] [dict get $required $a]] $set]
+        set why [dict get $res failed]
+        if {$why eq "" && [catch {run_figures $dir [dict get $res output] [dict get $required $a]} f]} { set why $f }
+        if {$why ne ""} {
+            lappend failed [list $a $c [string map {\n " "} $why]]
+            continue
+        }
+        lappend done [list $a $c $seed $dir $f $set]
     }
     if {$sets} {
         set rows [rows $done $corners 0 $corner_benches $required]
@@ -510,9 +531,15 @@ proc ::noble::bench::run {block view {corners {}} {mc 1} {form short} {mc_only 0
         set rows [rows $done $corners $mc $corner_benches $required]
     }
     set t "# figures of $block, view $view, $form form: corner figure value (noble-settle bench)\n"
+    if {[llength $failed]} { append t "# [llength $failed] of [llength $runs] runs failed: their figures are missing (failed.txt)\n" }
     foreach row [dict get $rows rows] { append t [join $row " "]\n }
     ::noble::env::spit $collected $t
-    return [dict create runs $done rows [dict get $rows rows] mc [dict get $rows mc] file $collected]
+    if {[llength $failed]} {
+        set ft "# runs of noble-settle bench $block --view $view that ended without their figures: analysis label reason\n"
+        foreach f $failed { append ft [join $f " "]\n }
+        ::noble::env::spit $failedf $ft
+    }
+    return [dict create runs $done rows [dict get $rows rows] mc [dict get $rows mc] file $collected failed $failed]
 }
 
 # Rows and statistics of a sets-form Monte Carlo (see ::noble::spec::load). Every set writes
@@ -555,7 +582,16 @@ proc ::noble::bench::set_rows {spec done mc_benches required form} {
             if {$seed ne "" && $seed ni $seeds} { lappend seeds $seed }
             dict set byrun $c [dict merge [expr {[dict exists $byrun $c] ? [dict get $byrun $c] : {}}] $f]
         }
-        if {![dict exists $byrun $set-nom]} { error "noble: no nominal run of Monte Carlo set $set" }
+        # A failed run leaves its label out of BYRUN, or a figure short: the set's rows keep the
+        # runs that ended; its statistics need them all.
+        set need_all [concat {*}[lmap a $mc_benches {dict get $required $a}]]
+        set whole {}
+        dict for {k f} $byrun {
+            set ok 1
+            foreach n $need_all { if {![dict exists $f $n]} { set ok 0 } }
+            if {$ok} { lappend whole $k }
+        }
+        if {"$set-nom" ni $whole} continue
         set fn [dict get $byrun $set-nom]
         set inj [expr {[dict get $fn vos_out] - [dict get $fn vos_op]}]
         lappend rows [list $set mc_long [expr {$form eq "long" ? 1 : 0}]] \
@@ -564,7 +600,10 @@ proc ::noble::bench::set_rows {spec done mc_benches required form} {
         set offs {}
         set cms {}
         set errs {}
+        set ran {}
         foreach s $seeds {
+            if {"$set-$s" ni $whole} continue
+            lappend ran $s
             set f [dict get $byrun $set-$s]
             set o [dict get $f vos_out]
             set p [expr {[dict get $f vos_op] + $inj}]
@@ -576,7 +615,8 @@ proc ::noble::bench::set_rows {spec done mc_benches required form} {
                 if {$k ne "vos_out"} { lappend rows [list $set $k $v] }
             }
         }
-        set st [dict merge [mc_stats $offs $errs $cms $seeds] [dict create inj $inj form $form]]
+        if {[llength $ran] != [llength [::noble::spec::mc_seeds $spec $form]]} continue
+        set st [dict merge [mc_stats $offs $errs $cms $ran] [dict create inj $inj form $form]]
         dict set stats $set $st
         lappend rows [list $set offset_mean [dict get $st mean]] [list $set offset_sigma [dict get $st sigma]] \
             [list $set offset_3sigma [dict get $st three_sigma]] [list $set offset_m3s [dict get $st mean_3sigma]] \
@@ -612,6 +652,14 @@ proc ::noble::bench::_figs {done a c} {
     error "noble: no run of $a at $c"
 }
 
+# 1 when DONE holds a run of analysis A at label C (a failed run is not in DONE).
+proc ::noble::bench::_has {done a c} {
+    foreach d $done {
+        if {[lindex $d 0] eq $a && [lindex $d 1] eq $c} { return 1 }
+    }
+    return 0
+}
+
 # Offset predicted for one mismatch draw, from "Exercise 2" (the unity-gain sampler with an
 # op-amp of gain A and input offset Vos): at the end of phase 1 the output sits at
 # vsamp = A/(A+1) Vos (A, Vos from the DC run of the same draw); phase 2 divides that by
@@ -636,6 +684,8 @@ proc ::noble::bench::rows {done corners mc corner_benches required} {
     foreach c $corners {
         set all [dict create]
         foreach a $corner_benches {
+            # A failed run gives no rows: its figures are missing.
+            if {![_has $done $a $c]} continue
             set f [_figs $done $a $c]
             foreach name [dict get $required $a] {
                 lappend rows [list $c $name [dict get $f $name]]
@@ -648,9 +698,20 @@ proc ::noble::bench::rows {done corners mc corner_benches required} {
         }
     }
     set stats {}
+    # The one-set Monte Carlo needs its nominal corner's mc, vos and tau runs and the mc and
+    # vos runs of every seed: when one failed, none of its rows is written (its rows are
+    # missing).
     if {$mc} {
         set nom ""
         foreach d $done { if {[lindex $d 0] eq "mc" && [lindex $d 2] eq ""} { set nom [lindex $d 1] } }
+        set whole [expr {$nom ne "" && [_has $done vos $nom] && [_has $done tau $nom]}]
+        foreach d $done {
+            lassign $d a c seed
+            if {$a eq "mc" && $seed ne "" && ![_has $done vos $c]} { set whole 0 }
+        }
+        if {!$whole} { set mc 0 }
+    }
+    if {$mc} {
         set fm [_figs $done mc $nom]
         set fv [_figs $done vos $nom]
         set t0 [expr {10.0 ** ([dict get [_figs $done tau $nom] t0_tran] / 20.0)}]
@@ -679,12 +740,13 @@ proc ::noble::bench::rows {done corners mc corner_benches required} {
     return [dict create rows $rows mc $stats]
 }
 
-# noble-settle bench BLOCK --view pre|post ?--corners tt,ss,ff? ?--no-mc? ?--mc-only? ?--long?
+# noble-settle bench BLOCK --view pre|post ?--corners tt,ss,ff? ?--benches gain,noise? ?--no-mc? ?--mc-only? ?--long?
 #   --long     the long form: 10000 time steps a clock period (short: 2500) and, when the spec
 #              has them, the Monte Carlo's seeds_long
+#   --benches  only these corner benches; the collected figures then hold their rows only
 #   --mc-only  the Monte Carlo benches alone; the collected figures then hold their rows only
 proc ::noble::cli::bench {args} {
-    set usage "usage: noble-settle bench BLOCK --view pre|post ?--corners tt,ss,ff? ?--no-mc? ?--mc-only? ?--long?"
+    set usage "usage: noble-settle bench BLOCK --view pre|post ?--corners tt,ss,ff? ?--benches gain,noise? ?--no-mc? ?--mc-only? ?--long?"
     if {![llength $args]} { error $usage }
     set block [lindex $args 0]
     set view ""
@@ -692,10 +754,12 @@ proc ::noble::cli::bench {args} {
     set mc 1
     set mc_only 0
     set form short
+    set benches {}
     for {set i 1} {$i < [llength $args]} {incr i} {
         switch -- [lindex $args $i] {
             --view    { set view [lindex $args [incr i]] }
             --corners { set corners [split [lindex $args [incr i]] ,] }
+            --benches { set benches [split [lindex $args [incr i]] ,] }
             --no-mc   { set mc 0 }
             --mc-only { set mc_only 1 }
             --long    { set form long }
@@ -704,8 +768,10 @@ proc ::noble::cli::bench {args} {
     }
     if {$view ni {pre post}} { error $usage }
     if {$mc_only && !$mc} { error "--mc-only and --no-mc exclude each other\n$usage" }
-    set res [::noble::bench::run $block $view $corners $mc $form $mc_only]
+    if {$mc_only && [llength $benches]} { error "--mc-only runs no corner benches; drop --benches\n$usage" }
+    set res [::noble::bench::run $block $view $corners $mc $form $mc_only $benches]
     set spec [::noble::bench::spec $block]
+    set failed [dict get $res failed]
     set sets {}
     if {[::noble::spec::mc_has_sets $spec] && [dict size [dict get $res mc]]} { set sets [dict keys [dict get $res mc]] }
     foreach row [dict get $res rows] {
@@ -717,6 +783,10 @@ proc ::noble::cli::bench {args} {
         foreach line [::noble::bench::mc_summary $spec [dict get $res rows]] { puts $line }
     }
     puts "figures: [dict get $res file]"
+    if {[llength $failed]} {
+        set lines [lmap f $failed {join $f " "}]
+        error "[llength $failed] runs ended without their figures (the others' figures are in [dict get $res file]; the failed runs in failed.txt beside it):\n[join $lines \n]"
+    }
 }
 
 # Lines that sum up each Monte Carlo set of a sets-form spec from the collected rows (the

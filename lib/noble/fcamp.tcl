@@ -1149,11 +1149,11 @@ proc ::noble::fcamp::ota_predicted_text {res reqname ota} {
     return [::noble::size::figures_text $head $keep [dict keys $corners] [dict get $res predicted]]
 }
 
-# The PARAMS line of every bench of the amplifier.
+# The PARAMS line of every bench of the amplifier. (No starting value of the CMFB node: each
+# clocked bench starts from the operating point of the corner pair that runs.)
 proc ::noble::fcamp::params_line {req res} {
     set si ::noble::size::si
-    set vcmfb [dict get $res predicted tt_typ vcmfb]
-    return ".param vdd=[$si [dict get $req vdd]] vcm=[$si [dict get $req vcm]] gain=[format %g [dict get $req gain]] cl=[$si [dict get $req c_l]] tclk=[$si [expr {1.0 / [dict get $req f_clk]}]] tnov=[$si [dict get $req t_nov]] tearly=[$si [dict get $req t_early]] tedge=[$si [dict get $req t_edge]] vcmfb0=[format %.4g $vcmfb]"
+    return ".param vdd=[$si [dict get $req vdd]] vcm=[$si [dict get $req vcm]] gain=[format %g [dict get $req gain]] cl=[$si [dict get $req c_l]] tclk=[$si [expr {1.0 / [dict get $req f_clk]}]] tnov=[$si [dict get $req t_nov]] tearly=[$si [dict get $req t_early]] tedge=[$si [dict get $req t_edge]]"
 }
 
 # Rows of the report's device table: instance, role, model, W, L, ng, m.

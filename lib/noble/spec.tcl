@@ -1,7 +1,9 @@
-# The spec check: a block's spec file (limits, corner pairs, Monte Carlo seeds, pins), the
-# figures measured by its benches (pre and post extraction) and predicted by the sizing,
-# the figures each row judges, and one verdict table. A figure that is missing, unparsed
-# or not a number is a failed row, never a pass.
+# The spec check: a block's spec file (limits, corner pairs, Monte Carlo seeds, pins, clocks
+# and switches), the figures measured by its benches (pre and post extraction) and predicted by
+# the sizing, the figures each row judges, and one verdict table. A figure that is missing,
+# unparsed or not a number is a failed row, never a pass; so is a bench run that ended without
+# its figures (failed.txt), and a row marked `positive` fails a value of zero or less. The
+# verdict of `noble-settle check` also holds the switches' structural check (phases.tcl).
 namespace eval ::noble::spec {}
 
 # ---------------------------------------------------------------- spec file
@@ -29,7 +31,7 @@ proc ::noble::spec::load {path} {
     while {$i < $n} {
         set key [lindex $w $i]
         switch -- $key {
-            block - supply - pins - corners - mc - views - benches - mc_benches {
+            block - supply - pins - corners - mc - views - benches - mc_benches - clocks - switches {
                 if {$i + 1 >= $n} { error "noble: $path: '$key' without a value" }
                 dict set d $key [lindex $w [incr i]]
             }
@@ -60,6 +62,7 @@ proc ::noble::spec::load {path} {
     }
     if {[dict exists $d mc_benches] && ![dict exists $d mc]} { error "noble: $path: mc_benches without mc" }
     if {[llength [dict get $d rows]] == 0} { error "noble: $path: no rows" }
+    ::noble::phases::of_spec $d
     foreach v [dict get $d views] {
         if {$v ni {pre post}} { error "noble: $path: unknown view '$v'" }
     }
@@ -178,9 +181,9 @@ proc ::noble::spec::_row {path name body} {
     dict for {k v} $body {
         switch -- $k {
             text - figure - where { dict set r $k $v }
-            stretch {
-                if {$v ni {0 1}} { error "noble: $path: row $name: stretch must be 0 or 1" }
-                dict set r stretch $v
+            stretch - positive {
+                if {$v ni {0 1}} { error "noble: $path: row $name: $k must be 0 or 1" }
+                dict set r $k $v
             }
             max - min - absmax {
                 if {![::noble::match::is_number $v]} { error "noble: $path: row $name: $k '$v' is not a number" }
@@ -368,7 +371,9 @@ proc ::noble::spec::derive {spec figure corner measured predicted} {
     }
 }
 
-# Judge VALUE against a row. Returns pass or FAIL.
+# Judge VALUE against a row. Returns pass or FAIL. A row marked `positive 1` judges a
+# magnitude that has a sign of its own (a current drawn from the supply): a value of zero or
+# less fails it whatever its limit.
 proc ::noble::spec::judge {row value} {
     set lim [dict get $row limit]
     switch -- [dict get $row kind] {
@@ -376,15 +381,26 @@ proc ::noble::spec::judge {row value} {
         min    { set ok [expr {$value >= $lim}] }
         absmax { set ok [expr {abs($value) <= $lim}] }
     }
+    if {[dict exists $row positive] && [dict get $row positive] && $value <= 0} { set ok 0 }
     return [expr {$ok ? "pass" : "FAIL"}]
 }
 
-# The verdict of a block: FIGS is a dict VIEW -> {measured LIST predicted LIST}, where a
-# view that was not run is absent. Returns a list of dicts
-# {row view corner figure value limit kind verdict note}; verdict pass, FAIL or MISSING.
+# The verdict of a block: FIGS is a dict VIEW -> {measured LIST predicted LIST ?failed LIST?},
+# where a view that was not run is absent; FAILED lists the bench runs of the view that ended
+# without their figures ({analysis label reason}, from the bench's failed.txt). Returns a list
+# of dicts {row view corner figure value limit kind verdict note}; verdict pass, FAIL or
+# MISSING. Each failed run is a FAIL row of its own (row run:ANALYSIS, its corner or Monte
+# Carlo run in the corner column), besides the rows its figures would have fed (MISSING).
 proc ::noble::spec::verdict {spec figs} {
     set out {}
     foreach view [dict get $spec views] {
+        if {[dict exists $figs $view failed]} {
+            foreach f [dict get $figs $view failed] {
+                lassign $f a label reason
+                lappend out [dict create row run:$a view $view corner $label figure - value "" limit "" kind run \
+                    verdict FAIL note "the run ended without its figures: $reason"]
+            }
+        }
         foreach row [dict get $spec rows] {
             foreach corner [row_corners $spec $row] {
                 set v [dict create row [dict get $row name] view $view corner $corner \
@@ -398,6 +414,9 @@ proc ::noble::spec::verdict {spec figs} {
                 } else {
                     dict set v value $val
                     dict set v verdict [judge $row $val]
+                    if {[dict exists $row positive] && [dict get $row positive] && $val <= 0} {
+                        dict set v note "not positive: the row judges a magnitude with a sign of its own (a sign error fails)"
+                    }
                 }
                 if {[dict exists $row stretch] && [dict get $row stretch]} {
                     dict set v stretch 1
@@ -478,7 +497,8 @@ proc ::noble::spec::agree_runs {spec figs set ag} {
     return [list [expr {$nbad == 0}] $wa $wb $ws $nbad [llength $as]]
 }
 
-# The figures of a block as the benches and the sizing left them in the build folder.
+# The figures of a block as the benches and the sizing left them in the build folder, with
+# the runs that failed (failed.txt beside the figures, written by the bench step).
 proc ::noble::spec::collect {spec} {
     set block [dict get $spec block]
     set figs [dict create]
@@ -488,9 +508,25 @@ proc ::noble::spec::collect {spec} {
         if {![file exists $mf]} continue
         set pred {}
         if {[file exists $predf]} { set pred [read_figures $predf] }
-        dict set figs $view [dict create measured [read_figures $mf] predicted $pred]
+        dict set figs $view [dict create measured [read_figures $mf] predicted $pred \
+            failed [read_failed [::noble::env::build $block $view failed.txt]]]
     }
     return $figs
+}
+
+# The failed runs of a bench step: lines "ANALYSIS LABEL REASON..." (# comments allowed), as a
+# list of {analysis label reason}; none when the file is missing. An unparsed line is an error.
+proc ::noble::spec::read_failed {path} {
+    if {![file exists $path]} { return {} }
+    set out {}
+    set ln 0
+    foreach line [split [::noble::env::slurp $path] \n] {
+        incr ln
+        if {[regexp {^\s*(#|$)} $line]} continue
+        if {![regexp {^\s*(\S+)\s+(\S+)\s+(\S.*)$} $line -> a l r]} { error "noble: $path:$ln: unparsed line: $line" }
+        lappend out [list $a $l [string trim $r]]
+    }
+    return $out
 }
 
 # Format a verdict as a fixed-width table.
@@ -531,6 +567,16 @@ proc ::noble::cli::check {args} {
     set block [lindex $args 0]
     set spec [::noble::spec::load [::noble::spec::file_of $block]]
     set verdict [::noble::spec::verdict $spec [::noble::spec::collect $spec]]
+    # The structural check of the switches' phases, on each view's netlist (a spec that names
+    # clocks: ::noble::phases).
+    if {[llength [lindex [::noble::phases::of_spec $spec] 1]]} {
+        foreach view [dict get $spec views] {
+            set path ""
+            set why ""
+            if {[catch {::noble::phases::netlist $block $view} path]} { set why $path }
+            lappend verdict {*}[::noble::phases::verdict $spec $view $path $why]
+        }
+    }
     ::noble::spec::save $spec $verdict
     puts [::noble::spec::table $verdict]
     set n [::noble::spec::misses $verdict]

@@ -40,9 +40,11 @@ proc ::noble::spice::run {dir deck} {
 }
 
 # Run a list of {dir deck} pairs with at most JOBS at once (default: the worker count).
-# Returns a list of dicts {dir deck rc output}, in the order given. Any failed run makes
-# the whole call an error (after all have ended), naming each failed folder.
-proc ::noble::spice::run_many {runs {jobs ""}} {
+# Returns a list of dicts {dir deck rc output failed}, in the order given; FAILED is "" for a
+# run that went right, else why it did not (exit status and its first error lines). Any
+# failed run makes the whole call an error (after all have ended), naming each failed
+# folder, unless KEEP is 1: then the caller judges each run's FAILED.
+proc ::noble::spice::run_many {runs {jobs ""} {keep 0}} {
     ::noble::env::setup
     set cmds {}
     foreach r $runs {
@@ -57,13 +59,16 @@ proc ::noble::spice::run_many {runs {jobs ""}} {
         lassign $r dir deck
         lassign $pr rc out
         set bad [error_lines $out]
+        set why ""
         if {$rc != 0 || [llength $bad] || [string trim $out] eq ""} {
-            lappend failed "$dir ($deck): rc=$rc [lrange $bad 0 2]"
+            set why "rc=$rc [lrange $bad 0 2]"
+            if {[string trim $out] eq ""} { append why " (no output)" }
+            lappend failed "$dir ($deck): $why"
         }
         ::noble::env::spit [file join $dir ngspice.log] $out
-        lappend results [dict create dir $dir deck $deck rc $rc output $out]
+        lappend results [dict create dir $dir deck $deck rc $rc output $out failed $why]
     }
-    if {[llength $failed]} {
+    if {[llength $failed] && !$keep} {
         error "noble: ngspice failed in [llength $failed] of [llength $runs] runs:\n[join $failed \n]"
     }
     return $results

@@ -88,6 +88,11 @@ proc ::noble::unmet::words {id body spectext} {
     foreach r [dict get $spec rows] {
         if {[dict get $r name] eq $row} { return "$block: [dict get $r text]" }
     }
+    # The structural check of the switches (lib/noble/phases.tcl) is a row of every verdict of a
+    # block whose spec names clocks.
+    if {$row eq "switch_phases" && [llength [lindex [::noble::phases::of_spec $spec] 1]]} {
+        return "$block: [::noble::phases::text]"
+    }
     error "noble: requirement $id: no row $row in the spec of $block"
 }
 

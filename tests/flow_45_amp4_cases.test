@@ -1,0 +1,144 @@
+source [file join [file dirname [info script]] common.tcl]
+source [file join $::tests_dir flow.tcl]
+
+# Damaged copies of the amplifier and designs the tool chooses from other requests, each in a
+# copy of the project (bin, lib, blocks, spec, requests) with a build folder of its own that
+# shares the main build's tables and holds the main run's sizing (build/faults/NAME). The fixed
+# list below runs on every design (nothing is drawn at random):
+#   s2_phi1      S2 of the P side on PHI1 instead of PHI1E (bottom-plate timing broken): the
+#                switches' structural check must fail S2P alone
+#   cmfb_swap    PHI1 and PHI2 swapped on one CMFB switch of the OTA (SA1: PHI1 -> PHI2, PHI1B ->
+#                PHI2B): the check must fail SA1 alone, in the OTA's check and in the amplifier's
+#   half_input   one input device (M1) at half width: the nominal output offset row must fail
+#                at the three pairs benched (tt_typ and the two extreme pairs)
+#   c1_3units    C1 at 3 units on the P side: the noise bench must complete at ff_bcs (its
+#                clocked transient stopped there before), and the gain error row fail
+#   c1_3units with the noise bench stopped (a deck that quits before its first analysis): the
+#                gain row is still judged and fails, the failed run is a FAIL row, the check fails
+#   low_current  the design the tool chooses from tests/cases/amp4/low-current.req (settling
+#                6e-3, k_fold 1.0, bias_ratio 0.05, gmid_in {6 32 1}: 65.7 uA on the 2026-12-18
+#                tables): the noise bench must complete at ss_wcs and ff_bcs
+
+# A fresh copy for case NAME; returns its build folder (the copy is NAME/project).
+proc case_copy {name} {
+    set d [::noble::env::build faults $name]
+    file delete -force $d
+    set p [file join $d project]
+    file mkdir $p [file join $d amp4]
+    foreach sub {bin lib blocks spec requests} { file copy [file join $::root_dir $sub] [file join $p $sub] }
+    file link -symbolic [file join $d tables] [::noble::env::build tables]
+    file copy [::noble::env::build amp4 size] [file join $d amp4 size]
+    file mkdir [file join $d fcota]
+    file copy [::noble::env::build fcota size] [file join $d fcota size]
+    return $d
+}
+# Run the copy's noble-settle with the copy's build folder; returns {rc output}.
+proc ns_case {d args} {
+    set old [expr {[info exists ::env(NOBLE_BUILD)] ? $::env(NOBLE_BUILD) : ""}]
+    set ::env(NOBLE_BUILD) $d
+    set rc 0
+    if {[catch {exec [info nameofexecutable] [file join $d project bin noble-settle] {*}$args 2>@1} out]} { set rc 1 }
+    puts $out
+    if {$old eq ""} { unset ::env(NOBLE_BUILD) } else { set ::env(NOBLE_BUILD) $old }
+    return [list $rc $out]
+}
+# Move label LABEL of schematic SCH (in the copy D) from net OLD to NEW; an error when the label
+# does not name OLD (the schematic changed: the case must be written again, never skipped).
+proc relabel {d sch label old new} {
+    set f [file join $d project blocks {*}$sch]
+    set was [::noble::xschem::getprop $f $label lab]
+    if {$was ne $old} { error "test: label $label of $sch is on $was, not $old" }
+    ::noble::xschem::setprops $f $label lab $new
+}
+# The rows of the copy's last verdict of BLOCK: "row corner verdict" of the rows named ROWS (all
+# when empty) at the corners CORNERS (all when empty) whose verdict is not pass.
+proc case_misses {d block {rows {}} {corners {}}} {
+    set out {}
+    foreach r [::noble::unmet::read_verdict [file join $d $block verdict.tcl]] {
+        if {[llength $rows] && [dict get $r row] ni $rows} continue
+        if {[llength $corners] && [dict get $r corner] ni $corners} continue
+        if {[dict exists $r stretch] && [dict get $r stretch]} continue
+        if {[dict get $r verdict] ne "pass"} { lappend out "[dict get $r row] [dict get $r corner] [dict get $r verdict]" }
+    }
+    return $out
+}
+proc case_value {d block row corner} {
+    foreach r [::noble::unmet::read_verdict [file join $d $block verdict.tcl]] {
+        if {[dict get $r row] eq $row && [dict get $r corner] eq $corner} { return [dict get $r value] }
+    }
+    error "test: no row $row at $corner in the verdict of $block"
+}
+
+# --- the switches' phases ------------------------------------------------------------------
+test case-s2-phi1 "S2 of the P side moved to PHI1: the amplifier's check fails S2P alone of its switches" -body {
+    set d [case_copy s2_phi1]
+    relabel $d {amp4 amp4.sch} l22 PHI1E PHI1
+    lassign [ns_case $d check amp4] rc
+    list $rc [case_misses $d amp4 switch_phases]
+} -result {1 {{switch_phases S2P FAIL}}}
+
+test case-cmfb-swap "PHI1/PHI2 swapped on the CMFB switch SA1: SA1 alone fails in the OTA's check and at xota in the amplifier's" -body {
+    set d [case_copy cmfb_swap]
+    relabel $d {fcota fcota.sch} l62 PHI1 PHI2
+    relabel $d {fcota fcota.sch} l63 PHI1B PHI2B
+    lassign [ns_case $d check fcota] rc1
+    lassign [ns_case $d check amp4] rc2
+    list $rc1 [case_misses $d fcota switch_phases] $rc2 [case_misses $d amp4 switch_phases]
+} -result {1 {{switch_phases SA1 FAIL}} 1 {{switch_phases xota/SA1 FAIL}}}
+
+test case-phases-clean "the unmodified copy's schematics pass the switches' check (the two cases above fail by their edit alone)" -body {
+    set d [case_copy phases_clean]
+    ns_case $d check amp4
+    ns_case $d check fcota
+    list [case_misses $d amp4 switch_phases] [case_misses $d fcota switch_phases]
+} -result {{} {}}
+
+# --- one input device at half width: the nominal output offset ------------------------------
+test case-half-input "M1 at half width: the gain bench at tt_typ, ss_wcs and ff_bcs; vos_nominal fails at all three" -body {
+    set d [case_copy half_input]
+    set sch [file join $d project blocks fcota fcota.sch]
+    set w [::noble::lvs::spice_number [::noble::xschem::getprop $sch M1 w]]
+    ::noble::xschem::setprops $sch M1 w [::noble::size::um [expr {$w / 2.0}]]
+    lassign [ns_case $d bench amp4 --view pre --corners tt_typ,ss_wcs,ff_bcs --no-mc --benches gain] brc
+    ns_case $d check amp4
+    set vals [lmap c {tt_typ ss_wcs ff_bcs} {case_value $d amp4 vos_nominal $c}]
+    puts "one input device at half width: vos_out [lmap v $vals {format %.4g $v}] V at tt_typ, ss_wcs, ff_bcs"
+    list $brc [case_misses $d amp4 vos_nominal {tt_typ ss_wcs ff_bcs}] [lsort -unique [lmap v $vals {expr {abs($v) > 10e-3}}]]
+} -result {0 {{vos_nominal tt_typ FAIL} {vos_nominal ss_wcs FAIL} {vos_nominal ff_bcs FAIL}} 1}
+
+# --- benches that run whatever the design ---------------------------------------------------
+test case-c1-3units "C1 at 3 units on the P side: the gain and noise benches complete at ff_bcs; the gain error fails, the noise is judged" -body {
+    set d [case_copy c1_3units]
+    ::noble::xschem::setprops [file join $d project blocks amp4 amp4.sch] C1P m 3
+    lassign [ns_case $d bench amp4 --view pre --corners ff_bcs --no-mc --benches gain,noise] brc
+    ns_case $d check amp4
+    set ge [case_value $d amp4 gain_error ff_bcs]
+    puts "C1 at 3 units: ge_1 [format %.4g $ge] at ff_bcs, noise_tr [case_value $d amp4 noise ff_bcs] V"
+    list $brc [expr {![file exists [file join $d amp4 pre failed.txt]]}] [case_misses $d amp4 {gain_error noise trnoise_check run:noise} ff_bcs] \
+         [expr {$ge > 0.12 && $ge < 0.16}]
+} -result {0 1 {{gain_error ff_bcs FAIL}} 1}
+
+test case-failed-run "the noise bench stopped (its deck quits before its first analysis): the gain row is still judged and fails, the run is a FAIL row, bench and check fail" -body {
+    set d [::noble::env::build faults c1_3units]
+    set b [file join $d project blocks amp4 amp4_tb-noise.sch]
+    set t [::noble::env::slurp $b]
+    set n [regsub {\.control\n} $t ".control\n* planted by tests/flow_45_amp4_cases.test: the run stops here\nquit\n" t]
+    if {$n != 1} { error "test: no .control line in the noise bench" }
+    ::noble::env::spit $b $t
+    lassign [ns_case $d bench amp4 --view pre --corners ff_bcs --no-mc --benches gain,noise] brc bout
+    lassign [ns_case $d check amp4] crc
+    list $brc [regexp {runs ended without their figures} $bout] $crc \
+         [case_misses $d amp4 {gain_error noise run:noise} ff_bcs] \
+         [expr {[case_value $d amp4 gain_error ff_bcs] > 0.12}]
+} -result {1 1 1 {{run:noise ff_bcs FAIL} {gain_error ff_bcs FAIL} {noise ff_bcs MISSING}} 1}
+
+test case-low-current "the 65.7 uA design of the low-current request: sized, its noise bench completes at ss_wcs and ff_bcs and meets the noise rows there" -body {
+    set d [case_copy low_current]
+    lassign [ns_case $d size [case_path amp4 low-current.req]] src sout
+    regexp {least supply current that meets every row, ([0-9.]+)uA} $sout -> idd
+    lassign [ns_case $d bench amp4 --view pre --corners ss_wcs,ff_bcs --no-mc --benches noise] brc
+    ns_case $d check amp4
+    puts "low-current request: idd [expr {[info exists idd] ? $idd : "?"}] uA; noise_tr [lmap c {ss_wcs ff_bcs} {case_value $d amp4 noise $c}] V"
+    list $src [expr {[info exists idd] && $idd < 80}] $brc [case_misses $d amp4 {noise noise_agree trnoise_check run:noise} {ss_wcs ff_bcs}]
+} -result {0 1 0 {}}
+cleanupTests

@@ -36,7 +36,7 @@ Make prerequisites (the tables, the sizing, the pre-layout benches), for either 
 | `make tables-bench` | a benchmark, not a test: the full grid built on every core and on one worker, wall times and their ratio |
 | `make size` | `noble-settle size requests/BLOCK.req`: sizes the block from the tables, writes W, L, ng, m (and capacitor sizes) into its schematics (for amp4 also `blocks/fcota/fcota.sch`), the bias current and clock parameters into the benches, the prediction per corner pair and the design into `build/BLOCK/size/`, and the CACE datasheet `blocks/BLOCK/BLOCK.yaml` |
 | `make vcvs` | the ideal-VCVS bench of the unity-gain sampler's Vo = A/(A+1)·Vin + A/(A+1)²·Vos ("Exercise 2") at two values each of A and Vos |
-| `make bench` | `noble-settle bench BLOCK --view pre`: the block's benches at every corner pair of its spec file; the spine: `spine_tb-tau`, `-loopgain`, `-supply`, `-vos` at tt, ss, ff and `spine_tb-mc`, 20 fixed seeds; amp4: `amp4_tb-gain`, `-tau`, `-loopgain`, `-supply`, `-noise`, `-settle` at the nine corner pairs and `amp4_tb-mc`, three mismatch sets of 20 fixed seeds |
+| `make bench` | `noble-settle bench BLOCK --view pre` (`--corners`, `--benches` pick pairs and benches): the block's benches at every corner pair of its spec file; the spine: `spine_tb-tau`, `-loopgain`, `-supply`, `-vos` at tt, ss, ff and `spine_tb-mc`, 20 fixed seeds; amp4: `amp4_tb-gain`, `-tau`, `-loopgain`, `-supply`, `-noise`, `-settle` at the nine corner pairs and `amp4_tb-mc`, three mismatch sets of 20 fixed seeds |
 | `make mc-long` | `noble-settle bench BLOCK --view pre --long --mc-only`: the Monte Carlo alone in its long form (amp4: the 60 seeds of `seeds_long`, 10000 time steps a period); the collected figures then hold its rows only |
 | `make layout`, `drc`, `lvs`, `extract` | one step each (KLayout PCells assembled in Magic; the kit's KLayout DRC and LVS decks; Magic flat extraction) |
 | `make bench-post` | the same benches on the extracted netlist |
@@ -157,15 +157,22 @@ differential gain at 100 Hz with the outputs held at 0, ±1 V and ±2 V differen
 the project's rows (1000 or more at the ends of the 2 V swing) and held against the tool's
 gains at the same outputs (within 35 %) and its supply current (within 5 %).
 
-Benches (plain ngspice, at mos_tt/mos_ss/mos_ff with cap_typ/cap_wcs/cap_bcs, all nine pairs):
+Benches (plain ngspice, at mos_tt/mos_ss/mos_ff with cap_typ/cap_wcs/cap_bcs, all nine pairs;
+every clocked bench starts from the operating point of the sampling phase at the pair that
+runs, the CMFB node held at the SC CMFB's DC relation V(CMFB) = V(IBIAS) + output CM - VCM
+until the first clock edge, as the Monte Carlo bench does; no bench starts from another pair's
+value):
 `amp4_tb-gain` (eleven clock periods: six to let the SC CMFB settle, then 1 V and 2 V
 differential output steps of each sign: gain error net of offset against the drawn C1/C2, and
-the output common mode at the end of each amplification phase), `amp4_tb-tau` (one long
+the output common mode at the end of each amplification phase; the zero-input output before
+the steps and after them, and the common mode of the two periods before the steps, which must
+agree: the readings have settled), `amp4_tb-tau` (one long
 amplification phase with a 0.1 V step: tau of the exponential tail), `amp4_tb-loopgain` (the
 differential loop with the switches held in the amplification phase: Tian's probe at the OTA's
 outputs and Middlebrook's double injection at its inputs, through the runner's `noble-break`
 netlist rewrite; the feedback factor X/VOUT; the operating point's supply current) and
-`amp4_tb-supply` (average supply current over whole clock periods, common mode at zero input).
+`amp4_tb-supply` (average supply current over whole clock periods, common mode at zero input
+at the end of the last period and of the one before).
 The mismatch Monte Carlo (`amp4_tb-mc`, zero input, six clock periods from the operating point
 in the sampling phase): three sets, the kit's mismatch sections of mos_tt/cap_typ,
 mos_ss/cap_wcs and mos_ff/cap_bcs, each at the spec's 20 seeds (60 with `--long`) and once at
@@ -173,7 +180,11 @@ its mismatch-free pair; per run the output offset at the end of the last amplifi
 the output common mode there, and the differential output at the operating point (the OTA's
 offset in unity gain, the same draw).
 Rows (`blocks/amp4/amp4.spec`, pre-layout): gain error after the 1 V step (the
-specification's), after the 2 V step (the project's), phase margin, supply current, output
+specification's), after the 2 V step (the project's), both on its magnitude (a gain above C1/C2
+fails as one below does), the nominal output offset at zero input (the gain bench's `vos_out`,
+mismatch-free: 2 mV in magnitude, the project's limit: the offset row's 5 mV less the 3 mV that
+the sizing gives 3 sigma), phase margin, supply current (positive: a sign error fails, and within
+5 % of the tool's prediction), output
 common-mode error, tau within 25 % of the prediction, the feedback factor within 2 % of the
 prediction (the project's tolerance: the input pair's Cin is 5 to 10 % of C1 + C2 + Cin), the
 stretch rows 0.2 % and 0.01 % settling (printed, gating nothing), the noise (150 µV, the
@@ -186,9 +197,18 @@ tau against 1/(2π f_u), Tian against Middlebrook, the operating-point current a
 transient's, the loop gain at 100 Hz against the tool's beta A0, the common mode of the
 stepped cycles against a zero-input run, the clocked transient's noise against `.noise` of the
 two phases, each phase's `.noise` against the tool's term, the gain bench's ge_1 against the
-settling bench, and run by run the Monte Carlo's offset against the operating point's offset
-plus the nominal run's charge step (0.3 mV), and its last period against the one before
-(settled).
+settling bench, the settled readings of the gain and supply benches (two periods: 0.1 mV of
+common mode, 10 µV of output), and run by run the Monte Carlo's offset against the operating
+point's offset plus the nominal run's charge step (0.3 mV), and its last period against the one
+before (settled).
+
+Every switch is driven by the phase its topology names: the spec files name the clocks and the
+switches (`clocks`, `switches`: the nets each joins and the phase of its nmos and pmos), and
+`noble-settle check` reads them off the netlist (`lib/noble/phases.tcl`): xschem's LVS netlist
+of the schematic before layout, the extracted netlist after (the spine's). The amplifier's
+S1, S2 (on the early phase PHI1E/PHI1EB) and S3 of each side, and at its OTA instance the OTA's
+eight CMFB switches (named in `blocks/fcota/fcota.spec`); every device gated by a clock must
+belong to a named switch. Each switch is a row `switch_phases` of the verdict.
 
 ### Offset in the sizing
 
@@ -249,6 +269,17 @@ tt_typ from 1 Hz, before that cancellation).
   over the gain is the row's figure (`noise`, 150 µV). Its 31 samples give it a standard
   deviation of about 13 %: its agreement with `.noise` of the two phases is held at 40 %.
 
+The nodes that only the clocked circuit defines get their DC in the static circuits through
+noiseless resistors: the CMFB node from the SC CMFB's steady state (1e10 Ω) and each summing
+node X from its output (1e11 Ω, a pole below 1 Hz with C1 + C2), so that the amplification
+phase's static circuit sits in unity gain at DC. Before, a 1e12 H inductor held the CMFB node
+and X had no DC path in that phase: its operating point was open loop (VOUTP 1.58 V, VOUTN
+0.27 V at ss_wcs on the design of the low-current case below), and its static transient stopped
+with "timestep too small ... ibias" at ss_wcs and ff_bcs; with 1e12 H inductors from X to
+VOUT as well, it stopped at its first step (runs of the amplification phase's deck on copies,
+2026-12-18). Every clock edge of the bench lies 0.3 ns off the noise sources' 1 ns grid (a
+transient noise run written apart from the project stopped on clock edges that fell on it).
+
 Figures of `bash .ci/run` on a clean clone of 2127d28 (2026-12-17, 2 cores, empty HOME; the
 reports in `blocks/amp4/reports/` come from the same run), input-referred, differential, µV rms:
 
@@ -286,7 +317,12 @@ sizes 416 points in the first stage and 32 in the second.
 ## Gates
 
 - `noble-settle check BLOCK` judges every row at every corner and view; a figure that is
-  missing, unparsed or not a number is a failed row. It also holds each figure against an
+  missing, unparsed or not a number is a failed row. A bench run that ends without its figures
+  (an ngspice stop, a figure missing) does not hide the others': `noble-settle bench` writes the
+  figures of the runs that ended, lists the failed runs in `failed.txt` beside them and exits
+  non-zero; the check fails each failed run as a row of its own (`run:ANALYSIS`) and judges
+  every other row as it stands. The check also reads the switches' phases off the netlist
+  (`switch_phases`, above). It also holds each figure against an
   independent simulation (tau from the step against 1/(2π f_u) of the loop gain; the phase
   margin of Tian's probe against that of Middlebrook's double injection at the same break, the
   gate of M2, both loading the break as the loop does; the operating-point supply current
@@ -309,6 +345,15 @@ sizes 416 points in the first stage and 32 in the second.
   model takes Cin from the figure the patch leaves, and Cin dropped from the noise model too
   moved the predicted noise by -10 % at tt_typ (the model run on the design of 2127d28 with Cp = Cx),
   inside the 20 % agreement; the feedback factor's 2 % agreement is the one that sees Cin.
+- Damaged copies of the amplifier and designs from other requests (`tests/flow_45_amp4_cases.test`,
+  each in a copy of the project with a build folder of its own; a fixed list): S2 of one side
+  moved to PHI1 (the switches' check fails S2P alone), PHI1 and PHI2 swapped on one CMFB switch
+  (SA1 alone, in the OTA's check and at the amplifier's OTA instance), one input device at half
+  width (the nominal offset row fails at tt_typ, ss_wcs and ff_bcs), C1 at 3 units on one side
+  (the noise bench completes at ff_bcs; the gain error row fails), the same with the noise deck
+  stopped (the gain row is still judged; the failed run fails the check), and the design the tool
+  chooses from `tests/cases/amp4/low-current.req` (its noise bench completes at ss_wcs and ff_bcs
+  and meets the noise rows there).
 - Planted faults on copies of the signed-off layout (`tests/flow_30_faults.test`): a spacing
   cut (DRC), a VOUT–X short and an open X via (LVS and the spec check), the tail device at half
   width (LVS, and tau_agree fails in the spec check). LVS alone also fails netlist copies with
