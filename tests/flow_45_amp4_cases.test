@@ -4,7 +4,8 @@ source [file join $::tests_dir flow.tcl]
 # Damaged copies of the amplifier and designs the tool chooses from other requests, each in a
 # copy of the project (bin, lib, blocks, spec, requests) with a build folder of its own that
 # shares the main build's tables and holds the main run's sizing (build/faults/NAME). The fixed
-# list below runs on every design (nothing is drawn at random):
+# list below runs on every design (nothing is drawn at random); the copies' edits are the cases
+# of tests/cases/amp4/copies.tcl, the other request is tests/cases/amp4/low-current.req:
 #   s2_phi1      S2 of the P side on PHI1 instead of PHI1E (bottom-plate timing broken): the
 #                switches' structural check must fail S2P alone
 #   cmfb_swap    PHI1 and PHI2 swapped on one CMFB switch of the OTA (SA1: PHI1 -> PHI2, PHI1B ->
@@ -42,13 +43,27 @@ proc ns_case {d args} {
     if {$old eq ""} { unset ::env(NOBLE_BUILD) } else { set ::env(NOBLE_BUILD) $old }
     return [list $rc $out]
 }
-# Move label LABEL of schematic SCH (in the copy D) from net OLD to NEW; an error when the label
-# does not name OLD (the schematic changed: the case must be written again, never skipped).
-proc relabel {d sch label old new} {
-    set f [file join $d project blocks {*}$sch]
-    set was [::noble::xschem::getprop $f $label lab]
-    if {$was ne $old} { error "test: label $label of $sch is on $was, not $old" }
-    ::noble::xschem::setprops $f $label lab $new
+# Apply the edits of case NAME (tests/cases/amp4/copies.tcl) to the copy D's schematics.
+proc apply_edits {d name} {
+    set cases [::noble::size::strip_comments [::noble::env::slurp [case_path amp4 copies.tcl]]]
+    if {![dict exists $cases $name]} { error "test: no case $name in copies.tcl" }
+    foreach e [dict get $cases $name] {
+        lassign $e op sch inst key value
+        set f [file join $d project blocks {*}[split $sch /]]
+        switch -- $op {
+            label {
+                set was [::noble::xschem::getprop $f $inst lab]
+                if {$was ne $key} { error "test: label $inst of $sch is on $was, not $key" }
+                ::noble::xschem::setprops $f $inst lab $value
+            }
+            set { ::noble::xschem::setprops $f $inst $key $value }
+            scale {
+                set v [::noble::lvs::spice_number [::noble::xschem::getprop $f $inst $key]]
+                ::noble::xschem::setprops $f $inst $key [::noble::size::um [expr {$v * $value}]]
+            }
+            default { error "test: unknown edit $op in case $name" }
+        }
+    }
 }
 # The rows of the copy's last verdict of BLOCK: "row corner verdict" of the rows named ROWS (all
 # when empty) at the corners CORNERS (all when empty) whose verdict is not pass.
@@ -72,15 +87,14 @@ proc case_value {d block row corner} {
 # --- the switches' phases ------------------------------------------------------------------
 test case-s2-phi1 "S2 of the P side moved to PHI1: the amplifier's check fails S2P alone of its switches" -body {
     set d [case_copy s2_phi1]
-    relabel $d {amp4 amp4.sch} l22 PHI1E PHI1
+    apply_edits $d s2_phi1
     lassign [ns_case $d check amp4] rc
     list $rc [case_misses $d amp4 switch_phases]
 } -result {1 {{switch_phases S2P FAIL}}}
 
 test case-cmfb-swap "PHI1/PHI2 swapped on the CMFB switch SA1: SA1 alone fails in the OTA's check and at xota in the amplifier's" -body {
     set d [case_copy cmfb_swap]
-    relabel $d {fcota fcota.sch} l62 PHI1 PHI2
-    relabel $d {fcota fcota.sch} l63 PHI1B PHI2B
+    apply_edits $d cmfb_swap
     lassign [ns_case $d check fcota] rc1
     lassign [ns_case $d check amp4] rc2
     list $rc1 [case_misses $d fcota switch_phases] $rc2 [case_misses $d amp4 switch_phases]
@@ -97,8 +111,10 @@ test case-phases-clean "the unmodified copy's schematics pass the switches' chec
 test case-half-input "M1 at half width: the gain bench at tt_typ, ss_wcs and ff_bcs; vos_nominal fails at all three" -body {
     set d [case_copy half_input]
     set sch [file join $d project blocks fcota fcota.sch]
-    set w [::noble::lvs::spice_number [::noble::xschem::getprop $sch M1 w]]
-    ::noble::xschem::setprops $sch M1 w [::noble::size::um [expr {$w / 2.0}]]
+    set w0 [::noble::lvs::spice_number [::noble::xschem::getprop $sch M1 w]]
+    apply_edits $d half_input
+    set w1 [::noble::lvs::spice_number [::noble::xschem::getprop $sch M1 w]]
+    if {![::noble::match::close $w1 [expr {$w0 / 2.0}] 1e-3]} { error "test: M1 is $w1 wide in the copy, not half of $w0" }
     lassign [ns_case $d bench amp4 --view pre --corners tt_typ,ss_wcs,ff_bcs --no-mc --benches gain] brc
     ns_case $d check amp4
     set vals [lmap c {tt_typ ss_wcs ff_bcs} {case_value $d amp4 vos_nominal $c}]
@@ -109,7 +125,7 @@ test case-half-input "M1 at half width: the gain bench at tt_typ, ss_wcs and ff_
 # --- benches that run whatever the design ---------------------------------------------------
 test case-c1-3units "C1 at 3 units on the P side: the gain and noise benches complete at ff_bcs; the gain error fails, the noise is judged" -body {
     set d [case_copy c1_3units]
-    ::noble::xschem::setprops [file join $d project blocks amp4 amp4.sch] C1P m 3
+    apply_edits $d c1_3units
     lassign [ns_case $d bench amp4 --view pre --corners ff_bcs --no-mc --benches gain,noise] brc
     ns_case $d check amp4
     set ge [case_value $d amp4 gain_error ff_bcs]
