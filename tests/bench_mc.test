@@ -117,6 +117,22 @@ test bench-mc-deck "amp4_tb-mc netlists with the declared pins, zero input, one 
         [regexp -line {^setseed 23$} [::noble::bench::set_seed $text 23]]
 } -cleanup { removeDirectory mcdeck } -result {1 1 1 1 1 0 {vos_out cm_out vos_op vos_prev cm_prev} {vos_out cm_out vos_op vos_prev cm_prev} 1}
 
+# Every clocked bench of the amplifier starts from the operating point of the pair that runs:
+# the CMFB node held at the SC CMFB's DC relation (Ecmop through Scmop) until the first clock
+# edge, no .ic of another pair's value, and no starting value in PARAMS.
+test bench-amp4-op-start "the gain, supply, tau, settle and Monte Carlo benches: Ecmop and Scmop on the CMFB node, opened by the first edge; no .ic; PARAMS without vcmfb0" -setup {
+    set d [makeDirectory opstart]
+} -body {
+    set out {}
+    foreach a {gain supply tau settle mc} {
+        set text [::noble::env::slurp [::noble::xschem::netlist [::noble::bench::schematic amp4 $a] $d]]
+        lappend out [list $a [regexp -line {^Scmop xdut\.xota\.cmfb cmop cmctl 0 swcmop$} $text] \
+            [regexp -line {^Vcmctl cmctl 0 PWL\(0 1 \{?tedge\}? 0\)$} $text] [regexp -line {^\.ic } $text] \
+            [string match *vcmfb0* [::noble::xschem::getprop [::noble::bench::schematic amp4 $a] PARAMS value]]]
+    }
+    set out
+} -cleanup { removeDirectory opstart } -result {{gain 1 1 0 0} {supply 1 1 0 0} {tau 1 1 0 0} {settle 1 1 0 0} {mc 1 1 0 0}}
+
 test bench-mc-same-params "amp4_tb-mc holds the PARAMS and Ibias of the other benches (the sizing writes them into every bench)" -body {
     set g [::noble::bench::schematic amp4 gain]
     set m [::noble::bench::schematic amp4 mc]

@@ -14,8 +14,9 @@ source [file join $::tests_dir flow.tcl]
 #                at the three pairs benched (tt_typ and the two extreme pairs)
 #   c1_3units    C1 at 3 units on the P side: the noise bench must complete at ff_bcs (its
 #                clocked transient stopped there before), and the gain error row fail
-#   c1_3units with the noise bench stopped (a deck that quits before its first analysis): the
-#                gain row is still judged and fails, the failed run is a FAIL row, the check fails
+#   c1_stopped   the same with the noise bench stopped (a deck that quits before its first
+#                analysis): the gain row is still judged and fails, the failed run is a FAIL row,
+#                the check fails
 #   low_current  the design the tool chooses from tests/cases/amp4/low-current.req (settling
 #                6e-3, k_fold 1.0, bias_ratio 0.05, gmid_in {6 32 1}: 65.7 uA on the 2026-12-18
 #                tables): the noise bench must complete at ss_wcs and ff_bcs
@@ -107,54 +108,84 @@ test case-phases-clean "the unmodified copy's schematics pass the switches' chec
     list [case_misses $d amp4 switch_phases] [case_misses $d fcota switch_phases]
 } -result {{} {}}
 
-# --- one input device at half width: the nominal output offset ------------------------------
-test case-half-input "M1 at half width: the gain bench at tt_typ, ss_wcs and ff_bcs; vos_nominal fails at all three" -body {
+# --- the runs of the simulated cases, all at once ---------------------------------------------
+# The copies' bench runs and the low-current request's sizing are independent: they run side by
+# side through the project's pool (each its own noble-settle process, one ngspice at a time), so
+# that the two cores stay busy; the tests below then check each copy.
+#   half_input   the gain bench at tt_typ, ss_wcs and ff_bcs
+#   c1_3units    the gain and noise benches at ff_bcs
+#   c1_stopped   the same copy with the noise deck stopped (a planted quit before its first
+#                analysis), the gain and noise benches at ff_bcs
+#   low_current  the sizing of tests/cases/amp4/low-current.req
+set ::case_out [dict create]
+proc ns_cmd {d args} {
+    return [list env NOBLE_BUILD=$d NOBLE_JOBS=1 [info nameofexecutable] [file join $d project bin noble-settle] {*}$args]
+}
+test case-runs "the cases' runs side by side: half_input, c1_3units and c1_stopped benched, the low-current request sized" -body {
+    set cmds {}
+    set names {}
     set d [case_copy half_input]
     set sch [file join $d project blocks fcota fcota.sch]
     set w0 [::noble::lvs::spice_number [::noble::xschem::getprop $sch M1 w]]
     apply_edits $d half_input
     set w1 [::noble::lvs::spice_number [::noble::xschem::getprop $sch M1 w]]
     if {![::noble::match::close $w1 [expr {$w0 / 2.0}] 1e-3]} { error "test: M1 is $w1 wide in the copy, not half of $w0" }
-    lassign [ns_case $d bench amp4 --view pre --corners tt_typ,ss_wcs,ff_bcs --no-mc --benches gain] brc
-    ns_case $d check amp4
-    set vals [lmap c {tt_typ ss_wcs ff_bcs} {case_value $d amp4 vos_nominal $c}]
-    puts "one input device at half width: vos_out [lmap v $vals {format %.4g $v}] V at tt_typ, ss_wcs, ff_bcs"
-    list $brc [case_misses $d amp4 vos_nominal {tt_typ ss_wcs ff_bcs}] [lsort -unique [lmap v $vals {expr {abs($v) > 10e-3}}]]
-} -result {0 {{vos_nominal tt_typ FAIL} {vos_nominal ss_wcs FAIL} {vos_nominal ff_bcs FAIL}} 1}
-
-# --- benches that run whatever the design ---------------------------------------------------
-test case-c1-3units "C1 at 3 units on the P side: the gain and noise benches complete at ff_bcs; the gain error fails, the noise is judged" -body {
-    set d [case_copy c1_3units]
-    apply_edits $d c1_3units
-    lassign [ns_case $d bench amp4 --view pre --corners ff_bcs --no-mc --benches gain,noise] brc
-    ns_case $d check amp4
-    set ge [case_value $d amp4 gain_error ff_bcs]
-    puts "C1 at 3 units: ge_1 [format %.4g $ge] at ff_bcs, noise_tr [case_value $d amp4 noise ff_bcs] V"
-    list $brc [expr {![file exists [file join $d amp4 pre failed.txt]]}] [case_misses $d amp4 {gain_error noise trnoise_check run:noise} ff_bcs] \
-         [expr {$ge > 0.12 && $ge < 0.16}]
-} -result {0 1 {{gain_error ff_bcs FAIL}} 1}
-
-test case-failed-run "the noise bench stopped (its deck quits before its first analysis): the gain row is still judged and fails, the run is a FAIL row, bench and check fail" -body {
-    set d [::noble::env::build faults c1_3units]
+    lappend names half_input; lappend cmds [ns_cmd $d bench amp4 --view pre --corners tt_typ,ss_wcs,ff_bcs --no-mc --benches gain]
+    foreach name {c1_3units c1_stopped} {
+        set d [case_copy $name]
+        apply_edits $d c1_3units
+        lappend names $name; lappend cmds [ns_cmd $d bench amp4 --view pre --corners ff_bcs --no-mc --benches gain,noise]
+    }
     set b [file join $d project blocks amp4 amp4_tb-noise.sch]
     set t [::noble::env::slurp $b]
     set n [regsub {\.control\n} $t ".control\n* planted by tests/flow_45_amp4_cases.test: the run stops here\nquit\n" t]
     if {$n != 1} { error "test: no .control line in the noise bench" }
     ::noble::env::spit $b $t
-    lassign [ns_case $d bench amp4 --view pre --corners ff_bcs --no-mc --benches gain,noise] brc bout
+    set d [case_copy low_current]
+    lappend names low_current; lappend cmds [ns_cmd $d size [case_path amp4 low-current.req]]
+    set t0 [clock seconds]
+    set res [::noble::spice::pool $cmds 4]
+    puts "the cases' runs side by side: [expr {[clock seconds] - $t0}] s"
+    foreach name $names r $res {
+        dict set ::case_out $name $r
+        puts "---- $name (rc [lindex $r 0])\n[lindex $r 1]"
+    }
+    lmap name $names {lindex [dict get $::case_out $name] 0}
+} -result {0 0 1 0}
+
+# --- one input device at half width: the nominal output offset ------------------------------
+test case-half-input "M1 at half width: vos_nominal fails at tt_typ, ss_wcs and ff_bcs" -body {
+    set d [::noble::env::build faults half_input]
+    ns_case $d check amp4
+    set vals [lmap c {tt_typ ss_wcs ff_bcs} {case_value $d amp4 vos_nominal $c}]
+    puts "one input device at half width: vos_out [lmap v $vals {format %.4g $v}] V at tt_typ, ss_wcs, ff_bcs"
+    list [case_misses $d amp4 vos_nominal {tt_typ ss_wcs ff_bcs}] [lsort -unique [lmap v $vals {expr {abs($v) > 10e-3}}]]
+} -result {{{vos_nominal tt_typ FAIL} {vos_nominal ss_wcs FAIL} {vos_nominal ff_bcs FAIL}} 1}
+
+# --- benches that run whatever the design ---------------------------------------------------
+test case-c1-3units "C1 at 3 units on the P side: the gain and noise benches completed at ff_bcs; the gain error fails, the noise is judged" -body {
+    set d [::noble::env::build faults c1_3units]
+    ns_case $d check amp4
+    set ge [case_value $d amp4 gain_error ff_bcs]
+    puts "C1 at 3 units: ge_1 [format %.4g $ge] at ff_bcs, noise_tr [case_value $d amp4 noise ff_bcs] V"
+    list [expr {![file exists [file join $d amp4 pre failed.txt]]}] [case_misses $d amp4 {gain_error noise trnoise_check run:noise} ff_bcs] \
+         [expr {$ge > 0.12 && $ge < 0.16}]
+} -result {1 {{gain_error ff_bcs FAIL}} 1}
+
+test case-failed-run "the noise bench stopped: the bench said so, the gain row is still judged and fails, the run is a FAIL row, the check fails" -body {
+    set d [::noble::env::build faults c1_stopped]
     lassign [ns_case $d check amp4] crc
-    list $brc [regexp {runs ended without their figures} $bout] $crc \
+    list [regexp {runs ended without their figures} [lindex [dict get $::case_out c1_stopped] 1]] $crc \
          [case_misses $d amp4 {gain_error noise run:noise} ff_bcs] \
          [expr {[case_value $d amp4 gain_error ff_bcs] > 0.12}]
-} -result {1 1 1 {{run:noise ff_bcs FAIL} {gain_error ff_bcs FAIL} {noise ff_bcs MISSING}} 1}
+} -result {1 1 {{run:noise ff_bcs FAIL} {gain_error ff_bcs FAIL} {noise ff_bcs MISSING}} 1}
 
-test case-low-current "the 65.7 uA design of the low-current request: sized, its noise bench completes at ss_wcs and ff_bcs and meets the noise rows there" -body {
-    set d [case_copy low_current]
-    lassign [ns_case $d size [case_path amp4 low-current.req]] src sout
-    regexp {least supply current that meets every row, ([0-9.]+)uA} $sout -> idd
+test case-low-current "the 65.7 uA design of the low-current request: its noise bench completes at ss_wcs and ff_bcs and meets the noise rows there" -body {
+    set d [::noble::env::build faults low_current]
+    regexp {least supply current that meets every row, ([0-9.]+)uA} [lindex [dict get $::case_out low_current] 1] -> idd
     lassign [ns_case $d bench amp4 --view pre --corners ss_wcs,ff_bcs --no-mc --benches noise] brc
     ns_case $d check amp4
     puts "low-current request: idd [expr {[info exists idd] ? $idd : "?"}] uA; noise_tr [lmap c {ss_wcs ff_bcs} {case_value $d amp4 noise $c}] V"
-    list $src [expr {[info exists idd] && $idd < 80}] $brc [case_misses $d amp4 {noise noise_agree trnoise_check run:noise} {ss_wcs ff_bcs}]
-} -result {0 1 0 {}}
+    list [expr {[info exists idd] && $idd < 80}] $brc [case_misses $d amp4 {noise noise_agree trnoise_check run:noise} {ss_wcs ff_bcs}]
+} -result {1 0 {}}
 cleanupTests

@@ -116,6 +116,8 @@ reset
 op
 let vod0 = v(voutp) - v(voutn)
 set vos_op = $&vod0
+* the transient keeps the two outputs only (the figures need no other node; a fifth less time)
+save v(voutp) v(voutn)
 tran $&tmax $&tend 0 $&tmax
 let vod = v(voutp) - v(voutn)
 let vocm = (v(voutp) + v(voutn))/2 - tb_vcm
