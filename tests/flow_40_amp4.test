@@ -3,7 +3,8 @@ source [file join $::tests_dir flow.tcl]
 
 # The first release's amplifier, amp4, pre-layout, as `make` runs it on the default request:
 # the sizing (both input types), its nine corner pairs' predictions, the benches at the nine
-# corner pairs, the spec check; then the planted fault of the specification on a copy of the
+# corner pairs in CI's short form (the noise bench at tt_typ, ss_wcs and ff_bcs), the spec
+# check; then the planted fault of the specification on a copy of the
 # project: the patch that drops Cin from the tool's tau and feedback factor, after which the
 # prediction-agreement check on the amplifier must fail.
 
@@ -24,28 +25,33 @@ test flow-amp4-report "the sizing report says why one input type was kept and li
     list [regexp {input \S+ kept: the least supply current} $t] [regexp {\| nmos \| [0-9.]+u \|} $t] [regexp {\| pmos \| } $t]
 } -result {1 1 1}
 
-test flow-amp4-bench "noble-settle bench amp4 --view pre: every bench at the nine corner pairs, and the Monte Carlo: three sets of 20 seeds" -body {
+# CI's short form (the spec's `ci`): the noise bench at tt_typ, ss_wcs and ff_bcs, every other
+# bench at the nine pairs; `make bench` runs the noise bench at the nine pairs too.
+test flow-amp4-bench "noble-settle bench amp4 --view pre --ci: every bench at the nine corner pairs but the noise bench (three), and the Monte Carlo: three sets of 20 seeds" -body {
     set t0 [clock seconds]
-    set rc [ns_rc bench amp4 --view pre]
-    puts "wall time of noble-settle bench amp4 --view pre (nine corner pairs and the Monte Carlo): [expr {[clock seconds] - $t0}] s"
+    set rc [ns_rc bench amp4 --view pre --ci]
+    puts "wall time of noble-settle bench amp4 --view pre --ci (nine corner pairs, the noise bench at three, and the Monte Carlo): [expr {[clock seconds] - $t0}] s"
     set f [::noble::spec::read_figures [::noble::env::build amp4 pre figures.txt]]
+    set nr [::noble::spec::read_failed [::noble::env::build amp4 pre notrun.txt]]
     list $rc [llength [lsort -unique [lmap r [lsearch -all -inline -exact -index 1 $f ge_1] {lindex $r 0}]]] \
+        [lsort -unique [lmap r [lsearch -all -inline -exact -index 1 $f noise_tr] {lindex $r 0}]] \
+        [lsort -unique [lmap n $nr {lindex $n 0}]] [lsort [lmap n $nr {lindex $n 1}]] \
         [lmap s {tt_mc ss_mc ff_mc} {llength [::noble::spec::values $f $s offset]}] \
         [lmap s {tt_mc ss_mc ff_mc} {::noble::spec::value $f $s mc_long}]
-} -result {0 9 {20 20 20} {0 0 0}}
+} -result {0 9 {ff_bcs ss_wcs tt_typ} noise {ff_typ ff_wcs ss_bcs ss_typ tt_bcs tt_wcs} {20 20 20} {0 0 0}}
 
-test flow-amp4-check "noble-settle check amp4: every row that gates is met at every corner pair and Monte Carlo set" -body {
+test flow-amp4-check "noble-settle check amp4: every row that gates is met at every corner pair run and Monte Carlo set; the noise bench's rows at the six pairs left out print NOT RUN" -body {
     lassign [ns check amp4] rc out
-    list $rc [regexp {every row of amp4 that gates is met} $out]
-} -result {0 1}
+    list $rc [regexp {every row of amp4 that gates is met} $out] [regexp {\(36 rows NOT RUN: } $out]
+} -result {0 1 1}
 
-# The noise bench at the nine corner pairs: every figure present, the clocked transient's
-# samples as many as the short form takes (tb_steps / 80), and the terms of each phase adding
-# up to the phase's total (the bench's own sums, read back).
-test flow-amp4-noise "noise at the nine corner pairs: terms, phases, the transient's sample count" -body {
+# The noise bench at the pairs CI's short form runs: every figure present, the clocked
+# transient's samples as many as the short form takes (tb_steps / 80), and the terms of each
+# phase adding up to the phase's total (the bench's own sums, read back).
+test flow-amp4-noise "noise at tt_typ, ss_wcs and ff_bcs: terms, phases, the transient's sample count" -body {
     set f [::noble::spec::read_figures [::noble::env::build amp4 pre figures.txt]]
     set bad {}
-    foreach c {tt_typ tt_wcs tt_bcs ss_typ ss_wcs ss_bcs ff_typ ff_wcs ff_bcs} {
+    foreach c {tt_typ ss_wcs ff_bcs} {
         set v [dict create]
         foreach n {n1_s1 n1_s2 n1_ota n1_rest n1 n2_s3 n2_ota n2_rest n2 noise_ac noise_n} { dict set v $n [::noble::spec::value $f $c $n] }
         set s1 [expr {sqrt([dict get $v n1_s1]**2 + [dict get $v n1_s2]**2 + [dict get $v n1_ota]**2 + [dict get $v n1_rest]**2)}]
@@ -138,7 +144,9 @@ proc dropcin_copy {} {
     exec patch -s -d [file join $p lib] -p1 -i [case_path amp4 drop-cin.patch]
     file link -symbolic [file join $d tables] [::noble::env::build tables]
     file copy [::noble::env::build amp4 size design.tcl] [file join $d amp4 size design.tcl]
-    file copy [::noble::env::build amp4 pre figures.txt] [file join $d amp4 pre figures.txt]
+    foreach f {figures.txt notrun.txt} {
+        if {[file exists [::noble::env::build amp4 pre $f]]} { file copy [::noble::env::build amp4 pre $f] [file join $d amp4 pre $f] }
+    }
     return $p
 }
 # Run noble-settle of PROJECT (the copy, or the project itself) with the fault's build folder.
@@ -167,11 +175,11 @@ test fault-dropcin-patch "the patch says it is a deliberate test bug and changes
          [expr {[::noble::env::slurp [file join $p lib noble fcamp.tcl]] ne [::noble::env::slurp [file join $::root_dir lib noble fcamp.tcl]]}]
 } -result {1 1}
 
-test fault-dropcin-unpatched "the unpatched tool's prediction of the same design passes the feedback factor's and the noise's agreement" -body {
+test fault-dropcin-unpatched "the unpatched tool's prediction of the same design passes the feedback factor's agreement (nine pairs) and the noise's (the three the noise bench ran)" -body {
     set r1 [lindex [ns_fault $::root_dir predict [file join $::root_dir requests amp4.req]] 0]
     set r2 [lindex [ns_fault $::root_dir check amp4] 0]
-    list $r1 $r2 [llength [fault_rows beta_agree pass]] [llength [fault_rows noise_agree pass]]
-} -result {0 0 9 9}
+    list $r1 $r2 [llength [fault_rows beta_agree pass]] [fault_rows noise_agree pass]
+} -result {0 0 9 {tt_typ ss_wcs ff_bcs}}
 
 test fault-dropcin-agree "Cin dropped: the feedback factor's agreement with ngspice fails at every corner pair" -body {
     set p [file join $::fault_dir project]
@@ -187,9 +195,9 @@ test fault-dropcin-agree "Cin dropped: the feedback factor's agreement with ngsp
 # 2026-12-17: inside the 20 % agreement; the noise agreement cannot see Cin on this design,
 # the feedback factor's 2 % agreement does.) Printed; the pass is asserted so that a change
 # shows.
-test fault-dropcin-noise "Cin dropped: the noise agreement, run again on the patched prediction" -body {
+test fault-dropcin-noise "Cin dropped: the noise agreement, run again on the patched prediction at the pairs the noise bench ran" -body {
     set fails [fault_rows noise_agree FAIL]
-    puts "drop-Cin patch against the noise agreement: FAIL at [llength $fails] of 9 corner pairs ([join $fails { }])"
-    list [llength [fault_rows noise_agree pass]] $fails
-} -result {9 {}}
+    puts "drop-Cin patch against the noise agreement: FAIL at [llength $fails] of the [llength [concat $fails [fault_rows noise_agree pass]]] corner pairs run ([join $fails { }])"
+    list [fault_rows noise_agree pass] $fails
+} -result {{tt_typ ss_wcs ff_bcs} {}}
 cleanupTests

@@ -44,12 +44,13 @@ proc verdict_of {m {p ""}} {
     if {$p eq ""} { set p $::base_p }
     return [::noble::spec::verdict $::amp [dict create pre [dict create measured $m predicted $p]]]
 }
-# Rows that gate and are not pass, as "row corner verdict" (stretch rows gate nothing).
+# Rows that gate and are not pass, as "row corner verdict" (stretch rows gate nothing; a row
+# NOT RUN, its bench left out at that pair by CI's short form, neither).
 proc failing {verdict} {
     set out {}
     foreach v $verdict {
         if {[dict exists $v stretch] && [dict get $v stretch]} continue
-        if {[dict get $v verdict] ne "pass"} { lappend out "[dict get $v row] [dict get $v corner] [dict get $v verdict]" }
+        if {[dict get $v verdict] ni {pass {NOT RUN}}} { lappend out "[dict get $v row] [dict get $v corner] [dict get $v verdict]" }
     }
     return $out
 }
@@ -267,6 +268,46 @@ test amp4-failed-run "the noise run at ff_bcs failed: run:noise FAIL, the noise 
     set v [::noble::spec::verdict $amp [dict create pre [dict create measured $m predicted $base_p failed {{noise ff_bcs {rc=0 timestep too small}}}]]]
     list [failing $v] [lmap x $v {expr {[dict get $x row] eq "gain_error" && [dict get $x corner] eq "ff_bcs" ? [dict get $x verdict] : [continue]}}]
 } -result {{{run:noise ff_bcs FAIL} {noise ff_bcs MISSING} {noise_agree ff_bcs MISSING} {trnoise_check ff_bcs MISSING} {agree:noise_tr~noise_ac ff_bcs MISSING} {agree:n1~pred.n1 ff_bcs MISSING} {agree:n2~pred.n2 ff_bcs MISSING}} pass}
+# CI's short form (the spec's `ci`: the noise bench at tt_typ, ss_wcs and ff_bcs): the rows the
+# noise bench feeds at a pair it left out (notrun.txt) are NOT RUN, printed and not counted; a
+# figure missing at a pair it ran, or of another bench, is MISSING and fails; NOT RUN never
+# hides a failed run.
+proc noise_figs_dropped {m corners} {
+    foreach c $corners {
+        set m [lsearch -all -inline -not -regexp $m "^$c (c1|c2|n1\\S*|n2\\S*|noise_ac|tr1|tr2|noise_tr|noise_n|vos_tr) "]
+    }
+    return $m
+}
+test amp4-ci-spec "the spec's CI short form: the noise bench at tt_typ, ss_wcs, ff_bcs; a bench or pair the spec lacks is an error" -body {
+    set ci [::noble::spec::ci_pairs $amp]
+    list [dict keys $ci] [dict get $ci noise] \
+         [catch {::noble::spec::ci_pairs [dict merge $amp {ci {nonesuch {tt_typ}}}]}] \
+         [catch {::noble::spec::ci_pairs [dict merge $amp {ci {noise {tt_typ xx_yy}}}]}] \
+         [catch {::noble::spec::ci_pairs [dict merge $amp {ci {noise {}}}]}]
+} -result {noise {tt_typ ss_wcs ff_bcs} 1 1 1}
+test amp4-ci-not-run "noise left out at the six other pairs: its rows there NOT RUN (not misses), every row at the three pairs judged" -body {
+    set six {tt_wcs tt_bcs ss_typ ss_bcs ff_typ ff_wcs}
+    set nr [lmap c $six {list noise $c "CI's short form runs it at tt_typ, ss_wcs, ff_bcs only"}]
+    set v [::noble::spec::verdict $amp [dict create pre [dict create measured [noise_figs_dropped $base_m $six] predicted $base_p notrun $nr]]]
+    set rows [lsort -unique [lmap x $v {expr {[dict get $x verdict] eq "NOT RUN" ? [dict get $x row] : [continue]}}]]
+    list [::noble::spec::misses $v] [::noble::spec::not_run_count $v] $rows \
+         [lsort -unique [lmap x $v {expr {[dict get $x verdict] eq "NOT RUN" ? [dict get $x corner] : [continue]}}]]
+} -result {0 36 {agree:n1~pred.n1 agree:n2~pred.n2 agree:noise_tr~noise_ac noise noise_agree trnoise_check} {ff_typ ff_wcs ss_bcs ss_typ tt_bcs tt_wcs}}
+test amp4-ci-missing-at-run-pair "a noise figure missing at a pair the short form ran (ss_wcs) is MISSING; a gain figure missing at a left-out pair is MISSING" -body {
+    set six {tt_wcs tt_bcs ss_typ ss_bcs ff_typ ff_wcs}
+    set nr [lmap c $six {list noise $c "CI's short form"}]
+    set m [noise_figs_dropped $base_m $six]
+    set v1 [::noble::spec::verdict $amp [dict create pre [dict create measured [edit $m ss_wcs noise_tr ""] predicted $base_p notrun $nr]]]
+    set v2 [::noble::spec::verdict $amp [dict create pre [dict create measured [edit $m tt_wcs ge_2 ""] predicted $base_p notrun $nr]]]
+    list [failing $v1] [failing $v2]
+} -result {{{noise ss_wcs MISSING} {agree:noise_tr~noise_ac ss_wcs MISSING}} {{gain_error_2v tt_wcs MISSING}}}
+test amp4-ci-failed "a noise run that failed at a pair the short form ran is a FAIL row and its rows MISSING, whatever else was left out" -body {
+    set six {tt_wcs tt_bcs ss_typ ss_bcs ff_typ ff_wcs}
+    set nr [lmap c $six {list noise $c "CI's short form"}]
+    set m [noise_figs_dropped $base_m [concat $six ff_bcs]]
+    set v [::noble::spec::verdict $amp [dict create pre [dict create measured $m predicted $base_p notrun $nr failed {{noise ff_bcs {timestep too small}}}]]]
+    list [lindex [failing $v] 0] [llength [failing $v]] [::noble::spec::not_run_count $v]
+} -result {{run:noise ff_bcs FAIL} 7 36}
 test amp4-idd-worst "idd is the greater of the two measurements, both orders" -body {
     list [::noble::spec::derive $amp idd tt_typ [edits $base_m tt_typ {idd_op 2e-4 idd_avg 1e-4}] $base_p] \
          [::noble::spec::derive $amp idd tt_typ [edits $base_m tt_typ {idd_op 1e-4 idd_avg 2e-4}] $base_p]

@@ -192,7 +192,7 @@ set body {kind spine check {verdict spine pm post}}
 test unmet-status-met "all corners pass: met, with the least phase margin as the worst, both orders" -body {
     list [::noble::unmet::status x $body [list [vrow pm post tt 70 pass] [vrow pm post ss 62 pass] [vrow pm post ff 75 pass]]] \
          [::noble::unmet::status x $body [list [vrow pm post ff 75 pass] [vrow pm post ss 62 pass] [vrow pm post tt 70 pass]]]
-} -result {{met {worst 62 at ss (limit: min 60)}} {met {worst 62 at ss (limit: min 60)}}}
+} -result {{met {worst 62 at ss (limit: min 60)} {}} {met {worst 62 at ss (limit: min 60)} {}}}
 test unmet-status-one-fails "one corner fails: unmet" -body {
     lindex [::noble::unmet::status x $body [list [vrow pm post tt 70 pass] [vrow pm post ss 59.9 FAIL] [vrow pm post ff 75 pass]]] 0
 } -result unmet
@@ -212,6 +212,13 @@ test unmet-status-none "no verdict (the flow did not run): unmet, never met" -bo
 test unmet-status-missing "a MISSING corner is unmet" -body {
     lindex [::noble::unmet::status x $body [list [vrow pm post tt 70 pass] [vrow pm post ss "" MISSING]]] 0
 } -result unmet
+# CI's short form: a pair whose bench was left out (NOT RUN) judges nothing and is named; a
+# FAIL at a pair that ran is still unmet; every pair NOT RUN is unmet (nothing measured).
+test unmet-status-not-run "NOT RUN pairs: met at the pairs run with the pairs named; a FAIL beside them unmet; all NOT RUN unmet" -body {
+    list [::noble::unmet::status x $body [list [vrow pm post tt 70 pass] [vrow pm post ss "" "NOT RUN"] [vrow pm post ff 65 pass]]] \
+         [lindex [::noble::unmet::status x $body [list [vrow pm post tt 59 FAIL] [vrow pm post ss "" "NOT RUN"]]] 0] \
+         [lindex [::noble::unmet::status x $body [list [vrow pm post tt "" "NOT RUN"] [vrow pm post ss "" "NOT RUN"]]] 0]
+} -result {{met {worst 65 at ff (limit: min 60); not run at ss (CI's short form: `noble-settle bench` without --ci runs every pair)} ss} unmet unmet}
 
 # ---- ledger: a row once met that is missed fails the gate ---------------------------------
 test unmet-ledger-missed "a ledger row that is not met now is reported missed" -setup {

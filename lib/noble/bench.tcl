@@ -421,8 +421,10 @@ proc ::noble::bench::run_figures {dir output required} {
 # (statistics). FORM short or long: the time steps (tb_steps) and, in the sets form, the seed
 # list. MC_ONLY: the Monte Carlo benches alone (with the one-set form, the corner benches still
 # run at the nominal corner, whose figures its offset prediction needs). BENCHES: only these
-# corner benches (analysis names; all when empty; the Monte Carlo runs as MC says).
-proc ::noble::bench::run {block view {corners {}} {mc 1} {form short} {mc_only 0} {benches {}}} {
+# corner benches (analysis names; all when empty; the Monte Carlo runs as MC says). CI: CI's
+# short form: the benches that the spec's `ci` names run at its pairs only; each run so left out
+# is listed in notrun.txt beside the figures (the spec check prints its rows NOT RUN).
+proc ::noble::bench::run {block view {corners {}} {mc 1} {form short} {mc_only 0} {benches {}} {ci 0}} {
     set spec [spec $block]
     lassign [analyses $spec] corner_benches mc_benches required
     if {$form ni {short long}} { error "noble: form must be short or long, not $form" }
@@ -451,7 +453,8 @@ proc ::noble::bench::run {block view {corners {}} {mc 1} {form short} {mc_only 0
     }
     set collected [::noble::env::build $block $view figures.txt]
     set failedf [::noble::env::build $block $view failed.txt]
-    file delete -force $collected $failedf
+    set notrunf [::noble::env::build $block $view notrun.txt]
+    file delete -force $collected $failedf $notrunf
     set analyses {}
     if {!$mc_only || !$sets} { lappend analyses {*}$corner_benches }
     if {$mc} { lappend analyses {*}$mc_benches }
@@ -466,8 +469,14 @@ proc ::noble::bench::run {block view {corners {}} {mc 1} {form short} {mc_only 0
         if {$nom ni $runcorners} { lappend runcorners $nom }
     }
     set plan {}
+    set notrun {}
+    set cipairs [expr {$ci ? [::noble::spec::ci_pairs $spec] : {}}]
     foreach a $corner_benches {
         foreach c $runcorners {
+            if {[dict exists $cipairs $a] && $c ni [dict get $cipairs $a]} {
+                lappend notrun [list $a $c "CI's short form runs it at [join [dict get $cipairs $a] {, }] only"]
+                continue
+            }
             lappend plan [list $a $c "" [dict get $all $c mos] [dict get $all $c cap] ""]
         }
     }
@@ -539,7 +548,12 @@ proc ::noble::bench::run {block view {corners {}} {mc 1} {form short} {mc_only 0
         foreach f $failed { append ft [join $f " "]\n }
         ::noble::env::spit $failedf $ft
     }
-    return [dict create runs $done rows [dict get $rows rows] mc [dict get $rows mc] file $collected failed $failed]
+    if {[llength $notrun]} {
+        set ft "# runs that noble-settle bench $block --view $view --ci left out (CI's short form): analysis label reason\n"
+        foreach f $notrun { append ft [join $f " "]\n }
+        ::noble::env::spit $notrunf $ft
+    }
+    return [dict create runs $done rows [dict get $rows rows] mc [dict get $rows mc] file $collected failed $failed notrun $notrun]
 }
 
 # Rows and statistics of a sets-form Monte Carlo (see ::noble::spec::load). Every set writes
@@ -740,13 +754,15 @@ proc ::noble::bench::rows {done corners mc corner_benches required} {
     return [dict create rows $rows mc $stats]
 }
 
-# noble-settle bench BLOCK --view pre|post ?--corners tt,ss,ff? ?--benches gain,noise? ?--no-mc? ?--mc-only? ?--long?
+# noble-settle bench BLOCK --view pre|post ?--corners tt,ss,ff? ?--benches gain,noise? ?--no-mc? ?--mc-only? ?--long? ?--ci?
 #   --long     the long form: 10000 time steps a clock period (short: 2500) and, when the spec
 #              has them, the Monte Carlo's seeds_long
 #   --benches  only these corner benches; the collected figures then hold their rows only
 #   --mc-only  the Monte Carlo benches alone; the collected figures then hold their rows only
+#   --ci       CI's short form: the benches the spec's `ci` names run at its pairs only
+#              (notrun.txt lists the runs left out; the check prints their rows NOT RUN)
 proc ::noble::cli::bench {args} {
-    set usage "usage: noble-settle bench BLOCK --view pre|post ?--corners tt,ss,ff? ?--benches gain,noise? ?--no-mc? ?--mc-only? ?--long?"
+    set usage "usage: noble-settle bench BLOCK --view pre|post ?--corners tt,ss,ff? ?--benches gain,noise? ?--no-mc? ?--mc-only? ?--long? ?--ci?"
     if {![llength $args]} { error $usage }
     set block [lindex $args 0]
     set view ""
@@ -755,6 +771,7 @@ proc ::noble::cli::bench {args} {
     set mc_only 0
     set form short
     set benches {}
+    set ci 0
     for {set i 1} {$i < [llength $args]} {incr i} {
         switch -- [lindex $args $i] {
             --view    { set view [lindex $args [incr i]] }
@@ -763,13 +780,15 @@ proc ::noble::cli::bench {args} {
             --no-mc   { set mc 0 }
             --mc-only { set mc_only 1 }
             --long    { set form long }
+            --ci      { set ci 1 }
             default   { error "unknown option [lindex $args $i]\n$usage" }
         }
     }
     if {$view ni {pre post}} { error $usage }
     if {$mc_only && !$mc} { error "--mc-only and --no-mc exclude each other\n$usage" }
     if {$mc_only && [llength $benches]} { error "--mc-only runs no corner benches; drop --benches\n$usage" }
-    set res [::noble::bench::run $block $view $corners $mc $form $mc_only $benches]
+    if {$ci && $form eq "long"} { error "--ci is CI's short form; drop --long\n$usage" }
+    set res [::noble::bench::run $block $view $corners $mc $form $mc_only $benches $ci]
     set spec [::noble::bench::spec $block]
     set failed [dict get $res failed]
     set sets {}
@@ -783,6 +802,9 @@ proc ::noble::cli::bench {args} {
         foreach line [::noble::bench::mc_summary $spec [dict get $res rows]] { puts $line }
     }
     puts "figures: [dict get $res file]"
+    if {[llength [dict get $res notrun]]} {
+        puts "CI's short form left out [llength [dict get $res notrun]] runs (notrun.txt beside the figures): [join [lsort -unique [lmap n [dict get $res notrun] {lindex $n 0}]] {, }] at [join [lsort -unique [lmap n [dict get $res notrun] {lindex $n 1}]] {, }]"
+    }
     if {[llength $failed]} {
         set lines [lmap f $failed {join $f " "}]
         error "[llength $failed] runs ended without their figures (the others' figures are in [dict get $res file]; the failed runs in failed.txt beside it):\n[join $lines \n]"

@@ -31,7 +31,7 @@ proc ::noble::spec::load {path} {
     while {$i < $n} {
         set key [lindex $w $i]
         switch -- $key {
-            block - supply - pins - corners - mc - views - benches - mc_benches - clocks - switches {
+            block - supply - pins - corners - mc - views - benches - mc_benches - clocks - switches - ci {
                 if {$i + 1 >= $n} { error "noble: $path: '$key' without a value" }
                 dict set d $key [lindex $w [incr i]]
             }
@@ -63,6 +63,7 @@ proc ::noble::spec::load {path} {
     if {[dict exists $d mc_benches] && ![dict exists $d mc]} { error "noble: $path: mc_benches without mc" }
     if {[llength [dict get $d rows]] == 0} { error "noble: $path: no rows" }
     ::noble::phases::of_spec $d
+    ci_pairs $d
     foreach v [dict get $d views] {
         if {$v ni {pre post}} { error "noble: $path: unknown view '$v'" }
     }
@@ -154,6 +155,26 @@ proc ::noble::spec::_check_mc {path d} {
     }
 }
 
+# CI's short form of a spec: `ci {ANALYSIS {CORNER ...} ...}` names corner benches that
+# `noble-settle bench --ci` runs at those pairs only (the specification lets CI hold the short
+# forms at typical and at least two extreme corners; `make bench` and `make signoff` run every
+# bench at every pair). Returns the dict (empty when the spec has none); an error when a bench
+# is not a corner bench of the spec, a pair is not a corner of it, or the list is empty.
+proc ::noble::spec::ci_pairs {spec} {
+    if {![dict exists $spec ci]} { return {} }
+    set ci [dict get $spec ci]
+    set path [expr {[dict exists $spec file] ? [dict get $spec file] : "spec"}]
+    if {[catch {dict size $ci}]} { error "noble: $path: ci must be ANALYSIS {CORNER ...} pairs" }
+    dict for {a cs} $ci {
+        if {![dict exists $spec benches $a]} { error "noble: $path: ci names $a, which is not a corner bench of the spec" }
+        if {![llength $cs]} { error "noble: $path: ci $a names no corner pair" }
+        foreach c $cs {
+            if {![dict exists $spec corners $c]} { error "noble: $path: ci $a: $c is not a corner pair of the spec" }
+        }
+    }
+    return $ci
+}
+
 # 1 when the spec's Monte Carlo names sets (the sets form), 0 for the one-set form.
 proc ::noble::spec::mc_has_sets {spec} {
     return [expr {[dict exists $spec mc] && [dict exists $spec mc sets]}]
@@ -239,7 +260,7 @@ proc ::noble::spec::read_figures {path} {
 # One value of a figures list; an error when missing or given twice.
 proc ::noble::spec::value {figs corner figure} {
     set hits [lsearch -all -inline -exact -index 1 [lsearch -all -inline -exact -index 0 $figs $corner] $figure]
-    if {[llength $hits] == 0} { error "missing: $figure at $corner" }
+    if {[llength $hits] == 0} { return -code error -errorcode [list NOBLE MISSING $figure $corner] "missing: $figure at $corner" }
     if {[llength $hits] > 1} { error "given twice: $figure at $corner" }
     return [lindex $hits 0 2]
 }
@@ -409,8 +430,9 @@ proc ::noble::spec::verdict {spec figs} {
                 if {![dict exists $figs $view]} {
                     dict set v note "view $view not run"
                 } elseif {[catch {derive $spec [dict get $row figure] $corner \
-                        [dict get $figs $view measured] [dict get $figs $view predicted]} val]} {
+                        [dict get $figs $view measured] [dict get $figs $view predicted]} val opts]} {
                     dict set v note $val
+                    not_run v $spec [dict get $figs $view] $opts
                 } else {
                     dict set v value $val
                     dict set v verdict [judge $row $val]
@@ -437,8 +459,9 @@ proc ::noble::spec::verdict {spec figs} {
                     set m [dict get $figs $view measured]
                     set p [dict get $figs $view predicted]
                     list [derive $spec [dict get $ag a] $corner $m $p] [derive $spec [dict get $ag b] $corner $m $p]
-                } pair]} {
+                } pair opts]} {
                     dict set v note $pair
+                    not_run v $spec [dict get $figs $view] $opts
                 } else {
                     lassign $pair a b
                     if {[dict get $ag how] eq "rel"} {
@@ -477,6 +500,24 @@ proc ::noble::spec::verdict {spec figs} {
     return $out
 }
 
+# A row that could not be formed because a figure is missing (error code NOBLE MISSING FIGURE
+# CORNER) whose bench the step's CI short form left out at that pair (notrun.txt): the row's
+# verdict becomes NOT RUN, with the reason. Any other missing figure stays MISSING.
+proc ::noble::spec::not_run {vVar spec viewfigs opts} {
+    upvar 1 $vVar v
+    set code [dict get $opts -errorcode]
+    if {[lrange $code 0 1] ne {NOBLE MISSING} || ![dict exists $viewfigs notrun]} return
+    lassign [lrange $code 2 3] figure corner
+    foreach n [dict get $viewfigs notrun] {
+        lassign $n a label reason
+        if {$label ne $corner || ![dict exists $spec benches $a]} continue
+        if {$figure ni [dict get $spec benches $a]} continue
+        dict set v verdict "NOT RUN"
+        dict set v note "$a bench not run at $corner: $reason"
+        return
+    }
+}
+
 # One agree_mc line over set SET: {ok a b seed nbad n}, A and B of the run farthest apart
 # (relative or absolute, as the line says), its seed, and the count of runs outside.
 proc ::noble::spec::agree_runs {spec figs set ag} {
@@ -509,13 +550,15 @@ proc ::noble::spec::collect {spec} {
         set pred {}
         if {[file exists $predf]} { set pred [read_figures $predf] }
         dict set figs $view [dict create measured [read_figures $mf] predicted $pred \
-            failed [read_failed [::noble::env::build $block $view failed.txt]]]
+            failed [read_failed [::noble::env::build $block $view failed.txt]] \
+            notrun [read_failed [::noble::env::build $block $view notrun.txt]]]
     }
     return $figs
 }
 
-# The failed runs of a bench step: lines "ANALYSIS LABEL REASON..." (# comments allowed), as a
-# list of {analysis label reason}; none when the file is missing. An unparsed line is an error.
+# The failed runs of a bench step (failed.txt), or the runs its CI short form left out
+# (notrun.txt): lines "ANALYSIS LABEL REASON..." (# comments allowed), as a list of {analysis
+# label reason}; none when the file is missing. An unparsed line is an error.
 proc ::noble::spec::read_failed {path} {
     if {![file exists $path]} { return {} }
     set out {}
@@ -542,14 +585,20 @@ proc ::noble::spec::table {verdict} {
     return [join $lines \n]
 }
 
-# Count of rows that are not pass; a stretch row is judged and printed and gates nothing.
+# Count of rows that are not pass; a stretch row is judged and printed and gates nothing, and a
+# row NOT RUN (its bench left out at that pair by CI's short form) is printed with its reason and
+# counted apart (not_run_count).
 proc ::noble::spec::misses {verdict} {
     set n 0
     foreach v $verdict {
         if {[dict exists $v stretch] && [dict get $v stretch]} continue
-        if {[dict get $v verdict] ne "pass"} { incr n }
+        if {[dict get $v verdict] ni {pass {NOT RUN}}} { incr n }
     }
     return $n
+}
+
+proc ::noble::spec::not_run_count {verdict} {
+    return [llength [lsearch -all -exact [lmap v $verdict {dict get $v verdict}] "NOT RUN"]]
 }
 
 # Write the verdict (table and a machine-readable list) into the build folder.
@@ -582,9 +631,11 @@ proc ::noble::cli::check {args} {
     set n [::noble::spec::misses $verdict]
     set ns 0
     foreach v $verdict {
-        if {[dict exists $v stretch] && [dict get $v stretch] && [dict get $v verdict] ne "pass"} { incr ns }
+        if {[dict exists $v stretch] && [dict get $v stretch] && [dict get $v verdict] ni {pass {NOT RUN}}} { incr ns }
     }
     set st [expr {$ns ? " ($ns stretch rows missed: they gate nothing)" : ""}]
+    set nr [::noble::spec::not_run_count $verdict]
+    if {$nr} { append st " ($nr rows NOT RUN: their benches ran in CI's short form, at fewer pairs; `noble-settle bench` without --ci runs every pair)" }
     if {$n} { error "$n of [llength $verdict] rows of $block are not met (see the table above)$st" }
     puts "every row of $block that gates is met ([llength $verdict] rows)$st"
 }

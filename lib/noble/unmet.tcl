@@ -130,7 +130,10 @@ proc ::noble::unmet::status {id body {verdicts ""}} {
     if {![llength $rows]} { return [list unmet "not measured in this build (no verdict of $block $view)"] }
     set bad {}
     set vals {}
+    set notrun {}
     foreach v $rows {
+        # A pair that CI's short form left out (NOT RUN) is printed, and judges nothing.
+        if {[dict get $v verdict] eq "NOT RUN"} { lappend notrun [dict get $v corner]; continue }
         if {[dict get $v verdict] ne "pass"} { lappend bad "[dict get $v corner]: [dict get $v verdict] [dict get $v note]" }
         if {[::noble::match::is_number [dict get $v value]]} { dict set vals [dict get $v corner] [dict get $v value] }
     }
@@ -145,8 +148,12 @@ proc ::noble::unmet::status {id body {verdicts ""}} {
         }
         set worst "worst [format %.4g [dict get $vals $wc]] at $wc (limit: $kind [dict get [lindex $rows 0] limit])"
     }
-    if {[llength $bad]} { return [list unmet "[join $bad {; }]; $worst"] }
-    return [list met $worst]
+    if {[llength $notrun]} {
+        if {[llength $notrun] == [llength $rows]} { return [list unmet "not run in this build (CI's short form left out [join $notrun {, }])"] }
+        append worst "; not run at [join $notrun {, }] (CI's short form: `noble-settle bench` without --ci runs every pair)"
+    }
+    if {[llength $bad]} { return [list unmet "[join $bad {; }]; $worst" $notrun] }
+    return [list met $worst $notrun]
 }
 
 # State of a planted fault: met when ROW in VIEW fails (FAIL, not MISSING) at every corner that
@@ -161,7 +168,7 @@ proc ::noble::unmet::caught_status {block fault row view} {
     set run {}
     set missed {}
     foreach v $rows {
-        if {[dict get $v verdict] eq "MISSING"} continue
+        if {[dict get $v verdict] in {MISSING {NOT RUN}}} continue
         lappend run [dict get $v corner]
         if {[dict get $v verdict] ne "FAIL"} { lappend missed [dict get $v corner] }
     }
@@ -182,7 +189,8 @@ proc ::noble::unmet::ledger {{f ""}} {
     return $out
 }
 
-# Evaluate all requirements. Returns a dict: rows (list of {id kind state words detail}),
+# Evaluate all requirements. Returns a dict: rows (list of {id kind state words detail notrun},
+# NOTRUN the pairs that CI's short form left out),
 # missed (ledger rows not met now), unknown (ledger rows with no requirement).
 proc ::noble::unmet::evaluate {{reqpath ""} {ledgerpath ""}} {
     set spectext [spec_text]
@@ -191,9 +199,9 @@ proc ::noble::unmet::evaluate {{reqpath ""} {ledgerpath ""}} {
     set met {}
     foreach r $reqs {
         lassign $r id body
-        lassign [status $id $body] state detail
+        lassign [status $id $body] state detail notrun
         if {$state eq "met"} { lappend met $id }
-        lappend rows [list $id [dict get $body kind] $state [words $id $body $spectext] $detail]
+        lappend rows [list $id [dict get $body kind] $state [words $id $body $spectext] $detail $notrun]
     }
     # The release can only be cut when nothing else stands in the list.
     set missed {}
@@ -213,11 +221,17 @@ proc ::noble::cli::unmet {args} {
     set n 0; set nb 0; set nm 0
     puts "unmet list (noble-settle specification, the spine issue and the gain-of-4 amplifier's issue):"
     foreach r [dict get $e rows] {
-        lassign $r id kind state words detail
+        lassign $r id kind state words detail notrun
         # A stretch row is measured and printed whatever its state, and gates nothing.
         if {$kind eq "stretch" && $state eq "met"} {
             incr nm
             puts "MET (stretch, gates nothing)  $id  \[$kind\]  $words  --  $detail"
+            continue
+        }
+        # A row met at the pairs that ran, with pairs that CI's short form left out: printed.
+        if {$state eq "met" && [llength $notrun]} {
+            incr nm
+            puts "MET AT THE PAIRS RUN  $id  \[$kind\]  $words  --  $detail"
             continue
         }
         if {$state eq "met"} { incr nm; continue }

@@ -45,7 +45,14 @@ Make prerequisites (the tables, the sizing, the pre-layout benches), for either 
 | `make unmet` | the unmet list, one requirement a line |
 
 CI runs `bash .ci/run` on a clean clone: it installs what the project uses, runs `make test`
-with an empty HOME, prints the unmet list and a last line `N passed, N failed`.
+with an empty HOME, prints the unmet list and a last line `N passed, N failed`. Its amplifier
+bench is the short form `noble-settle bench amp4 --view pre --ci`: every bench at the nine
+corner pairs but the noise bench, which runs at tt_typ, ss_wcs and ff_bcs (typical and the two
+extreme pairs, as the specification allows CI; the spec file's `ci` names them). The noise
+rows at the other six pairs print NOT RUN with that reason, in the verdict and in the unmet
+list ("MET AT THE PAIRS RUN"); `make bench`, `make check` and `make signoff` run every bench at
+every pair. (The noise bench is some 185 s of one core at a pair on the 2026-12-18 machine, the
+five other benches together 55 s: at nine pairs the run did not fit the hour on 2 cores.)
 
 ## What it needs
 
@@ -306,7 +313,8 @@ The sized design, its figures at the nine corner pairs and the verdict of the la
 are in `blocks/amp4/reports/` (and the OTA's in `blocks/fcota/reports/`), each naming the run
 that made it. The long form of the amplifier's benches (`make bench-long`, four times the time
 steps a clock period, the noise bench's transients four times as long, the Monte Carlo's 60
-seeds) runs behind a make target; CI runs the short form.
+seeds) runs behind a make target; CI runs the short form, with the noise bench at three pairs
+(`--ci`, above).
 
 Sizing benchmark: `noble-settle size requests/amp4.req` (one process, one core; it prints its
 wall time as its last figure line) took 42.5 s in `bash .ci/run` on a clean clone of 2127d28
