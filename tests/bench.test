@@ -554,10 +554,12 @@ test bench-failed-read "failed.txt: one line a run (analysis, label, reason); no
     set f1 [makeFile "# runs that failed\nnoise ff_bcs rc=0 timestep too small\nmc tt_mc-12 no figure vos_out\n" f1.txt $d]
     set f2 [makeFile "noise\n" f2.txt $d]
 } -body {
-    list [::noble::spec::read_failed $f1] [::noble::spec::read_failed [file join $d none.txt]] [catch {::noble::spec::read_failed $f2}]
+    list [::noble::spec::read_runs $f1] [::noble::spec::read_runs [file join $d none.txt]] [catch {::noble::spec::read_runs $f2}]
 } -cleanup { removeDirectory bfail } -result {{{noise ff_bcs {rc=0 timestep too small}} {mc tt_mc-12 {no figure vos_out}}} {} 1}
-test bench-benches-option "--benches picks corner benches; an unknown one is an error" -body {
-    list [catch {::noble::bench::run amp4 pre {tt_typ} 0 short 0 {gain nonesuch}} m] [string match "*no corner bench nonesuch*" $m]
-} -result {1 1}
+test bench-benches-option "--benches picks corner benches (an unknown one is an error); --ci is the short form only (with --long an error)" -body {
+    list [catch {::noble::bench::run amp4 pre {tt_typ} 0 short 0 {gain nonesuch}} m] [string match "*no corner bench nonesuch*" $m] \
+         [catch {::noble::cli::bench amp4 --view pre --ci --long} m2] [string match "*drop --long*" $m2] \
+         [catch {::noble::cli::bench amp4 --view pre --mc-only --benches gain} m3] [string match "*drop --benches*" $m3]
+} -result {1 1 1 1 1 1}
 
 cleanupTests

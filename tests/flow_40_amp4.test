@@ -32,7 +32,7 @@ test flow-amp4-bench "noble-settle bench amp4 --view pre --ci: every bench at th
     set rc [ns_rc bench amp4 --view pre --ci]
     puts "wall time of noble-settle bench amp4 --view pre --ci (nine corner pairs, the noise bench at three, and the Monte Carlo): [expr {[clock seconds] - $t0}] s"
     set f [::noble::spec::read_figures [::noble::env::build amp4 pre figures.txt]]
-    set nr [::noble::spec::read_failed [::noble::env::build amp4 pre notrun.txt]]
+    set nr [::noble::spec::read_runs [::noble::env::build amp4 pre notrun.txt]]
     list $rc [llength [lsort -unique [lmap r [lsearch -all -inline -exact -index 1 $f ge_1] {lindex $r 0}]]] \
         [lsort -unique [lmap r [lsearch -all -inline -exact -index 1 $f noise_tr] {lindex $r 0}]] \
         [lsort -unique [lmap n $nr {lindex $n 0}]] [lsort [lmap n $nr {lindex $n 1}]] \

@@ -2,8 +2,10 @@
 # and switches), the figures measured by its benches (pre and post extraction) and predicted by
 # the sizing, the figures each row judges, and one verdict table. A figure that is missing,
 # unparsed or not a number is a failed row, never a pass; so is a bench run that ended without
-# its figures (failed.txt), and a row marked `positive` fails a value of zero or less. The
-# verdict of `noble-settle check` also holds the switches' structural check (phases.tcl).
+# its figures (failed.txt), and a row marked `positive` fails a value of zero or less. A row at
+# a pair whose bench CI's short form left out (the spec's `ci`, notrun.txt) is NOT RUN: printed
+# with its reason, not counted as met or missed. The verdict of `noble-settle check` also holds
+# the switches' structural check (phases.tcl).
 namespace eval ::noble::spec {}
 
 # ---------------------------------------------------------------- spec file
@@ -406,12 +408,14 @@ proc ::noble::spec::judge {row value} {
     return [expr {$ok ? "pass" : "FAIL"}]
 }
 
-# The verdict of a block: FIGS is a dict VIEW -> {measured LIST predicted LIST ?failed LIST?},
-# where a view that was not run is absent; FAILED lists the bench runs of the view that ended
-# without their figures ({analysis label reason}, from the bench's failed.txt). Returns a list
-# of dicts {row view corner figure value limit kind verdict note}; verdict pass, FAIL or
-# MISSING. Each failed run is a FAIL row of its own (row run:ANALYSIS, its corner or Monte
-# Carlo run in the corner column), besides the rows its figures would have fed (MISSING).
+# The verdict of a block: FIGS is a dict VIEW -> {measured LIST predicted LIST ?failed LIST?
+# ?notrun LIST?}, where a view that was not run is absent; FAILED lists the bench runs of the
+# view that ended without their figures, NOTRUN the runs that CI's short form left out (each
+# {analysis label reason}, from the bench's failed.txt and notrun.txt). Returns a list of dicts
+# {row view corner figure value limit kind verdict note}; verdict pass, FAIL, MISSING or NOT RUN.
+# Each failed run is a FAIL row of its own (row run:ANALYSIS, its corner or Monte Carlo run in
+# the corner column), besides the rows its figures would have fed (MISSING); a row whose
+# figures a left-out run would have given is NOT RUN (::noble::spec::not_run).
 proc ::noble::spec::verdict {spec figs} {
     set out {}
     foreach view [dict get $spec views] {
@@ -550,8 +554,8 @@ proc ::noble::spec::collect {spec} {
         set pred {}
         if {[file exists $predf]} { set pred [read_figures $predf] }
         dict set figs $view [dict create measured [read_figures $mf] predicted $pred \
-            failed [read_failed [::noble::env::build $block $view failed.txt]] \
-            notrun [read_failed [::noble::env::build $block $view notrun.txt]]]
+            failed [read_runs [::noble::env::build $block $view failed.txt]] \
+            notrun [read_runs [::noble::env::build $block $view notrun.txt]]]
     }
     return $figs
 }
@@ -559,7 +563,7 @@ proc ::noble::spec::collect {spec} {
 # The failed runs of a bench step (failed.txt), or the runs its CI short form left out
 # (notrun.txt): lines "ANALYSIS LABEL REASON..." (# comments allowed), as a list of {analysis
 # label reason}; none when the file is missing. An unparsed line is an error.
-proc ::noble::spec::read_failed {path} {
+proc ::noble::spec::read_runs {path} {
     if {![file exists $path]} { return {} }
     set out {}
     set ln 0

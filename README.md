@@ -287,19 +287,28 @@ VOUT as well, it stopped at its first step (runs of the amplification phase's de
 2026-12-18). Every clock edge of the bench lies 0.3 ns off the noise sources' 1 ns grid (a
 transient noise run written apart from the project stopped on clock edges that fell on it).
 
-Figures of `bash .ci/run` on a clean clone of 2127d28 (2026-12-17, 2 cores, empty HOME; the
-reports in `blocks/amp4/reports/` come from the same run), input-referred, differential, µV rms:
+Figures of `make all` (every bench at every pair) on the working tree that became 2377c08
+(2026-12-18, 5 workers on an 8-core machine; the static circuits with their DC paths, every
+bench from its pair's operating point), input-referred, differential, µV rms:
 
-| pair | tool | .noise (n1, n2) | clocked transient |
-|---|---|---|---|
-| tt_typ | 108 | 108 (88.9, 61.1) | 101 |
-| ss_wcs | 102 | 104 (83.1, 62.7) | 96 |
-| ff_bcs | 114 | 114 (95.6, 61.4) | 108 |
+| pair | tool | .noise (n1, n2) | clocked transient | tr1 / n1 placed | tr2 / n2 placed |
+|---|---|---|---|---|---|
+| tt_typ | 107.7 | 107.4 (88.9, 60.4) | 103.4 | 92.4 / 88.7 | 59.2 / 60.4 |
+| tt_wcs | 102.7 | 102.6 (84.0, 58.9) | 98.4 | 87.4 / 83.8 | 57.6 / 58.9 |
+| tt_bcs | 113.5 | 113.2 (94.7, 62.0) | 109.6 | 98.4 / 94.5 | 60.8 / 62.0 |
+| ss_typ | 107.0 | 106.8 (87.9, 60.6) | 102.5 | 91.6 / 87.7 | 59.3 / 60.6 |
+| ss_wcs | 102.1 | 102.0 (83.1, 59.1) | 97.9 | 86.5 / 82.9 | 57.8 / 59.1 |
+| ss_bcs | 112.7 | 112.5 (93.7, 62.3) | 108.3 | 97.6 / 93.5 | 61.0 / 62.3 |
+| ff_typ | 108.3 | 108.0 (89.7, 60.1) | 104.5 | 93.1 / 89.5 | 59.0 / 60.1 |
+| ff_wcs | 103.3 | 103.1 (84.8, 58.6) | 99.2 | 88.0 / 84.5 | 57.5 / 58.6 |
+| ff_bcs | 114.1 | 113.8 (95.6, 61.8) | 111.0 | 99.1 / 95.3 | 60.7 / 61.8 |
 
-(all nine pairs: the tool within 2 % of `.noise`, the transient between 96 and 108 µV; every
-pair runs the same seeds, so the transient's sampling error is alike at each pair: 6 % under
-`.noise` here.) The sampling phase's terms at tt_typ: S1 32 µV, S2 49 µV, the OTA 67 µV; the
-amplification phase's: S3 22 µV, the OTA 57 µV.
+(the tool within 0.4 % of `.noise` at every pair; every pair runs the same seeds, so the
+transient's sampling error is alike at each pair: 2.5 to 4.1 % under `.noise` here.) Before the
+static circuits had their DC paths (the run of 2127d28, 2026-12-17), the amplification phase's
+`.noise` read 62.7 µV at ss_wcs (now 59.1) and 64.3 at ss_typ (now 60.6): its operating point
+had drifted; the sampling phase's figures did not move. The sampling phase's terms at tt_typ:
+S1 32 µV, S2 49 µV, the OTA 67 µV; the amplification phase's: S3 22 µV, the OTA 56 µV.
 
 The settling bench (`amp4_tb-settle`: one long amplification phase after a 1 V differential
 step) gives the dynamic error left where a regular phase ends, 0.7e-4 to 2.5e-4 over the nine
@@ -309,18 +318,21 @@ bench's ge_1 (within 5e-5). The OTA's area is estimated by the sizing (device fo
 times 2.5 for wiring, wells and rings, plus the CMFB caps): 0.009 mm² against the stretch row's
 0.04 mm², until the layout gives the real one.
 
-The sized design, its figures at the nine corner pairs and the verdict of the last recorded run
-are in `blocks/amp4/reports/` (and the OTA's in `blocks/fcota/reports/`), each naming the run
-that made it. The long form of the amplifier's benches (`make bench-long`, four times the time
+The sized design, its figures and the verdict of the last recorded run are in
+`blocks/amp4/reports/` (and the OTA's in `blocks/fcota/reports/`), each naming the run that made
+it (the clean-clone CI run of 633ce7f: the noise bench at three pairs, its rows at the other six
+NOT RUN; the nine pairs' noise figures are in the table above). The long form of the amplifier's benches (`make bench-long`, four times the time
 steps a clock period, the noise bench's transients four times as long, the Monte Carlo's 60
 seeds) runs behind a make target; CI runs the short form, with the noise bench at three pairs
 (`--ci`, above).
 
 Sizing benchmark: `noble-settle size requests/amp4.req` (one process, one core; it prints its
-wall time as its last figure line) took 42.5 s in `bash .ci/run` on a clean clone of 2127d28
-(2026-12-17, 2 cores with `taskset -c 0,1`, while the other tests of the run waited; 28.3 s in
-the run of 485e9c4, before the offset model added a length sensitivity per role); its scan
-sizes 416 points in the first stage and 32 in the second.
+wall time as its last figure line) took 95.4 s in `bash .ci/run` on a clean clone of 633ce7f
+(2026-12-18, 2 cores with `taskset -c 0,1`, while the other tests of the run waited; the same
+sizing took 66.7 s in the run of 2377c08 on the same machine two hours earlier, and 42.5 s in
+the run of 2127d28 on 2026-12-17: the machine's speed moved that much between runs); its scan
+sizes 416 points in the first stage and 32 in the second. The whole `bash .ci/run` of 633ce7f
+took 50 min 52 s (`make test` 3013 s).
 
 ## Gates
 
@@ -349,7 +361,7 @@ sizes 416 points in the first stage and 32 in the second.
   measured figures must fail the feedback factor's agreement at every corner pair. The must-fail
   cases of every amp4 row (`tests/spec_amp4.test`): just past its limit at one corner pair
   alone, each side and each term, a figure removed, a garbled file. The same patch run
-  again against the noise agreement passes it at every pair (printed by the test): the noise
+  again against the noise agreement passes it at every pair the noise bench ran (printed by the test; three in CI's short form): the noise
   model takes Cin from the figure the patch leaves, and Cin dropped from the noise model too
   moved the predicted noise by -10 % at tt_typ (the model run on the design of 2127d28 with Cp = Cx),
   inside the 20 % agreement; the feedback factor's 2 % agreement is the one that sees Cin.

@@ -1,6 +1,6 @@
 # amp4: sizing
 
-Made by `bash .ci/run` on a clean clone of 2127d28 (2026-12-17, 2 cores with `taskset -c 0,1`, empty HOME; 806 passed, 0 failed, make test 1873 s), at commit 2127d28; gathered by `noble-settle report amp4`.
+Made by `bash .ci/run` on a clean clone of 633ce7f (2026-12-18, 2 cores with `taskset -c 0,1`, empty HOME; 857 passed, 0 failed, make test 3013 s; the amplifier's benches in CI's short form: the noise bench at tt_typ, ss_wcs and ff_bcs), at commit 633ce7f; gathered by `noble-settle report amp4`.
 
 
 Made by `noble-settle size amp4.req` from the gm/ID tables of grid `short`.

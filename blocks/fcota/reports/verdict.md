@@ -1,6 +1,6 @@
 # fcota: pre-layout verdict (no layout yet)
 
-Made by `bash .ci/run` on a clean clone of 2127d28 (2026-12-17, 2 cores with `taskset -c 0,1`, empty HOME; 806 passed, 0 failed, make test 1873 s), at commit 2127d28; gathered by `noble-settle report fcota`.
+Made by `bash .ci/run` on a clean clone of 633ce7f (2026-12-18, 2 cores with `taskset -c 0,1`, empty HOME; 857 passed, 0 failed, make test 3013 s; the amplifier's benches in CI's short form: the noise bench at tt_typ, ss_wcs and ff_bcs), at commit 633ce7f; gathered by `noble-settle report fcota`.
 
 ## verdict.txt
 
@@ -86,7 +86,16 @@ agree:idd_op~pred.idd  pre  ss_wcs idd_op     0.0001013 vs 0.0001014     rel 0.0
 agree:idd_op~pred.idd  pre  ss_bcs idd_op     0.0001013 vs 0.0001014     rel 0.05 pass     
 agree:idd_op~pred.idd  pre  ff_typ idd_op     0.0001025 vs 0.0001024     rel 0.05 pass     
 agree:idd_op~pred.idd  pre  ff_wcs idd_op     0.0001025 vs 0.0001024     rel 0.05 pass     
-agree:idd_op~pred.idd  pre  ff_bcs idd_op     0.0001025 vs 0.0001024     rel 0.05 pass
+agree:idd_op~pred.idd  pre  ff_bcs idd_op     0.0001025 vs 0.0001024     rel 0.05 pass     
+switch_phases          pre  SA1    gate       mmsa1n nmos gate phi1, mmsa1p pmos gate phi1b phase nmos PHI1, pmos PHI1B pass     
+switch_phases          pre  SB1    gate       mmsb1 nmos gate phi1       phase nmos PHI1 pass     
+switch_phases          pre  SC1    gate       mmsc1n nmos gate phi2, mmsc1p pmos gate phi2b phase nmos PHI2, pmos PHI2B pass     
+switch_phases          pre  SD1    gate       mmsd1 nmos gate phi2       phase nmos PHI2 pass     
+switch_phases          pre  SA2    gate       mmsa2n nmos gate phi1, mmsa2p pmos gate phi1b phase nmos PHI1, pmos PHI1B pass     
+switch_phases          pre  SB2    gate       mmsb2 nmos gate phi1       phase nmos PHI1 pass     
+switch_phases          pre  SC2    gate       mmsc2n nmos gate phi2, mmsc2p pmos gate phi2b phase nmos PHI2, pmos PHI2B pass     
+switch_phases          pre  SD2    gate       mmsd2 nmos gate phi2       phase nmos PHI2 pass     
+switch_phases          pre  unlisted gate       none                       phase every clock-gated device in a named switch pass
 ```
 
 ## measured figures, pre

@@ -1,6 +1,6 @@
 # spine: signoff
 
-Made by `bash .ci/run` on a clean clone of 485e9c4 (2026-12-17, on 2 cores with taskset -c 0,1 and an empty HOME: 699 passed, 0 failed), at commit 485e9c4; gathered by `noble-settle report spine`.
+Made by `bash .ci/run` on a clean clone of 633ce7f (2026-12-18, 2 cores with `taskset -c 0,1`, empty HOME; 857 passed, 0 failed, make test 3013 s; the amplifier's benches in CI's short form: the noise bench at tt_typ, ss_wcs and ff_bcs), at commit 633ce7f; gathered by `noble-settle report spine`.
 
 ## signoff.txt
 
@@ -21,7 +21,7 @@ check       ok
 # report spine_spine_full.lyrdb: 893 rule categories
 # rule count
 total 0
-seconds 23.288
+seconds 33.028
 verdict clean
 ```
 
@@ -100,7 +100,15 @@ agree:pm~pm_alt        post ss     pm         84.42 vs 85.29             abs 5  
 agree:pm~pm_alt        post ff     pm         84.81 vs 85.73             abs 5    pass     
 agree:idd_op~idd_avg   post tt     idd_op     9.993e-06 vs 9.995e-06     rel 0.10 pass     
 agree:idd_op~idd_avg   post ss     idd_op     9.963e-06 vs 9.964e-06     rel 0.10 pass     
-agree:idd_op~idd_avg   post ff     idd_op     1.003e-05 vs 1.003e-05     rel 0.10 pass
+agree:idd_op~idd_avg   post ff     idd_op     1.003e-05 vs 1.003e-05     rel 0.10 pass     
+switch_phases          pre  S1     gate       mms1n nmos gate phi1, mms1p pmos gate phi1b phase nmos PHI1, pmos PHI1B pass     
+switch_phases          pre  S2     gate       mms2 nmos gate phi1e       phase nmos PHI1E pass     
+switch_phases          pre  S3     gate       mms3n nmos gate phi2, mms3p pmos gate phi2b phase nmos PHI2, pmos PHI2B pass     
+switch_phases          pre  unlisted gate       none                       phase every clock-gated device in a named switch pass     
+switch_phases          post S1     gate       x17 pmos gate phi1b, x20 nmos gate phi1 phase nmos PHI1, pmos PHI1B pass     
+switch_phases          post S2     gate       x13 nmos gate phi1e        phase nmos PHI1E pass     
+switch_phases          post S3     gate       x9 pmos gate phi2b, x12 nmos gate phi2 phase nmos PHI2, pmos PHI2B pass     
+switch_phases          post unlisted gate       none                       phase every clock-gated device in a named switch pass
 ```
 
 ## measured figures, pre
