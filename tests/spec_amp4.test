@@ -383,7 +383,7 @@ test amp4-agree-settle "ge_1 5.1e-5 from the settling bench's 1 V step fails the
     set g [::noble::spec::derive $amp ge_settle tt_typ $base_m $base_p]
     list [failing [verdict_of [edit $base_m tt_typ ge_1 [expr {$g + 5.1e-5}]]]] [failing [verdict_of [edit $base_m tt_typ ge_1 [expr {$g - 4.9e-5}]]]]
 } -result {{{agree:ge_1~ge_settle tt_typ FAIL}} {}}
-test amp4-ge-settle "ge_settle: 1 - vod_step (1 - settle_err), by hand" -body {
+test amp4-ge-settle "ge_settle: 1 - vod_step (1 - settle_err), worked from the formula" -body {
     # 1 - 0.998 x (1 - 2e-4) = 1 - 0.9978004 = 2.1996e-3
     ::noble::spec::derive $amp ge_settle tt_typ [edits $base_m tt_typ {vod_step 0.998 settle_err 2e-4}] $base_p
 } -match float -result {2.1996e-3 rel 1e-9}
