@@ -52,7 +52,8 @@ extreme pairs, as the specification allows CI; the spec file's `ci` names them).
 rows at the other six pairs print NOT RUN with that reason, in the verdict and in the unmet
 list ("MET AT THE PAIRS RUN"); `make bench`, `make check` and `make signoff` run every bench at
 every pair. (The noise bench is some 185 s of one core at a pair on the 2026-12-18 machine, the
-five other benches together 55 s: at nine pairs the run did not fit the hour on 2 cores.)
+five other benches together 55 s: with the noise bench at nine pairs, `bash .ci/run` of 2377c08
+took 58.5 min on 2 cores, too close to the hour; a second run of that form, slower, was stopped.)
 
 ## What it needs
 
@@ -321,7 +322,8 @@ times 2.5 for wiring, wells and rings, plus the CMFB caps): 0.009 mm² against t
 The sized design, its figures and the verdict of the last recorded run are in
 `blocks/amp4/reports/` (and the OTA's in `blocks/fcota/reports/`), each naming the run that made
 it (the clean-clone CI run of 633ce7f: the noise bench at three pairs, its rows at the other six
-NOT RUN; the nine pairs' noise figures are in the table above). The long form of the amplifier's benches (`make bench-long`, four times the time
+NOT RUN; the nine pairs' noise figures are in the table above). The long form of the
+amplifier's benches (`make bench-long`, four times the time
 steps a clock period, the noise bench's transients four times as long, the Monte Carlo's 60
 seeds) runs behind a make target; CI runs the short form, with the noise bench at three pairs
 (`--ci`, above).
