@@ -22,13 +22,7 @@ proc fault_build {kind args} {
     return $dir
 }
 # Run noble-settle with NOBLE_BUILD set to DIR; returns {rc output}.
-proc ns_in {dir args} {
-    set old [expr {[info exists ::env(NOBLE_BUILD)] ? $::env(NOBLE_BUILD) : ""}]
-    set ::env(NOBLE_BUILD) $dir
-    set r [ns {*}$args]
-    if {$old eq ""} { unset ::env(NOBLE_BUILD) } else { set ::env(NOBLE_BUILD) $old }
-    return $r
-}
+proc ns_in {dir args} { return [ns_project $::root_dir $dir {*}$args] }
 # Rows of the last verdict in DIR with verdict V.
 proc rows_with {dir v} {
     set f [file join $dir spine verdict.tcl]

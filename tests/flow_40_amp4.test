@@ -150,15 +150,7 @@ proc dropcin_copy {} {
     return $p
 }
 # Run noble-settle of PROJECT (the copy, or the project itself) with the fault's build folder.
-proc ns_fault {p args} {
-    set old [expr {[info exists ::env(NOBLE_BUILD)] ? $::env(NOBLE_BUILD) : ""}]
-    set ::env(NOBLE_BUILD) $::fault_dir
-    set rc 0
-    if {[catch {exec [info nameofexecutable] [file join $p bin noble-settle] {*}$args 2>@1} out]} { set rc 1 }
-    puts $out
-    if {$old eq ""} { unset ::env(NOBLE_BUILD) } else { set ::env(NOBLE_BUILD) $old }
-    return [list $rc $out]
-}
+proc ns_fault {p args} { return [ns_project $p $::fault_dir {*}$args] }
 # Corners where ROW has verdict V in the fault's verdict.
 proc fault_rows {row v} {
     set out {}

@@ -35,15 +35,7 @@ proc case_copy {name} {
     return $d
 }
 # Run the copy's noble-settle with the copy's build folder; returns {rc output}.
-proc ns_case {d args} {
-    set old [expr {[info exists ::env(NOBLE_BUILD)] ? $::env(NOBLE_BUILD) : ""}]
-    set ::env(NOBLE_BUILD) $d
-    set rc 0
-    if {[catch {exec [info nameofexecutable] [file join $d project bin noble-settle] {*}$args 2>@1} out]} { set rc 1 }
-    puts $out
-    if {$old eq ""} { unset ::env(NOBLE_BUILD) } else { set ::env(NOBLE_BUILD) $old }
-    return [list $rc $out]
-}
+proc ns_case {d args} { return [ns_project [file join $d project] $d {*}$args] }
 # Apply the edits of case NAME (tests/cases/amp4/copies.tcl) to the copy D's schematics.
 proc apply_edits {d name} {
     set cases [::noble::size::strip_comments [::noble::env::slurp [case_path amp4 copies.tcl]]]
@@ -118,9 +110,7 @@ test case-phases-clean "the unmodified copy's schematics pass the switches' chec
 #                analysis), the gain and noise benches at ff_bcs
 #   low_current  the sizing of tests/cases/amp4/low-current.req
 set ::case_out [dict create]
-proc ns_cmd {d args} {
-    return [list env NOBLE_BUILD=$d NOBLE_JOBS=1 [info nameofexecutable] [file join $d project bin noble-settle] {*}$args]
-}
+proc ns_cmd {d args} { return [concat {env NOBLE_JOBS=1} [ns_cmdline [file join $d project] $d {*}$args]] }
 test case-runs "the cases' runs side by side: half_input, c1_3units and c1_stopped benched, the low-current request sized" -body {
     set cmds {}
     set names {}

@@ -473,7 +473,7 @@ proc ::noble::agree::write_points {file points seed n grid} {
     append t "# (gm_id: the point's own .op); L one in three a table length of grid $grid, else log-uniform\n"
     append t "# on a 10 nm grid; VGS at least 2 mV off the 25 mV VGS grid. branch: the side of the gm/ID\n"
     append t "# peak from a second .op 5 mV higher (below: gm/ID rising). For the pmos the voltages are\n"
-    append t "# magnitudes (VSG, VSD, VBS). Not edited by hand; draw again to change.\n"
+    append t "# magnitudes (VSG, VSD, VBS). Draw again to change; the points are never edited.\n"
     append t "seed $seed\ncolumns $columns\n"
     foreach p $points {
         set l {}
