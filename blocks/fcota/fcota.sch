@@ -96,8 +96,8 @@ C {lab_pin.sym} -1050 -420 3 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -850 -860 1 0 {name=l16 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 140 -900 0 0 {name=M3
 l=2u
-w=181.3u
-ng=37
+w=181.2u
+ng=40
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -153,8 +153,8 @@ C {lab_pin.sym} 180 -420 2 0 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -40 -420 2 0 {name=l31 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 660 -900 0 1 {name=M4
 l=2u
-w=181.3u
-ng=37
+w=181.2u
+ng=40
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -571,3 +571,82 @@ N 1440 -480 1460 -480 {lab=PHI2}
 N 1220 -480 1240 -480 {lab=PHI2B}
 N 1500 -480 1520 -480 {lab=VSS}
 N 1280 -480 1300 -480 {lab=VDD}
+T {dummies of the layout's matched rows (gate, drain, source and bulk on the tie net; written by the sizing: the finger width and length of the devices they flank, one finger per dummy unit)} -1320 40 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1200 200 0 0 {name=MDI
+l=1u
+w=19.76u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -1180 170 1 0 {name=ld1 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -1220 200 0 0 {name=ld2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -1180 230 3 0 {name=ld3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -1180 200 2 0 {name=ld4 sig_type=std_logic lab=VSS}
+T {MDI: dummies of M1, M2} -1240 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -980 200 0 0 {name=MDF
+l=2u
+w=18.12u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -960 170 1 0 {name=ld5 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -1000 200 0 0 {name=ld6 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -960 230 3 0 {name=ld7 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -960 200 2 0 {name=ld8 sig_type=std_logic lab=VDD}
+T {MDF: dummies of M3, M4} -1020 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -760 200 0 0 {name=MDC
+l=0.5u
+w=9.04u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -740 170 1 0 {name=ld9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -780 200 0 0 {name=ld10 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -740 230 3 0 {name=ld11 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -740 200 2 0 {name=ld12 sig_type=std_logic lab=VDD}
+T {MDC: dummies of M5, M6} -800 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -540 200 0 0 {name=MDO
+l=0.5u
+w=7.74u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -520 170 1 0 {name=ld13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -560 200 0 0 {name=ld14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -520 230 3 0 {name=ld15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -520 200 2 0 {name=ld16 sig_type=std_logic lab=VSS}
+T {MDO: dummies of M7, M8} -580 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -320 200 0 0 {name=MDS
+l=2u
+w=8.12u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -300 170 1 0 {name=ld17 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -340 200 0 0 {name=ld18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -300 230 3 0 {name=ld19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -300 200 2 0 {name=ld20 sig_type=std_logic lab=VSS}
+T {MDS: dummies of M9, M10} -360 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 200 0 0 {name=MDM
+l=2u
+w=8.12u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -80 170 1 0 {name=ld21 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -120 200 0 0 {name=ld22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -80 230 3 0 {name=ld23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -80 200 2 0 {name=ld24 sig_type=std_logic lab=VSS}
+T {MDM: dummies of M11, M12} -140 260 0 0 0.2 0.2 {}

@@ -59,6 +59,16 @@ namespace eval ::noble::fcamp {
         ff_typ {ff typ} ff_wcs {ff wcs} ff_bcs {ff bcs}
     }
     variable design_corner tt_typ
+    # The OTA's layout (blocks/fcota/layout) splits each device of a matched pair into equal
+    # units: the input pair into two a device (a common-centroid quad over two rows), the
+    # folding sources into four (two interdigitated rows), the other pairs into two (one
+    # interdigitated row, A B B A). The sizing makes each device's fingers a multiple of its
+    # units. The tail is one device.
+    variable layout_units {in 2 tail 1 fs 4 fc 2 oc 2 os 2 os_fix 2 os_cm 2}
+    # Dummies the layout puts at the ends of those rows (one finger each, gate, drain and
+    # source on the tie net), by the role they flank: the schematic holds them (instances
+    # MDI, MDF, MDC, MDO, MDS, MDM) so that LVS compares them like every other device.
+    variable layout_dummies {in 4 fs 4 fc 2 oc 2 os_fix 2 os_cm 2}
     # Instances the sizing writes: OTA (blocks/<ota>/<ota>.sch) by role.
     variable ota_instances {
         M1 in  M2 in  M0 tail  M3 fs  M4 fs  M5 fc  M6 fc  M7 oc  M8 oc
@@ -776,9 +786,17 @@ proc ::noble::fcamp::bound_notes {r req rows} {
 
 # ---------------------------------------------------------------- the design
 
-# A device record: model, total W, L, fingers, m.
-proc ::noble::fcamp::device {dev w L req} {
+# A device record: model, total W, L, fingers, m. UNITS: the fingers are made a multiple of
+# it (the fewest fingers of at most w_finger each, raised to the next multiple, the finger
+# width rounded up to the grid).
+proc ::noble::fcamp::device {dev w L req {units 1}} {
     lassign [::noble::size::fingers $w [dict get $req w_finger] [dict get $req w_grid]] wt ng
+    if {$ng % $units} {
+        set ng [expr {($ng / $units + 1) * $units}]
+        set gs [dict get $req w_grid]
+        set wf [expr {ceil($w / $ng / $gs - 1e-6) * $gs}]
+        set wt [expr {$ng * $wf}]
+    }
     return [dict create model sg13_hv_$dev w $wt l $L ng $ng m 1]
 }
 
@@ -804,14 +822,15 @@ proc ::noble::fcamp::design {req row} {
     set Ls [dict get $cand L]
     set devs [dict create]
     set f [dict get $req cmfb_fraction]
+    variable layout_units
     foreach r {in tail fs fc oc os} {
         set dev [role_dev $t $r]
         set w [dict get $W $r]
         if {($r eq "os" && $t eq "nmos") || ($r eq "fs" && $t eq "pmos")} {
-            dict set devs ${r}_fix [device $dev [expr {(1.0 - $f) * $w}] [dict get $Ls $r] $req]
-            dict set devs ${r}_cm [device $dev [expr {$f * $w}] [dict get $Ls $r] $req]
+            dict set devs ${r}_fix [device $dev [expr {(1.0 - $f) * $w}] [dict get $Ls $r] $req [dict get $layout_units ${r}_fix]]
+            dict set devs ${r}_cm [device $dev [expr {$f * $w}] [dict get $Ls $r] $req [dict get $layout_units ${r}_cm]]
         } else {
-            dict set devs $r [device $dev $w [dict get $Ls $r] $req]
+            dict set devs $r [device $dev $w [dict get $Ls $r] $req [dict get $layout_units $r]]
         }
     }
     set vdd [dict get $req vdd]
@@ -1071,6 +1090,7 @@ proc ::noble::fcamp::instance_map {} {
             MSA1N sw_csn MSA1P sw_csp MSB1 sw_cst MSC1N sw_csn MSC1P sw_csp MSD1 sw_cst
             MSA2N sw_csn MSA2P sw_csp MSB2 sw_cst MSC2N sw_csn MSC2P sw_csp MSD2 sw_cst
             CC1 cap_cc CC2 cap_cc CS1 cap_cs CS2 cap_cs
+            MDI dummy_in MDF dummy_fs MDC dummy_fc MDO dummy_oc MDS dummy_os_fix MDM dummy_os_cm
         }
         amp {
             MS1PN sw_s1n MS1PP sw_s1p MS2PN sw_s2n MS2PP sw_s2p MS3PN sw_s3n MS3PP sw_s3p
@@ -1087,6 +1107,7 @@ proc ::noble::fcamp::schematic_props {des} {
         error "noble: the OTA schematic is drawn for an nmos input; the sizing kept a [dict get $des t] input"
     }
     set um ::noble::size::um
+    variable layout_dummies
     set caps [dict create \
         cap_c1 [list w [$um [dict get $des unit]] l [$um [dict get $des unit]] m [dict get $des m1]] \
         cap_c2 [list w [$um [dict get $des unit]] l [$um [dict get $des unit]] m 1] \
@@ -1097,6 +1118,14 @@ proc ::noble::fcamp::schematic_props {des} {
         foreach {inst key} $map {
             if {[dict exists $caps $key]} {
                 dict set out $sch $inst [dict get $caps $key]
+            } elseif {[string match dummy_* $key]} {
+                # the layout's dummies of a role: N units of one finger each, the finger width
+                # and length of the role's devices, written as one device of N fingers
+                set role [string range $key 6 end]
+                set d [dict get $des devices $role]
+                set n [dict get $layout_dummies $role]
+                set wf [expr {[dict get $d w] / [dict get $d ng]}]
+                dict set out $sch $inst [list w [$um [expr {$n * $wf}]] l [$um [dict get $d l]] ng $n m 1]
             } else {
                 set d [dict get $des devices $key]
                 dict set out $sch $inst [list w [$um [dict get $d w]] l [$um [dict get $d l]] ng [dict get $d ng] m [dict get $d m]]
@@ -1165,10 +1194,18 @@ proc ::noble::fcamp::device_rows {des} {
         b5 "bias: pmos diode VBPC" b6 "bias: mirror to MB7" b7 "bias: nmos diode VBNC"}
     set t ""
     set map [instance_map]
+    set props [schematic_props $des]
     set seen {}
     foreach sch {ota amp} {
         foreach {inst key} [dict get $map $sch] {
             if {[string match cap_* $key]} continue
+            if {[string match dummy_* $key]} {
+                set p [dict get $props $sch $inst]
+                set role [string range $key 6 end]
+                set model sg13_hv_[role_dev [dict get $des t] [expr {[string match os_* $role] ? "os" : $role}]]
+                append t "| $inst | layout dummies of the $role devices (gate, drain, source on the tie net) | $model | [dict get $p w] | [dict get $p l] | [dict get $p ng] | [dict get $p m] |\n"
+                continue
+            }
             set d [dict get $des devices $key]
             set role [expr {[dict exists $roles $key] ? [dict get $roles $key] : "switch [string range $key 3 end]"}]
             append t "| $inst | $role | [dict get $d model] | [::noble::size::um [dict get $d w]] | [::noble::size::um [dict get $d l]] | [dict get $d ng] | [dict get $d m] |\n"

@@ -489,9 +489,17 @@ proc ::noble::lvs::judge {rundir declared subckt gds topcell} {
             if {$p ni $lay_pins} { lappend reasons "the layout netlist's top circuit has no pin $p" }
         }
     }
-    # (b) device counts per class: the schematic netlist as written against the layout
-    # netlist after the deck's extraction and simplification.
+    # (b) device counts per class: the schematic netlist against the layout netlist, both
+    # after the deck's simplification (parallel devices of one size combined, as the
+    # layout's units and dummies are); the schematic's own count as written when the
+    # report holds no schematic circuit of that name.
     set sch_counts [count_models $subckt]
+    dict for {c v} [dict get $db reference] {
+        if {[string equal -nocase $c $topcell]} {
+            set sch_counts [dict create]
+            foreach dv [dict get $v devices] { dict incr sch_counts [lindex $dv 0] }
+        }
+    }
     foreach m [lsort -unique [concat [dict keys $sch_counts] [dict keys $lay_counts]]] {
         set s [expr {[dict exists $sch_counts $m] ? [dict get $sch_counts $m] : 0}]
         set l [expr {[dict exists $lay_counts $m] ? [dict get $lay_counts $m] : 0}]
