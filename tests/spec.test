@@ -192,4 +192,65 @@ test spec-judge-kinds "judge: max, min and absmax just past and at the limit" -b
          [::noble::spec::judge {kind absmax limit 0.25} -0.25]
 } -result {FAIL pass FAIL pass FAIL FAIL pass}
 
+# --- the layout's rings and matched groups (spec keys rings, ring_contact_gap, matched,
+# centroid_grid; judged by the ring-and-dummy check) ------------------------------------------
+set fcota_text [::noble::env::slurp [file join $::root_dir blocks fcota fcota.spec]]
+test spec-layout-fcota "the OTA's spec declares its three rings and six matched groups" -body {
+    set r [::noble::spec::layout_rules [::noble::spec::load [file join $::root_dir blocks fcota fcota.spec]]]
+    set g [dict get $r matched]
+    list [dict get $r rings] [dict keys $g] [dict get $g pair] [dict get $g psrc devices] \
+        [lsort -unique [lmap {k v} $g {dict get $v form}]] [dict get $r contact_gap] [dict get $r centroid_grid]
+} -result {{sub {others any tie p net VSS holds nmos} well {others any tie n net VDD holds pmos} pair {others dummies tie p net VSS holds {gate INP INN}}} {pair psrc pcasc ncasc nsink ncmfb} {devices {M1 {g INP} M2 {g INN}} tie VSS form 2d} {M3 {g VBP d FN} M4 {g VBP d FP}} {2d row} 2.0 0.005}
+
+test spec-layout-none "a spec without rings and matched groups has no layout rules (the spine's): an error when asked" -body {
+    ::noble::spec::layout_rules $spine
+} -returnCodes error -match glob -result {*declares no rings and no matched groups*}
+
+# Each edit of the OTA's spec text must make the spec fail to load, with a message naming it.
+set garbles {
+    "tie p net VSS holds nmos"                   "tie x net VSS holds nmos"             {*ring sub: tie must be p or n, not 'x'*}
+    "tie p net VSS holds nmos"                   "tie p net VSS holds nfet"             {*ring sub: holds must be nmos, pmos, all or {gate NET ...}*}
+    "holds {gate INP INN}"                       "holds {gate}"                         {*ring pair: holds gate names no net*}
+    "{gate INP INN} others dummies"              "{gate INP INN} others some"           {*ring pair: others must be any or dummies*}
+    "tie p net VSS holds nmos"                   "tie p net VSS holds nmos width 2"     {*ring sub: unknown key 'width'*}
+    "tie p net VSS holds nmos"                   "tie p net VSS holds nmos net VDD"     {*ring sub: a key is given twice*}
+    "tie n net VDD holds pmos"                   "tie n holds pmos"                     {*ring well: 'net' missing*}
+    "tie n net VDD holds pmos"                   "tie n net {VDD VSS} holds pmos"       {*ring well: net 'VDD VSS' is not one net name*}
+    "ring_contact_gap 2.0"                       "ring_contact_gap -2.0"                {*ring_contact_gap '-2.0' is not a positive number*}
+    "ring_contact_gap 2.0"                       ""                                     {*rings without ring_contact_gap*}
+    "centroid_grid 0.005"                        "centroid_grid grid"                   {*centroid_grid 'grid' is not a positive number*}
+    "centroid_grid 0.005"                        ""                                     {*matched without centroid_grid*}
+    "M1 {g INP} M2 {g INN}"                      "M1 {g INP}"                           {*matched pair: 1 device(s); a matched group needs two or more*}
+    "M1 {g INP} M2 {g INN}"                      "M1 {g INP} M2 {g INP}"                {*matched pair: device M2 picks the same terminal nets as another device*}
+    "M1 {g INP} M2 {g INN}"                      "M1 {g INP} M1 {g INN}"                {*matched pair: a key is given twice*}
+    "M1 {g INP} M2 {g INN}"                      "M1 {g INP} M2 {x INN}"                {*matched pair: device M2: terminal 'x' is not g, s, d or b*}
+    "M1 {g INP} M2 {g INN}"                      "M1 {g INP} M2 {}"                     {*matched pair: device M2 names no terminal*}
+    "M1 {g INP} M2 {g INN}"                      "M1 {g INP} M2 {g}"                    {*matched pair device M2 is not KEY VALUE pairs*}
+    "tie VSS form 2d"                            "tie VSS form ring"                    {*matched pair: form must be 2d or row, not 'ring'*}
+    "tie VSS form 2d"                            "form 2d"                              {*matched pair: 'tie' missing*}
+    "tie VSS form 2d"                            "tie VSS"                              {*matched pair: 'form' missing*}
+    "M5 {g VBPC s FN}"                           "2 {g X} M5 {g VBPC s FN}"             {*matched pcasc: '2' is neither tie, form nor a device name*}
+}
+set k 0
+foreach {from to want} $garbles {
+    incr k
+    test spec-layout-garbled-$k "the OTA's spec with '$from' made '$to' does not load" -setup {
+        set d [makeDirectory speclay]
+        if {[string first $from $fcota_text] < 0} { error "test: '$from' not in fcota.spec" }
+        set i [string first $from $fcota_text]
+        set f [makeFile [string replace $fcota_text $i [expr {$i + [string length $from] - 1}] $to] g.spec $d]
+    } -body {
+        ::noble::spec::load $f
+    } -cleanup { removeDirectory speclay } -returnCodes error -match glob -result $want
+}
+test spec-layout-alone "ring_contact_gap without rings, or centroid_grid without matched, is an error" -setup {
+    set d [makeDirectory speclay2]
+    set base [::noble::env::slurp [file join $::root_dir blocks spine spine.spec]]
+    set f1 [makeFile "$base\nring_contact_gap 2.0\n" a.spec $d]
+    set f2 [makeFile "$base\ncentroid_grid 0.005\n" b.spec $d]
+} -body {
+    list [catch {::noble::spec::load $f1} m1] [string match {*ring_contact_gap without rings*} $m1] \
+         [catch {::noble::spec::load $f2} m2] [string match {*centroid_grid without matched*} $m2]
+} -cleanup { removeDirectory speclay2 } -result {1 1 1 1}
+
 cleanupTests

@@ -33,7 +33,8 @@ proc ::noble::spec::load {path} {
     while {$i < $n} {
         set key [lindex $w $i]
         switch -- $key {
-            block - supply - pins - corners - mc - views - benches - mc_benches - clocks - switches - ci {
+            block - supply - pins - corners - mc - views - benches - mc_benches - clocks - switches - ci -
+            rings - matched - ring_contact_gap - centroid_grid {
                 if {$i + 1 >= $n} { error "noble: $path: '$key' without a value" }
                 dict set d $key [lindex $w [incr i]]
             }
@@ -66,6 +67,9 @@ proc ::noble::spec::load {path} {
     if {[llength [dict get $d rows]] == 0} { error "noble: $path: no rows" }
     ::noble::phases::of_spec $d
     ci_pairs $d
+    foreach k {rings matched ring_contact_gap centroid_grid} {
+        if {[dict exists $d $k]} { layout_rules $d; break }
+    }
     foreach v [dict get $d views] {
         if {$v ni {pre post}} { error "noble: $path: unknown view '$v'" }
     }
@@ -175,6 +179,135 @@ proc ::noble::spec::ci_pairs {spec} {
         }
     }
     return $ci
+}
+
+# The layout's guard rings and matched groups, judged by the ring-and-dummy check
+# (lib/noble/rings.tcl) on the block's GDS. Spec keys (lengths in um):
+#   rings {NAME {tie p|n net NET holds WHAT ?others any|dummies?} ...}
+#       a ring of p tie (Activ with pSD outside NWell: a substrate ring) or n tie (Activ
+#       without pSD inside NWell: an n-well ring) on net NET, closed, contacted all around,
+#       holding WHAT: nmos, pmos or all (every such device), or {gate NET ...} (the devices
+#       with a gate on one of the nets); `others dummies`: no other device inside but dummies
+#       (gate, source and drain on NET); `others any` (the default): any other device may sit
+#       inside too;
+#   ring_contact_gap UM
+#       the longest stretch of a ring without a contact (needed with rings);
+#   matched {NAME {DEV {TERMINAL NET ...} DEV {...} ... tie NET form 2d|row} ...}
+#       a matched group of two or more devices, each picked out by its terminal nets (g gate,
+#       b body; s and d each a diffusion net, the layout's source and drain not told apart),
+#       its dummies' supply net (tie) and its form: 2d (2-D common centroid: every device in
+#       two rows and two columns or more) or row (interdigitated in one row);
+#   centroid_grid UM
+#       how far apart in x and in y the devices' centroids may be (needed with matched).
+# Returns {rings {NAME {tie T net N holds LIST others O} ...} matched {NAME {tie N form F
+# devices {DEV {TERMINAL NET ...} ...}} ...} contact_gap UM centroid_grid UM} (absent parts
+# empty); an error naming the key when anything does not parse, and when the spec has neither
+# rings nor matched.
+proc ::noble::spec::layout_rules {spec} {
+    set path [expr {[dict exists $spec file] ? [dict get $spec file] : "spec"}]
+    set out [dict create rings {} matched {} contact_gap "" centroid_grid ""]
+    foreach {k need} {ring_contact_gap rings centroid_grid matched} {
+        if {[dict exists $spec $k] && ![dict exists $spec $need]} { error "noble: $path: $k without $need" }
+    }
+    if {![dict exists $spec rings] && ![dict exists $spec matched]} {
+        error "noble: $path declares no rings and no matched groups (nothing for the ring-and-dummy check)"
+    }
+    set word {^[^\s{}\[\]"\\$;]+$}
+    set name {^[A-Za-z][A-Za-z0-9_]*$}
+    foreach {key part} {ring_contact_gap contact_gap centroid_grid centroid_grid} {
+        if {![dict exists $spec $key]} continue
+        set v [dict get $spec $key]
+        if {![::noble::match::is_number $v] || $v <= 0} { error "noble: $path: $key '$v' is not a positive number (um)" }
+        dict set out $part $v
+    }
+    if {[dict exists $spec rings]} {
+        set rs [dict get $spec rings]
+        _pairs $path rings $rs
+        if {![llength $rs]} { error "noble: $path: rings names no ring" }
+        if {![dict exists $spec ring_contact_gap]} { error "noble: $path: rings without ring_contact_gap (the longest stretch of a ring without a contact, um)" }
+        dict for {rn body} $rs {
+            if {![regexp $name $rn]} { error "noble: $path: ring name '$rn' is not a word" }
+            _pairs $path "ring $rn" $body
+            set r [dict create others any]
+            dict for {k v} $body {
+                switch -- $k {
+                    tie { if {$v ni {p n}} { error "noble: $path: ring $rn: tie must be p or n, not '$v'" } }
+                    net { if {![regexp $word $v]} { error "noble: $path: ring $rn: net '$v' is not one net name" } }
+                    others { if {$v ni {any dummies}} { error "noble: $path: ring $rn: others must be any or dummies, not '$v'" } }
+                    holds {
+                        if {[lindex $v 0] eq "gate"} {
+                            if {[llength $v] < 2} { error "noble: $path: ring $rn: holds gate names no net" }
+                            foreach n [lrange $v 1 end] {
+                                if {![regexp $word $n]} { error "noble: $path: ring $rn: holds gate: '$n' is not a net name" }
+                            }
+                        } elseif {[llength $v] != 1 || $v ni {nmos pmos all}} {
+                            error "noble: $path: ring $rn: holds must be nmos, pmos, all or {gate NET ...}, not '$v'"
+                        }
+                    }
+                    default { error "noble: $path: ring $rn: unknown key '$k' (a ring has tie, net, holds, others)" }
+                }
+                dict set r $k $v
+            }
+            foreach k {tie net holds} {
+                if {![dict exists $r $k]} { error "noble: $path: ring $rn: '$k' missing" }
+            }
+            dict set out rings $rn $r
+        }
+    }
+    if {[dict exists $spec matched]} {
+        set ms [dict get $spec matched]
+        _pairs $path matched $ms
+        if {![llength $ms]} { error "noble: $path: matched names no group" }
+        if {![dict exists $spec centroid_grid]} { error "noble: $path: matched without centroid_grid (how far apart the centroids may be, um)" }
+        dict for {gn body} $ms {
+            if {![regexp $name $gn]} { error "noble: $path: matched group name '$gn' is not a word" }
+            _pairs $path "matched $gn" $body
+            set g [dict create devices {}]
+            dict for {k v} $body {
+                switch -- $k {
+                    tie {
+                        if {![regexp $word $v]} { error "noble: $path: matched $gn: tie '$v' is not one net name" }
+                        dict set g tie $v
+                    }
+                    form {
+                        if {$v ni {2d row}} { error "noble: $path: matched $gn: form must be 2d or row, not '$v'" }
+                        dict set g form $v
+                    }
+                    default {
+                        if {![regexp $name $k]} { error "noble: $path: matched $gn: '$k' is neither tie, form nor a device name" }
+                        _pairs $path "matched $gn device $k" $v
+                        if {![llength $v]} { error "noble: $path: matched $gn: device $k names no terminal" }
+                        dict for {t n} $v {
+                            if {$t ni {g s d b}} { error "noble: $path: matched $gn: device $k: terminal '$t' is not g, s, d or b" }
+                            if {![regexp $word $n]} { error "noble: $path: matched $gn: device $k: '$n' is not one net name" }
+                        }
+                        dict set g devices $k $v
+                    }
+                }
+            }
+            foreach k {tie form} {
+                if {![dict exists $g $k]} { error "noble: $path: matched $gn: '$k' missing" }
+            }
+            if {[dict size [dict get $g devices]] < 2} {
+                error "noble: $path: matched $gn: [dict size [dict get $g devices]] device(s); a matched group needs two or more"
+            }
+            set seen {}
+            dict for {k v} [dict get $g devices] {
+                set sel [lsort -stride 2 [dict get $g devices $k]]
+                if {$sel in $seen} { error "noble: $path: matched $gn: device $k picks the same terminal nets as another device" }
+                lappend seen $sel
+            }
+            dict set out matched $gn $g
+        }
+    }
+    return $out
+}
+
+# An even list of KEY VALUE pairs with no key twice (a repeated key would silently drop one).
+proc ::noble::spec::_pairs {path what list} {
+    if {[catch {llength $list} n] || $n % 2} { error "noble: $path: $what is not KEY VALUE pairs" }
+    set keys [lmap {k v} $list {set k}]
+    if {[llength [lsort -unique $keys]] != [llength $keys]} { error "noble: $path: $what: a key is given twice" }
 }
 
 # 1 when the spec's Monte Carlo names sets (the sets form), 0 for the one-set form.
