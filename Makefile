@@ -13,7 +13,7 @@ PREDICTED   := build/$(BLOCK)/size/predicted.txt
 FIGURES_PRE := build/$(BLOCK)/pre/figures.txt
 LIB         := $(wildcard lib/noble/*.tcl)
 
-.PHONY: all help tables tables-full tables-bench agree size vcvs bench bench-long mc-long layout drc lvs extract bench-post check signoff unmet test clean
+.PHONY: all help tables tables-full tables-bench agree size vcvs bench bench-long mc-long layout drc lvs rings extract bench-post check signoff unmet test clean
 
 all: $(FIGURES_PRE) ## the main job on the default request (amp4): tables, sizing, pre-layout benches, each when missing or older than its inputs
 
@@ -68,6 +68,9 @@ drc: ## the kit's KLayout DRC deck on BLOCK's layout
 
 lvs: ## the kit's KLayout LVS deck, BLOCK's layout against its schematic
 	$(NS) lvs $(BLOCK)
+
+rings: ## the ring-and-dummy check of BLOCK's layout: guard rings, matched rows with their dummies, centroids (the spec's rings and matched)
+	$(NS) rings $(BLOCK)
 
 extract: ## Magic flat extraction with coupling and bottom-plate caps
 	$(NS) extract $(BLOCK)

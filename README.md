@@ -39,6 +39,7 @@ Make prerequisites (the tables, the sizing, the pre-layout benches), for either 
 | `make bench` | `noble-settle bench BLOCK --view pre` (`--corners`, `--benches` pick pairs and benches): the block's benches at every corner pair of its spec file; the spine: `spine_tb-tau`, `-loopgain`, `-supply`, `-vos` at tt, ss, ff and `spine_tb-mc`, 20 fixed seeds; amp4: `amp4_tb-gain`, `-tau`, `-loopgain`, `-supply`, `-noise`, `-settle` at the nine corner pairs and `amp4_tb-mc`, three mismatch sets of 20 fixed seeds |
 | `make mc-long` | `noble-settle bench BLOCK --view pre --long --mc-only`: the Monte Carlo alone in its long form (amp4: the 60 seeds of `seeds_long`, 10000 time steps a period); the collected figures then hold its rows only |
 | `make layout`, `drc`, `lvs`, `extract` | one step each (KLayout PCells assembled in Magic; the kit's KLayout DRC and LVS decks; Magic flat extraction) |
+| `make rings` | `noble-settle rings BLOCK`: the ring-and-dummy check of the layout (`lib/noble/rings.py`, KLayout Python) against the spec's `rings` and `matched`: each guard ring found on its net, closed, contacted all along, holding its devices; each matched group's equal units, a tied-off dummy of the same L and finger width at both ends of every row, centroids within `centroid_grid`; the report in `build/BLOCK/rings/report.txt`, non-zero exit on any miss |
 | `make bench-post` | the same benches on the extracted netlist |
 | `make check` | every figure against the block's limits, per corner pair and view: the verdict table |
 | `make signoff BLOCK=spine` | tables, sizing and pre-layout benches when missing, then layout, DRC, LVS, extraction, post-layout benches and the verdict; non-zero exit on a miss (amp4 has no layout yet: its sign-off fails at the layout step) |
