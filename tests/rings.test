@@ -285,7 +285,7 @@ test rings-cli-fcota "noble-settle rings fcota on a layout of the OTA's matched 
     list $rc [lindex [split [string trimright $t \n] \n] end] \
         [regexp -all -line {^group (pair|psrc|pcasc|ncasc|nsink|ncmfb): } $t] \
         [regexp -line {^  row 1 \(y 0 to 1\): D M3 M4 M4 M3 D$} $t] \
-        [regexp -line {^  M3 \{d FN g VBP\}: 2 unit} $t]
+        [regexp -line {^  M3 \{d FN g VBP\}: 4 unit} $t]
 } -result {0 {verdict pass} 6 1 1}
 
 test rings-cli-fails "noble-settle rings exits non-zero on the OTA without a dummy, names the reason and writes the report" -body {

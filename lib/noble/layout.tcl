@@ -376,6 +376,34 @@ proc ::noble::layout::compare_sizes {r block sizes} {
     foreach i [dict get $r insts] { dict incr count [lindex $i 0] }
     dict for {inst d} $sizes {
         set cell ${block}_$inst
+        # a device split into units (cells BLOCK_INST_u1, _u2, ...; m = 1): the units'
+        # widths and fingers add up to the schematic's, every unit of its length
+        set units {}
+        foreach c [dict keys $count] {
+            set rest [string range $c [string length ${cell}_u] end]
+            if {[string equal -length [string length ${cell}_u] $c ${cell}_u] && [string is digit -strict $rest]} {
+                lappend units $c
+            }
+        }
+        set units [lsort $units]
+        if {[llength $units]} {
+            if {[dict exists $count $cell]} { lappend miss "$inst: placed whole and as units" }
+            if {[dict get $d m] != 1} { lappend miss "$inst: split into units with schematic m=[dict get $d m]" }
+            if {[dict get $d pcell] eq "cmim"} { lappend miss "$inst: a MIM split into units"; continue }
+            set w 0.0; set ng 0
+            foreach u $units {
+                if {![dict exists $r mos $u]} { lappend miss "$inst: unit cell $u draws no gate"; continue }
+                set k [dict get $count $u]
+                set w [expr {$w + $k * [dict get $r mos $u w]}]
+                incr ng [expr {$k * [dict get $r mos $u ng]}]
+                if {![::noble::match::close [dict get $r mos $u l] [dict get $d l] 1e-9 1e-12]} {
+                    lappend miss "$inst: unit $u has l [dict get $r mos $u l], schematic [dict get $d l]"
+                }
+            }
+            if {![::noble::match::close $w [dict get $d w] 1e-9 1e-12]} { lappend miss "$inst: units' w $w, schematic [dict get $d w]" }
+            if {$ng != [dict get $d ng]} { lappend miss "$inst: units' ng $ng, schematic [dict get $d ng]" }
+            continue
+        }
         set n [expr {[dict exists $count $cell] ? [dict get $count $cell] : 0}]
         if {$n != [dict get $d m]} { lappend miss "$inst: $n placements of $cell, schematic m=[dict get $d m]" }
         if {[dict get $d pcell] eq "cmim"} {
@@ -398,7 +426,8 @@ proc ::noble::layout::compare_sizes {r block sizes} {
     }
     foreach i [dict keys $count] {
         if {![string match ${block}_* $i]} continue
-        if {![dict exists $sizes [string range $i [string length ${block}_] end]]} {
+        set inst [string range $i [string length ${block}_] end]
+        if {![dict exists $sizes $inst] && !([regexp {^(.*)_u\d+$} $inst -> base] && [dict exists $sizes $base])} {
             lappend miss "layout places $i, which the schematic does not hold"
         }
     }
@@ -458,6 +487,81 @@ proc ::noble::layout::check_mag_ports {mag pins} {
     return $miss
 }
 
+# ---------------------------------------------------------------- KLayout-drawn blocks
+
+# A block whose layout is drawn whole in KLayout Python (blocks/BLOCK/layout/BLOCK.py: kit
+# PCells, placement, routing, rings, labels in one script) rather than assembled in Magic.
+proc ::noble::layout::klayout_script {block} {
+    return [file join [::noble::env::root] blocks $block layout $block.py]
+}
+
+# The device list such a script reads: one line a device with its sizes (from the
+# schematic's instances, as sizes returns them) and its nets (from xschem's LVS netlist of
+# the same schematic), then the declared pins:
+#   INST nmos|pmos w=W l=L ng=NG d=NET g=NET s=NET      INST cmim w=W l=L top=NET bottom=NET
+#   pins P1 P2 ...
+# A netlist device without a size, or a sized instance missing from the netlist, is an error.
+proc ::noble::layout::net_lines {sizes netlist pins} {
+    set sub [::noble::lvs::the_subckt [::noble::lvs::parse_netlist [::noble::env::slurp $netlist]]]
+    set lines {}
+    set seen {}
+    foreach dev [dict get $sub devices] {
+        set f [::noble::lvs::device_form $dev]
+        # xschem's CDL prefixes the instance name with the device letter (MM1, CCC1)
+        set inst [string range [dict get $f name] 1 end]
+        if {![dict exists $sizes $inst]} { error "noble: netlist device [dict get $f name] has no sized instance $inst" }
+        lappend seen $inst
+        set d [dict get $sizes $inst]
+        set nets [dict get $f nets]
+        set w [format %.6g [dict get $d w]]
+        set l [format %.6g [dict get $d l]]
+        switch -- [dict get $f model] {
+            sg13_hv_nmos - sg13_hv_pmos {
+                set ty [string range [dict get $f model] 8 end]
+                lassign $nets nd ng ns
+                lappend lines "$inst $ty w=$w l=$l ng=[dict get $d ng] d=$nd g=$ng s=$ns"
+            }
+            cap_cmim { lappend lines "$inst cmim w=$w l=$l top=[lindex $nets 0] bottom=[lindex $nets 1]" }
+            default { error "noble: netlist device [dict get $f name] of model [dict get $f model] is not one the layout draws" }
+        }
+    }
+    dict for {inst d} $sizes {
+        if {$inst ni $seen} { error "noble: instance $inst is not in the netlist $netlist" }
+    }
+    lappend lines "pins [join $pins { }]"
+    return [join $lines \n]\n
+}
+
+# Run BLOCK.py; returns the report as a dict {bbox {X1 Y1 X2 Y2} units N netlabels LIST}.
+proc ::noble::layout::klayout_build {block outdir sch sizes pins} {
+    klayout_env
+    set kl [::noble::env::need klayout]
+    set script [klayout_script $block]
+    set netlist [::noble::lvs::schematic_netlist $sch [file join $outdir schematic] $block]
+    set devs [file join $outdir devices.txt]
+    ::noble::env::spit $devs [net_lines $sizes $netlist $pins]
+    set gds [file join $outdir $block.gds]
+    set rep [file join $outdir report.txt]
+    set out [run "klayout $block.py" [list $kl -zz -r $script -rd devices=$devs -rd gds=$gds -rd report=$rep]]
+    ::noble::env::spit [file join $outdir klayout.log] $out
+    if {[regexp -line {^error (.*)$} $out -> e]} { error "noble: the layout script of $block failed: $e" }
+    if {![regexp -line {^done (\d+) units} $out -> n]} { error "noble: the layout script of $block did not finish:\n$out" }
+    foreach f [list $gds $rep] {
+        if {![file exists $f] || [file size $f] == 0} { error "noble: the layout script of $block wrote no $f" }
+    }
+    set r [dict create units $n netlabels {} bbox {}]
+    set done 0
+    foreach line [split [::noble::env::slurp $rep] \n] {
+        switch -- [lindex $line 0] {
+            bbox { dict set r bbox [lrange $line 1 4] }
+            netlabel { dict lappend r netlabels [lindex $line 1] }
+            done { set done 1 }
+        }
+    }
+    if {!$done || [llength [dict get $r bbox]] != 4} { error "noble: the layout script's report $rep is incomplete" }
+    return $r
+}
+
 # The whole step. Options: -sch SCHEMATIC (default blocks/BLOCK/BLOCK.sch), -outdir DIR
 # (default build/BLOCK/layout). Returns a dict {gds mag outdir report sizes}; an error
 # when a check of the result misses (top cell, pin texts, devices and their sizes).
@@ -474,26 +578,37 @@ proc ::noble::layout::build {block args} {
     set pins [dict get $spec pins]
     set sizes [sizes $sch]
     ::noble::env::fresh_dir $outdir
-    set devspec [file join $outdir devices.txt]
-    ::noble::env::spit $devspec [device_lines $block $sizes]
-    set devgds [file join $outdir ${block}_devices.gds]
-    set manifest [file join $outdir ${block}_devices.tcl]
     set t0 [clock milliseconds]
-    devices $block $devspec $devgds $manifest
-    set rep [assemble $block $outdir $devgds $manifest $sizes $pins]
     set gds [file join $outdir $block.gds]
-    set netlabels {}
-    if {[dict exists $rep netlabels]} { set netlabels [dict get $rep netlabels] }
-    move_netlabels $gds $block $netlabels $outdir
-    set r [read_gds $gds $block $outdir]
-    set miss [concat [check_pins $r $pins] [compare_sizes $r $block $sizes] \
-        [check_mag_ports [file join $outdir $block.mag] $pins]]
+    if {[file exists [klayout_script $block]]} {
+        # drawn whole in KLayout: no .mag; the pin order is the LVS step's check (a)
+        set rep [klayout_build $block $outdir $sch $sizes $pins]
+        set r [read_gds $gds $block $outdir]
+        set miss [concat [check_pins $r $pins] [compare_sizes $r $block $sizes]]
+        set how "KLayout Python [file tail [klayout_script $block]]"
+    } else {
+        set devspec [file join $outdir devices.txt]
+        ::noble::env::spit $devspec [device_lines $block $sizes]
+        set devgds [file join $outdir ${block}_devices.gds]
+        set manifest [file join $outdir ${block}_devices.tcl]
+        devices $block $devspec $devgds $manifest
+        set rep [assemble $block $outdir $devgds $manifest $sizes $pins]
+        set netlabels {}
+        if {[dict exists $rep netlabels]} { set netlabels [dict get $rep netlabels] }
+        move_netlabels $gds $block $netlabels $outdir
+        set r [read_gds $gds $block $outdir]
+        set miss [concat [check_pins $r $pins] [compare_sizes $r $block $sizes] \
+            [check_mag_ports [file join $outdir $block.mag] $pins]]
+        set how "Magic assembly of kit PCells"
+    }
     if {[llength $miss]} { error "noble: layout of $block misses:\n  [join $miss "\n  "]" }
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     lassign [dict get $r bbox] bx1 by1 bx2 by2
-    set summary [format "layout %s: %.3f x %.3f um (%.0f um2), %d MOS units + CH\n" $block \
-        [expr {$bx2 - $bx1}] [expr {$by2 - $by1}] [expr {($bx2 - $bx1) * ($by2 - $by1)}] [dict get $rep units]]
-    append summary "schematic [file tail $sch]; GDS $gds; $secs s\n"
+    set nmim [dict size [dict get $r mim]]
+    set summary [format "layout %s: %.3f x %.3f um (%.0f um2, %.6f mm2), %d MOS units, %d MIM cells\n" $block \
+        [expr {$bx2 - $bx1}] [expr {$by2 - $by1}] [expr {($bx2 - $bx1) * ($by2 - $by1)}] \
+        [expr {($bx2 - $bx1) * ($by2 - $by1) * 1e-6}] [dict get $rep units] $nmim]
+    append summary "schematic [file tail $sch]; $how; GDS $gds; $secs s\n"
     ::noble::env::spit [file join $outdir layout.txt] $summary
     return [dict create gds $gds mag [file join $outdir $block.mag] outdir $outdir report $rep \
         sizes $sizes summary $summary]

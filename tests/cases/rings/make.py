@@ -121,15 +121,18 @@ def ota():
     row(units, "nmosHV", -3.0, 16.5, ab, {"A": ("CMFB", "VSS", "SN"), "B": ("CMFB", "VSS", "SP")}, "VSS", "ncmfb")
     units.append(unit("nmosHV", 2.0, 1.0, 2, 0.0, 19.5, "VBNC", "VSS", "VBNC", "MB7"))
     x0 = 35.0
-    row(units, "pmosHV", x0, 0.0, ab, {"A": ("VBP", "VDD", "FN"), "B": ("VBP", "VDD", "FP")}, "VDD", "psrc")
-    row(units, "pmosHV", x0, 3.5, ab, {"A": ("VBPC", "FN", "OUTN"), "B": ("VBPC", "FP", "OUTP")}, "VDD", "pcasc")
-    units.append(unit("pmosHV", 2.0, 1.0, 2, x0 + 3.0, 7.0, "VBP", "VDD", "VBP", "MB3"))
+    # the pmos sources over two rows (A B B A / B A A B), as the layout draws them
+    psrc = {"A": ("VBP", "VDD", "FN"), "B": ("VBP", "VDD", "FP")}
+    row(units, "pmosHV", x0, 0.0, ab, psrc, "VDD", "psrc")
+    row(units, "pmosHV", x0, 3.5, "BAAB", psrc, "VDD", "psrc2")
+    row(units, "pmosHV", x0, 7.0, ab, {"A": ("VBPC", "FN", "OUTN"), "B": ("VBPC", "FP", "OUTP")}, "VDD", "pcasc")
+    units.append(unit("pmosHV", 2.0, 1.0, 2, x0 + 3.0, 10.5, "VBP", "VDD", "VBP", "MB3"))
     rings = [
         {"name": "pair", "tie": "p", "hole": (-5.0, -2.5, 15.0, 8.0), "net": "VSS"},
         {"name": "sub", "tie": "p", "hole": (-8.0, -5.5, 24.0, 23.0), "net": "VSS"},
-        {"name": "well", "tie": "n", "hole": (x0 - 2.0, -2.5, x0 + 25.0, 10.0), "net": "VDD"},
+        {"name": "well", "tie": "n", "hole": (x0 - 2.0, -2.5, x0 + 25.0, 13.5), "net": "VDD"},
     ]
-    wells = [(x0 - 2.0 - RING_W - 1.0, -2.5 - RING_W - 1.0, x0 + 25.0 + RING_W + 1.0, 10.0 + RING_W + 1.0)]
+    wells = [(x0 - 2.0 - RING_W - 1.0, -2.5 - RING_W - 1.0, x0 + 25.0 + RING_W + 1.0, 13.5 + RING_W + 1.0)]
     return {"units": units, "rings": rings, "wells": wells, "top": "fcota"}
 
 
