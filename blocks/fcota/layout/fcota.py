@@ -28,13 +28,16 @@
 #   input pair M1/M2: common centroid over two rows,  D A B D / D B A D
 #   folding sources M3/M4: four units each, two rows, D A B B A D / D B A A B D
 #   M5/M6, M7/M8, M9/M10, M11/M12: one row each,       D A B B A D
-# D is a dummy: one finger of the group's finger width and length, gate, source and drain on
-# the tie net of its type (VSS for nmos, VDD for pmos).
+# D is a dummy: a unit of one of the schematic's dummy devices MDI, MDF, MDC, MDO, MDS, MDM
+# (one finger each, of the flanked devices' finger width and length, gate, source and drain
+# on the tie net of its type: VSS for nmos, VDD for pmos; the sizing writes them, so LVS
+# compares them like every other device).
 # Units of one row are spaced equally, so that each group's centroids coincide by
 # construction; the ring-and-dummy check (::noble::rings) measures them on the GDS.
 #
-# REPORT.txt: lines "bbox X1 Y1 X2 Y2" (um), "unit CELL INST X Y", "dummy CELL REF X Y",
-# "ring NAME NET X1 Y1 X2 Y2", "netlabel NET", "done". Any failure exits non-zero with a line
+# REPORT.txt: lines "bbox X1 Y1 X2 Y2" (um), "unit CELL INST X Y", "ring NAME NET X1 Y1 X2
+# Y2" (the ring's outer box), "netlabel NET", "done". Unit cells are named BLOCK_INST_uK (a
+# device of several units) or BLOCK_INST. Any failure exits non-zero with a line
 # starting "error".
 import sys
 import pya
@@ -51,8 +54,8 @@ except NameError:
 
 BLOCK = "fcota"
 
-# Units per device of a matched group, and the rows, bottom to top. A token INST takes the
-# next unit of INST; "D:REF" is a dummy like REF's units; "|" a wider gap between groups.
+# Units per device of a matched group (and of the dummies), and the rows, bottom to top. A
+# token INST takes the next unit of INST; "|" is a wider gap between groups.
 UNITS = {"M1": 2, "M2": 2, "M3": 4, "M4": 4, "M5": 2, "M6": 2, "M7": 2, "M8": 2,
          "M9": 2, "M10": 2, "M11": 2, "M12": 2,
          "MDI": 4, "MDF": 4, "MDC": 2, "MDO": 2, "MDS": 2, "MDM": 2}

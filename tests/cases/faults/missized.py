@@ -1,6 +1,6 @@
 # DELIBERATE TEST FAULT: a planted mis-sized key device for the must-fail LVS and
 # post-layout cases. It edits a copy of a layout, never the product's layout.
-# Run as: klayout -zz -r missized.py -rd in=IN.gds -rd out=OUT.gds [-rd inst=M2]
+# Run as: klayout -zz -r missized.py -rd in=IN.gds -rd out=OUT.gds [-rd inst=M2] [-rd halve=fingers]
 # (KLAYOUT_PATH must name the kit's klayout folder, for the SG13_dev library.)
 # Measures the device cell TOP_INST (default M2, one of the spine's input pair): fingers,
 # finger width and length from its GatPoly over Activ; regenerates the same PCell
@@ -39,6 +39,12 @@ w_new = w_old / 2.0
 if (w_new / ng / 0.005) % 1 > 1e-6 and (w_new / ng / 0.005) % 1 < 1 - 1e-6:
     fail("half width %.4g um over %d fingers is off the 5 nm grid" % (w_new, ng))
 params = {"w": "%.6gu" % w_new, "l": "%.6gu" % (lg * dbu), "ng": ng}
+if globals().get("halve") == "fingers":
+    # half the fingers at the same finger width: the diffusion keeps both its edges in y,
+    # the remaining fingers and strips keep their places; W halves
+    if ng % 2:
+        fail("cell %s has %d fingers: not halved" % (cell.name, ng))
+    params = {"w": "%.6gu" % w_new, "l": "%.6gu" % (lg * dbu), "ng": ng // 2}
 var = ly.create_cell(pcell, "SG13_dev", params)
 if var is None:
     fail("PCell %s did not build with %s" % (pcell, params))
@@ -52,5 +58,5 @@ for c in list(ly.each_cell()):
     if c.is_proxy() or (c.is_top() and c.cell_index() != top.cell_index()):
         ly.delete_cell(c.cell_index())
 write(ly, dst)
-print("damaged missized: %s (%s) W %.4g um -> %.4g um, L %.4g um, %d fingers" %
-      (target, pcell, w_old, w_new, lg * dbu, ng))
+print("damaged missized: %s (%s) W %.4g um -> %.4g um, L %.4g um, %d -> %d fingers" %
+      (target, pcell, w_old, w_new, lg * dbu, ng, params["ng"]))
