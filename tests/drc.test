@@ -4,6 +4,7 @@
 # case schematic is clean too; a missing, empty, garbled or cut report, a deck log without
 # its completion line and a missing layout are errors.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $::tests_dir damage.tcl]
 
 proc tdir {args} { return [::noble::env::build tests drc {*}$args] }
 
@@ -38,14 +39,14 @@ test drc-spine-summary {the summary holds the total and the verdict} -body {
 test drc-spacing-cut {the spacing-cut copy fails with M3.b and nothing else} -body {
     set g [tdir spacing.gds]
     file mkdir [tdir]
-    ::noble::layout::damage spacing [spine_gds] $g
+    ::damage::fault spacing [spine_gds] $g
     set j [::noble::drc::run $g spine [tdir spacing]]
     list [dict get $j clean] [dict get $j counts]
 } -result {0 {M3.b 1}}
 
 test drc-spacing-at-limit {the same box at exactly the M3.b minimum is clean (the 5 nm decide)} -body {
     set g [tdir spacing0.gds]
-    set what [::noble::layout::damage spacing [spine_gds] $g cut 0]
+    set what [::damage::fault spacing [spine_gds] $g cut 0]
     set j [::noble::drc::run $g spine [tdir spacing0]]
     list [string match {*0.210 um below*} $what] [dict get $j clean] [dict get $j counts]
 } -result {1 1 {}}

@@ -4,6 +4,7 @@
 # and from .mag files, missing and garbled inputs, and the spine.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [case_path lvs case.tcl]
+source [file join $::tests_dir damage.tcl]
 
 set raw [::noble::env::slurp [case_path extract raw.spice]]
 
@@ -238,25 +239,25 @@ test extract-wrong-top {a GDS without the block's cell is an error} -body {
 
 test extract-unlabel-pin {a layout without the PHI label fails: PHI is not a net} -body {
     set g [::lvscase::work damage-x unlabel-phi.gds]
-    ::noble::lvs::damage unlabel [::lvscase::gds] $g lvscase PHI
+    ::damage::layout unlabel [::lvscase::gds] $g lvscase PHI
     ::lvscase::extract unlabel-phi $g
 } -returnCodes error -match glob -result {*declared pin PHI is not a net*}
 
 test extract-unlabel-x {a layout without the X label: net X is missing, a reason} -body {
     set g [::lvscase::work damage-x unlabel-x.gds]
-    ::noble::lvs::damage unlabel [::lvscase::gds] $g lvscase X
+    ::damage::layout unlabel [::lvscase::gds] $g lvscase X
     reasons_match [::lvscase::extract unlabel-x $g] "net X is not in the extracted netlist*"
 } -result 1
 
 test extract-drop-cap {a layout without the MIM (the only device on IN): IN is not a net, an error} -body {
     set g [::lvscase::work damage-x drop-cap.gds]
-    ::noble::lvs::damage drop [::lvscase::gds] $g lvscase cap
+    ::damage::layout drop [::lvscase::gds] $g lvscase cap
     ::lvscase::extract drop-cap $g
 } -returnCodes error -match glob -result {*declared pin IN is not a net*}
 
 test extract-drop-mos {a layout with one MOS removed: the devices differ, a reason} -body {
     set g [::lvscase::work damage-x drop-mos.gds]
-    ::noble::lvs::damage drop [::lvscase::gds] $g lvscase mos
+    ::damage::layout drop [::lvscase::gds] $g lvscase mos
     set r [::lvscase::extract drop-mos $g]
     list [reasons_match $r "devices differ*"] [reasons_match $r "devices on net X differ*"]
 } -result {1 1}
@@ -300,7 +301,7 @@ test extract-spine {noble-settle extract spine: declared pins, pre_layout=0, X w
 
 test extract-spine-half-ch {spine: CH drawn at half its area (planted fault) is caught against the drawn value} -body {
     set g [::noble::env::build tests extract-spine half-ch.gds]
-    ::noble::lvs::damage halve_mim [::noble::env::build spine layout spine.gds] $g spine
+    ::damage::layout halve_mim [::noble::env::build spine layout spine.gds] $g spine
     set spec [::noble::spec::load [::noble::spec::file_of spine]]
     set r [::noble::extract::check -source $g -block spine -pins [dict get $spec pins] \
         -outdir [::noble::env::build tests extract-spine half-ch] \

@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] common.tcl]
 source [file join $::tests_dir flow.tcl]
+source [file join $::tests_dir damage.tcl]
 
 # Planted layout faults on copies of the signed-off spine layout (the fixed list below runs
 # on every design; nothing is drawn at random). Each copy gets its own build folder holding
@@ -18,7 +19,7 @@ proc fault_build {kind args} {
     foreach sub {layout pre size} { file mkdir [file join $dir spine $sub] }
     file copy [::noble::env::build spine pre figures.txt] [file join $dir spine pre figures.txt]
     file copy [::noble::env::build spine size predicted.txt] [file join $dir spine size predicted.txt]
-    puts [::noble::layout::damage $kind $::main_gds [file join $dir spine layout spine.gds] {*}$args]
+    puts [::damage::fault $kind $::main_gds [file join $dir spine layout spine.gds] {*}$args]
     return $dir
 }
 # Run noble-settle with NOBLE_BUILD set to DIR; returns {rc output}.

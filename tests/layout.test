@@ -1,8 +1,9 @@
 # Layout step: sizes read from schematics, the spine's generated layout (top cell, pin
 # texts, devices and their drawn sizes, net labels, .mag files), layouts from case
 # schematics with other sizes, the checks on inputs that are missing or garbled, and the
-# damage scripts of tests/cases/faults (planted faults on copies).
+# damage scripts of tests/cases/faults (planted faults on copies, through tests/damage.tcl).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $::tests_dir damage.tcl]
 
 set ::pins [dict get [::noble::spec::load [::noble::spec::file_of spine]] pins]
 proc tdir {args} { return [::noble::env::build tests layout {*}$args] }
@@ -353,7 +354,7 @@ foreach {kind pattern} {
         set g [dict get [spine_layout] gds]
         set before [md5 $g]
         set out [tdir damage $kind.gds]
-        set what [::noble::layout::damage $kind $g $out]
+        set what [::damage::fault $kind $g $out]
         list [string match $pattern $what] [expr {[md5 $g] eq $before}] [file exists $out] [expr {[md5 $out] ne $before}]
     } -result {1 1 1 1}
 }
@@ -367,20 +368,20 @@ test layout-damage-missized-read {the mis-sized copy reads back with M2 at half 
 } -result {1 1 1}
 
 test layout-damage-unknown {an unknown damage kind is an error} -body {
-    ::noble::layout::damage bend [dict get [spine_layout] gds] [tdir damage bend.gds]
+    ::damage::fault bend [dict get [spine_layout] gds] [tdir damage bend.gds]
 } -returnCodes error -match glob -result {*no damage script for 'bend'*}
 
 test layout-damage-in-place {damage never writes over its input} -body {
     set g [dict get [spine_layout] gds]
-    ::noble::layout::damage open $g $g
+    ::damage::fault open $g $g
 } -returnCodes error -match glob -result {*writes a copy*}
 
 test layout-damage-missing-input {damage of a missing layout is an error} -body {
-    ::noble::layout::damage short [tdir none.gds] [tdir damage x.gds]
+    ::damage::fault short [tdir none.gds] [tdir damage x.gds]
 } -returnCodes error -match glob -result {*not found*}
 
 test layout-damage-open-twice {the open script refuses a layout without exactly one TopVia1} -body {
-    ::noble::layout::damage open [tdir damage open.gds] [tdir damage open2.gds]
+    ::damage::fault open [tdir damage open.gds] [tdir damage open2.gds]
 } -returnCodes error -match glob -result {*expected one TopVia1 shape in the top cell, found 0*}
 
 cleanupTests

@@ -3,10 +3,11 @@
 # layout (tests/cases/lvs: an auto-zeroed inverter drawn from the kit's PCells) and on the
 # spine: a pass, and the copies that LVS alone must fail (one W or L just past the deck's
 # tolerance on each side, with the copies just inside passing; two ports swapped; an empty
-# layout; pins only; one device removed; a pin label removed; the layout helper's short,
+# layout; pins only; one device removed; a pin label removed; the fault scripts' short,
 # open and missized copies of the spine); missing and garbled inputs and reports.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [case_path lvs case.tcl]
+source [file join $::tests_dir damage.tcl]
 
 # The deck's W/L tolerance measured on the case (M1, W and L, each side): 0.99e-6 relative
 # passed and 1.027e-6 failed, a bisection between 5e-7 (pass) and 5e-6 (fail). The copies
@@ -101,13 +102,13 @@ test lvs-case-pass {the case layout passes LVS and the project's checks} -body {
 foreach {param sign} {w 1 w -1 l 1 l -1} {
     test lvs-case-tol-past-$param$sign "$param x(1 [expr {$sign > 0 ? {+} : {-}}] $k_past) fails the deck" -body {
         set f [::lvscase::work tol $param$sign-past.spice]
-        ::noble::lvs::copy_scaled [::lvscase::netlist] $f MM1 $param [expr {1.0 + $sign * $k_past}]
+        ::damage::scaled [::lvscase::netlist] $f MM1 $param [expr {1.0 + $sign * $k_past}]
         set r [::lvscase::lvs tol-$param$sign-past "" $f]
         list [dict get $r kit] [dict get $r verdict] [reasons_match $r "cross-reference: device * parameters differ*"]
     } -result {fail fail 1}
     test lvs-case-tol-inside-$param$sign "$param x(1 [expr {$sign > 0 ? {+} : {-}}] $k_inside) passes (the tolerance is the deck's)" -body {
         set f [::lvscase::work tol $param$sign-inside.spice]
-        ::noble::lvs::copy_scaled [::lvscase::netlist] $f MM1 $param [expr {1.0 + $sign * $k_inside}]
+        ::damage::scaled [::lvscase::netlist] $f MM1 $param [expr {1.0 + $sign * $k_inside}]
         set r [::lvscase::lvs tol-$param$sign-inside "" $f]
         list [dict get $r kit] [dict get $r verdict]
     } -result {pass pass}
@@ -115,7 +116,7 @@ foreach {param sign} {w 1 w -1 l 1 l -1} {
 
 test lvs-copy-scaled-1 {the scaled copy changes only the one value} -body {
     set f [::lvscase::work tol check.spice]
-    set v [::noble::lvs::copy_scaled [::lvscase::netlist] $f MM1 w [expr {1.0 + $k_past}]]
+    set v [::damage::scaled [::lvscase::netlist] $f MM1 w [expr {1.0 + $k_past}]]
     set a [::noble::lvs::the_subckt [::noble::lvs::parse_netlist [::noble::env::slurp [::lvscase::netlist]]]]
     set b [::noble::lvs::the_subckt [::noble::lvs::parse_netlist [::noble::env::slurp $f]]]
     set diff 0
@@ -129,7 +130,7 @@ test lvs-copy-scaled-1 {the scaled copy changes only the one value} -body {
 
 test lvs-case-swap {two ports swapped: the deck still passes, the pin-order check fails} -body {
     set f [::lvscase::work swap lvscase.spice]
-    ::noble::lvs::copy_swapped [::lvscase::netlist] $f IN PHI
+    ::damage::swapped [::lvscase::netlist] $f IN PHI
     set r [::lvscase::lvs swap "" $f]
     list [dict get $r kit] [dict get $r verdict] [reasons_match $r "subcircuit pin order*"]
 } -result {pass fail 1}
@@ -138,7 +139,7 @@ test lvs-case-swap {two ports swapped: the deck still passes, the pin-order chec
 
 test lvs-case-empty {an empty layout fails} -body {
     set g [::lvscase::work damage empty.gds]
-    ::noble::lvs::damage empty [::lvscase::gds] $g lvscase
+    ::damage::layout empty [::lvscase::gds] $g lvscase
     set r [::lvscase::lvs empty $g]
     list [dict get $r verdict] [reasons_match $r "device count of sg13_hv_nmos: layout 0, schematic 2"] \
         [reasons_match $r "layout has no pin text VDD*"]
@@ -146,7 +147,7 @@ test lvs-case-empty {an empty layout fails} -body {
 
 test lvs-case-labels {a layout of pin labels only fails on the device counts} -body {
     set g [::lvscase::work damage labels.gds]
-    ::noble::lvs::damage labels [::lvscase::gds] $g lvscase
+    ::damage::layout labels [::lvscase::gds] $g lvscase
     set r [::lvscase::lvs labels $g]
     list [dict get $r verdict] [reasons_match $r "device count of sg13_hv_pmos: layout 0, schematic 1"] \
         [reasons_match $r "layout has no pin text*"]
@@ -154,21 +155,21 @@ test lvs-case-labels {a layout of pin labels only fails on the device counts} -b
 
 test lvs-case-drop-mos {a layout with one MOS removed fails} -body {
     set g [::lvscase::work damage drop-mos.gds]
-    ::noble::lvs::damage drop [::lvscase::gds] $g lvscase mos
+    ::damage::layout drop [::lvscase::gds] $g lvscase mos
     set r [::lvscase::lvs drop-mos $g]
     list [dict get $r kit] [dict get $r verdict] [reasons_match $r "device count of sg13_hv_*: layout *, schematic *"]
 } -result {fail fail 1}
 
 test lvs-case-drop-cap {a layout with the MIM removed fails} -body {
     set g [::lvscase::work damage drop-cap.gds]
-    ::noble::lvs::damage drop [::lvscase::gds] $g lvscase cap
+    ::damage::layout drop [::lvscase::gds] $g lvscase cap
     set r [::lvscase::lvs drop-cap $g]
     list [dict get $r kit] [dict get $r verdict] [reasons_match $r "device count of cap_cmim: layout 0, schematic 1"]
 } -result {fail fail 1}
 
 test lvs-case-unlabel {a layout without the PHI pin label fails} -body {
     set g [::lvscase::work damage unlabel.gds]
-    ::noble::lvs::damage unlabel [::lvscase::gds] $g lvscase PHI
+    ::damage::layout unlabel [::lvscase::gds] $g lvscase PHI
     set r [::lvscase::lvs unlabel $g]
     list [dict get $r verdict] [reasons_match $r "layout has no pin text PHI*"]
 } -result {fail 1}
@@ -179,11 +180,11 @@ test lvs-case-half-ch {planted fault: CH drawn at half its area fails LVS on the
 } -result {fail fail 1}
 
 test lvs-damage-unknown {an unknown damage kind is an error} -body {
-    ::noble::lvs::damage nokit [::lvscase::gds] [::lvscase::work damage x.gds] lvscase
+    ::damage::layout nokit [::lvscase::gds] [::lvscase::work damage x.gds] lvscase
 } -returnCodes error -match glob -result {*unknown layout damage nokit*}
 
 test lvs-damage-nolabel {removing a label that is not there is an error} -body {
-    ::noble::lvs::damage unlabel [::lvscase::gds] [::lvscase::work damage x.gds] lvscase NOSUCH
+    ::damage::layout unlabel [::lvscase::gds] [::lvscase::work damage x.gds] lvscase NOSUCH
 } -returnCodes error -match glob -result {*no text NOSUCH*}
 
 # ---------------------------------------------------------------- missing and garbled
@@ -304,7 +305,7 @@ test lvs-spine-cli {noble-settle lvs spine writes its summary and returns} -body
 foreach {param sign} {w 1 w -1 l 1 l -1} {
     test lvs-spine-tol-$param$sign "spine: M1 $param x(1 [expr {$sign > 0 ? {+} : {-}}] $k_past) fails" -body {
         set f [::noble::env::build tests lvs-spine tol $param$sign.spice]
-        ::noble::lvs::copy_scaled [spine_netlist] $f MM1 $param [expr {1.0 + $sign * $k_past}]
+        ::damage::scaled [spine_netlist] $f MM1 $param [expr {1.0 + $sign * $k_past}]
         set r [spine_lvs tol-$param$sign "" $f]
         list [dict get $r kit] [dict get $r verdict]
     } -result {fail fail}
@@ -312,44 +313,43 @@ foreach {param sign} {w 1 w -1 l 1 l -1} {
 
 test lvs-spine-tol-inside {spine: M1 w x(1 + k_inside) passes} -body {
     set f [::noble::env::build tests lvs-spine tol w-inside.spice]
-    ::noble::lvs::copy_scaled [spine_netlist] $f MM1 w [expr {1.0 + $k_inside}]
+    ::damage::scaled [spine_netlist] $f MM1 w [expr {1.0 + $k_inside}]
     set r [spine_lvs tol-w-inside "" $f]
     list [dict get $r kit] [dict get $r verdict]
 } -result {pass pass}
 
 test lvs-spine-swap {spine: VIN and VREF swapped on the subcircuit line fails by the pin order} -body {
     set f [::noble::env::build tests lvs-spine swap spine.spice]
-    ::noble::lvs::copy_swapped [spine_netlist] $f VIN VREF
+    ::damage::swapped [spine_netlist] $f VIN VREF
     set r [spine_lvs swap "" $f]
     list [dict get $r verdict] [reasons_match $r "subcircuit pin order*"]
 } -result {fail 1}
 
 test lvs-spine-empty {spine: an empty layout fails} -body {
     set g [::noble::env::build tests lvs-spine damage empty.gds]
-    ::noble::lvs::damage empty [spine_gds] $g spine
+    ::damage::layout empty [spine_gds] $g spine
     dict get [spine_lvs empty $g] verdict
 } -result fail
 
 test lvs-spine-drop {spine: a layout with one MOS removed fails} -body {
     set g [::noble::env::build tests lvs-spine damage drop.gds]
-    ::noble::lvs::damage drop [spine_gds] $g spine mos
+    ::damage::layout drop [spine_gds] $g spine mos
     set r [spine_lvs drop $g]
     list [dict get $r kit] [dict get $r verdict]
 } -result {fail fail}
 
 test lvs-spine-half-ch {spine: CH drawn at half its area (planted fault) fails on the MIM's parameters} -body {
     set g [::noble::env::build tests lvs-spine damage half-ch.gds]
-    ::noble::lvs::damage halve_mim [spine_gds] $g spine
+    ::damage::layout halve_mim [spine_gds] $g spine
     set r [spine_lvs half-ch $g]
     list [dict get $r kit] [dict get $r verdict] [reasons_match $r "cross-reference: device * / CH: parameters differ*"]
 } -result {fail fail 1}
 
 foreach kind {short open missized} {
-    test lvs-spine-$kind "spine: the layout helper's $kind copy fails LVS" -body {
-        if {[info commands ::noble::layout::damage] eq ""} { error "noble::layout::damage is not built" }
+    test lvs-spine-$kind "spine: the fault script's $kind copy fails LVS" -body {
         set g [::noble::env::build tests lvs-spine damage $kind.gds]
         file mkdir [file dirname $g]
-        ::noble::layout::damage $kind [spine_gds] $g
+        ::damage::fault $kind [spine_gds] $g
         set r [spine_lvs $kind $g]
         list [dict get $r kit] [dict get $r verdict]
     } -result {fail fail}

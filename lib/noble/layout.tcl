@@ -7,8 +7,8 @@
 # A missing tool, kit file, schematic value or output is an error.
 #
 # Also here: reading a layout back (top cells, pin texts, device cells with the W, L and
-# fingers measured from their GatPoly over Activ, MIM sizes), and the damage scripts of
-# tests/cases/faults that make the planted-fault copies (::noble::layout::damage).
+# fingers measured from their GatPoly over Activ, MIM sizes). The planted-fault copies are
+# made by the tests' own helpers (tests/damage.tcl), not here.
 namespace eval ::noble::layout {
     variable runs 0
     # schematic symbol -> kit PCell of SG13_dev
@@ -513,33 +513,4 @@ proc ::noble::cli::layout {args} {
     set r [::noble::layout::build $block {*}$opts]
     puts -nonewline [dict get $r summary]
     return
-}
-
-# ---------------------------------------------------------------- planted faults
-
-# Copy layout IN to OUT damaged by KIND with the damage script of tests/cases/faults
-# (KLayout Python on the copy; the input is never written):
-#   spacing   one shape moved so that one minimum-spacing rule is broken 5 nm past its limit
-#   short     a metal shape bridging two different nets
-#   open      one via of a routed net removed
-#   missized  the input pair's M2 redrawn by the same PCell with half its width
-# ARGS: KEY VALUE pairs handed to the script as -rd KEY=VALUE (e.g. cut 0 for spacing).
-# Returns the script's description line.
-proc ::noble::layout::damage {kind in out args} {
-    if {[llength $args] % 2} { error "noble: damage options come in key value pairs" }
-    set faults [file join [::noble::env::root] tests cases faults]
-    set script [file join $faults $kind.py]
-    if {![file exists $script]} { error "noble: no damage script for '$kind' ($script)" }
-    if {![file exists $in]} { error "noble: layout $in not found" }
-    if {[file normalize $in] eq [file normalize $out]} { error "noble: damage writes a copy, not over $in" }
-    klayout_env
-    set kl [::noble::env::need klayout]
-    file mkdir [file dirname [file normalize $out]]
-    file delete -force $out
-    set cmd [list $kl -zz -r $script -rd in=[file normalize $in] -rd out=[file normalize $out]]
-    foreach {k v} $args { lappend cmd -rd $k=$v }
-    set o [run "damage $kind" $cmd]
-    if {![regexp -line {^damaged (.*)$} $o -> what]} { error "noble: damage $kind did not report:\n$o" }
-    if {![file exists $out]} { error "noble: damage $kind wrote no $out" }
-    return $what
 }

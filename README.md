@@ -400,7 +400,7 @@ took 50 min 52 s (`make test` 3013 s).
 | `blocks/<block>/` | one block: schematic and symbol, benches `<block>_tb-<analysis>.sch`, layout scripts, CACE datasheet, spec file, short reports |
 | `spec/` | the requirements table behind the unmet list, and the ledger of rows once met |
 | `reports/` | short reports of the tool itself (the tables' agreement), each naming the run that made it |
-| `tests/` | `all.tcl` (exits non-zero on any failure, skip or error), `cases/` (inputs the project writes itself), `fixtures/` (files from elsewhere) |
+| `tests/` | `all.tcl` (exits non-zero on any failure, skip or error), `cases/` (inputs the project writes itself; `cases/faults` the deliberate-fault scripts), `fixtures/` (files from elsewhere), `damage.tcl` (the helpers that make the damaged copies: the product library holds no fault-making code) |
 | `build/` | every derived file (tables, run folders, layouts, reports); never committed |
 
 ## Conventions
