@@ -1,7 +1,13 @@
 # Extraction: Magic flat extraction and the checks on its netlist (lib/noble/extract.tcl).
 # Unit tests of the rewrite on hand-written netlists (tests/cases/extract), the MIM value
 # against hand numbers, the whole step on the case layout (tests/cases/lvs) from the GDS
-# and from .mag files, missing and garbled inputs, and the spine.
+# and from .mag files, missing and garbled inputs, and the spine. The MIM shape check: its
+# judgement on numbers (each term just past its tolerance on each side and just inside,
+# a shape that is not a rectangle, four equal MIMs, equal areas of unequal sides, counts,
+# no MIM layer) and on copies of the spine's layout made by the deliberate-fault script
+# tests/cases/faults/mim.py (C_H cut to an L shape fails, naming the MIM; C_H 1 % narrower
+# is extracted as drawn and agrees; no MIM layer fails), and a missing, garbled or
+# wrong-cell GDS (errors).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [case_path lvs case.tcl]
 source [file join $::tests_dir damage.tcl]
@@ -129,7 +135,7 @@ test extract-cmim-nocorner {an unknown capacitor corner is an error} -body {
 # For a gate {rel abs} and a reference B > 0, the edges of agreement are
 # hi = max(B/(1-rel), B+abs) and lo = min(B(1-rel), B-abs); 0.1 % of the margin past an
 # edge must fail, 0.1 % inside must pass.
-foreach {name b} {cap 1e-12 plate 8e-15 op_v 1.65 op_i 8e-6} {
+foreach {name b} {cap 1e-12 plate 8e-15 op_v 1.65 op_i 8e-6 mim_area 664.093 mim_perim 103.08} {
     test extract-gate-$name "gate $name: just past each edge fails, just inside passes" -body {
         lassign [dict get $::noble::extract::gates $name] rel abs
         set hi [expr {max($b / (1.0 - $rel), $b + $abs)}]
@@ -147,6 +153,106 @@ foreach {name b} {cap 1e-12 plate 8e-15 op_v 1.65 op_i 8e-6} {
 test extract-gate-garbled {a gate on a non-number fails; an unknown gate is an error} -body {
     list [::noble::extract::gate cap nan 1e-12] [catch {::noble::extract::gate nokit 1 1}]
 } -result {0 1}
+
+# ---------------------------------------------------------------- MIM shapes: the judgement
+
+# An extracted cap_cmim as ::noble::extract::devices gives it (W, L in um here).
+proc mimdev {name w l {m 1}} {
+    return [dict create name $name model cap_cmim nets {X P} w [expr {$w * 1e-6}] l [expr {$l * 1e-6}] m $m]
+}
+# A drawn MIM as drawn_mims gives it: a W x L rectangle at X (um), or with AREA and PERIM
+# given and BOX 0 another shape in the same box.
+proc mimpoly {x w l {box 1} {area ""} {perim ""}} {
+    if {$area eq ""} { set area [expr {$w * $l}] }
+    if {$perim eq ""} { set perim [expr {2.0 * ($w + $l)}] }
+    return [list $x 0 [expr {$x + $w}] $l $area $perim $box [expr {$box ? 4 : 6}] 9 cellA]
+}
+proc drawn {args} { return [dict create layer 1 mims $args] }
+# Which terms of mim_shapes' reasons fired: area, perim, rect, count, layer (in that order).
+proc mim_terms {r} {
+    set out {}
+    foreach {term pat} {area {*: w\*l *} perim {*: 2(w+l) *} rect {*is not a rectangle*} count {MIM count:*} layer {*no MIM layer*}} {
+        foreach x [dict get $r reasons] { if {[string match $pat $x]} { lappend out $term; break } }
+    }
+    return $out
+}
+
+test extract-mimshape-exact {an extracted MIM and its drawn rectangle agree: no reason, one pair} -body {
+    set r [::noble::extract::mim_shapes [list [mimdev X16 25.77 25.77]] [drawn [mimpoly 50.25 25.77 25.77]] 1]
+    list [dict get $r reasons] [llength [dict get $r pairs]]
+} -result {{} 1}
+
+# The drawn area (or perimeter) moved to just past each edge of its gate (fails that term
+# alone) and just inside it (passes), as in the gate tests above.
+foreach {term idx} {area 4 perim 5} {
+    test extract-mimshape-$term "the drawn $term just past the tolerance fails that term alone, just inside passes" -body {
+        set a [expr {$term eq "area" ? 25.77 * 25.77 : 2.0 * (25.77 + 25.77)}]
+        lassign [dict get $::noble::extract::gates mim_$term] rel
+        set out {}
+        foreach edge [list [expr {$a / (1.0 - $rel)}] [expr {$a * (1.0 - $rel)}]] {
+            foreach k {1.001 0.999} {
+                set d [mimpoly 50.25 25.77 25.77]
+                lset d $idx [expr {$a + ($edge - $a) * $k}]
+                lappend out [mim_terms [::noble::extract::mim_shapes [list [mimdev X16 25.77 25.77]] [drawn $d] 1]]
+            }
+        }
+        set out
+    } -result [list $term {} $term {}]
+}
+
+test extract-mimshape-notrect {a drawn MIM that is not a rectangle fails, even when its area and perimeter agree} -body {
+    set r [::noble::extract::mim_shapes [list [mimdev X1 10 10]] [drawn [mimpoly 0 12 12 0 100 40]] 1]
+    list [mim_terms $r] [string match {the MIM drawn in cell cellA at (0.000, 0.000)-(12.000, 12.000) um is not a rectangle*} [lindex [dict get $r reasons] 0]]
+} -result {rect 1}
+
+test extract-mimshape-four {four equal MIMs (as the folded-cascode OTA's) pair one to one and pass} -body {
+    set ext [lmap n {C1 C2 C3 C4} {mimdev $n 12.5 12.5}]
+    set r [::noble::extract::mim_shapes $ext [drawn {*}[lmap x {0 20 40 60} {mimpoly $x 12.5 12.5}]] 4]
+    list [dict get $r reasons] [lsort [lmap p [dict get $r pairs] {lindex $p 4}]]
+} -result {{} {0 1 2 3}}
+
+test extract-mimshape-multiset {two MIMs of equal area and unequal sides pair by shape, in either order} -body {
+    set ext [list [mimdev A 10 10] [mimdev B 20 5]]
+    set out {}
+    foreach d [list [drawn [mimpoly 0 10 10] [mimpoly 30 20 5]] [drawn [mimpoly 0 20 5] [mimpoly 30 10 10]]] {
+        lappend out [dict get [::noble::extract::mim_shapes $ext $d 2] reasons]
+        lappend out [dict get [::noble::extract::mim_shapes [lreverse $ext] $d 2] reasons]
+    }
+    set out
+} -result {{} {} {} {}}
+
+test extract-mimshape-mismatch-pair {of two MIMs one drawn smaller: the reason names that one} -body {
+    set r [::noble::extract::mim_shapes [list [mimdev A 10 10] [mimdev B 20 20]] \
+        [drawn [mimpoly 0 10 10] [mimpoly 30 19.8 20]] 2]
+    list [mim_terms $r] [string match {MIM B (X-P) extracted w=20u l=20u: w\*l 400 um2 against the area 396 um2 of the MIM drawn in cell cellA at (30.000,*} [lindex [dict get $r reasons] 0]]
+} -result {{area perim} 1}
+
+test extract-mimshape-m {an extracted MIM with m=2 counts twice: two drawn pass, one fails the count} -body {
+    set ext [list [mimdev A 10 10 2]]
+    list [dict get [::noble::extract::mim_shapes $ext [drawn [mimpoly 0 10 10] [mimpoly 20 10 10]] 2] reasons] \
+        [mim_terms [::noble::extract::mim_shapes $ext [drawn [mimpoly 0 10 10]] 2]]
+} -result {{} count}
+
+test extract-mimshape-count {one MIM too many on either side fails the count and names the unpaired one} -body {
+    set four [lmap n {C1 C2 C3 C4} {mimdev $n 12.5 12.5}]
+    set three [lmap x {0 20 40} {mimpoly $x 12.5 12.5}]
+    set r1 [::noble::extract::mim_shapes $four [drawn {*}$three] 4]
+    set r2 [::noble::extract::mim_shapes [lrange $four 0 2] [drawn {*}$three [mimpoly 60 12.5 12.5]] 4]
+    list [mim_terms $r1] [string match {*unpaired: C? (X-P) w=12.5u l=12.5u} [lindex [dict get $r1 reasons] 0]] \
+        [mim_terms $r2] [string match {*unpaired: the MIM drawn in cell cellA at (60.000, 0.000)*} [lindex [dict get $r2 reasons] 0]]
+} -result {count 1 count 1}
+
+test extract-mimshape-nolayer {no MIM layer fails when the schematic or the extraction holds a MIM; with none anywhere there is nothing to judge} -body {
+    set none [dict create layer 0 mims {}]
+    list [mim_terms [::noble::extract::mim_shapes {} $none 1]] \
+        [mim_terms [::noble::extract::mim_shapes [list [mimdev A 10 10]] $none 0]] \
+        [dict get [::noble::extract::mim_shapes {} $none 0] reasons]
+} -result {layer layer {}}
+
+test extract-mimshape-badm {an extracted MIM with a fractional m is a reason (and leaves the drawn one unpaired)} -body {
+    set r [::noble::extract::mim_shapes [list [mimdev A 10 10 1.5]] [drawn [mimpoly 0 10 10]] 1]
+    list [lindex [dict get $r reasons] 0] [mim_terms $r]
+} -result {{MIM A: m=1.5 is not a whole count} count}
 
 # ---------------------------------------------------------------- bottom plate estimate
 
@@ -209,11 +315,13 @@ proc case_mag {} {
     return $dir
 }
 
-test extract-case-mag {the case extracts from its .mag files with the same result} -body {
+test extract-case-mag {the case extracts from its .mag files with the same result, its MIM measured on the GDS Magic writes} -body {
     set r [::lvscase::extract mag-run [case_mag]]
     set g [::lvscase::extract gds-cmp]
-    list [dict get $r reasons] [expr {[dict get $r caps X] == [dict get $g caps X]}]
-} -result {{} 1}
+    list [dict get $r reasons] [expr {[dict get $r caps X] == [dict get $g caps X]}] \
+        [file exists [::lvscase::work mag-run magic lvscase_magic.gds]] [llength [dict get $r mimshape pairs]] \
+        [expr {[dict get $r drawn] eq [dict get $g drawn]}]
+} -result {{} 1 1 1 1}
 
 # ---------------------------------------------------------------- missing and damaged
 
@@ -309,6 +417,66 @@ test extract-spine-half-ch {spine: CH drawn at half its area (planted fault) is 
         -bias [::noble::extract::spine_bias [dict get $spec supply]]]
     list [reasons_match $r "MIM * against the schematic's drawn value*"] [reasons_match $r "devices on net X differ*"]
 } -result {1 1}
+
+# MIM shapes on the spine's layout: copies with C_H's MIM changed by the deliberate-fault
+# script tests/cases/faults/mim.py, through the whole extraction check.
+proc spine_check {name gds} {
+    set spec [::noble::spec::load [::noble::spec::file_of spine]]
+    return [::noble::extract::check -source $gds -block spine -pins [dict get $spec pins] \
+        -outdir [::noble::env::build tests extract-spine $name] \
+        -schematic [::noble::env::build spine extract schematic spine.spice] -nets X -capnets {X P VOUT} \
+        -bias [::noble::extract::spine_bias [dict get $spec supply]]]
+}
+proc spine_mim_copy {shape args} {
+    set g [::noble::env::build tests extract-spine mim-$shape.gds]
+    puts [::damage::fault mim [spine_gds] $g shape $shape {*}$args]
+    return $g
+}
+
+test extract-mim-drawn-spine {the spine's C_H measured on its GDS: one rectangle, 25.77 um square, in cell spine_CH} -body {
+    set d [::noble::extract::drawn_mims [spine_gds] spine [::noble::env::build tests extract-spine drawn]]
+    lassign [lindex [dict get $d mims] 0] x1 y1 x2 y2 area perim box vertices vias cells
+    list [dict get $d layer] [llength [dict get $d mims]] [format %.3f [expr {$x2 - $x1}]] [format %.3f [expr {$y2 - $y1}]] \
+        [format %.4f $area] [format %.3f $perim] $box $vertices $vias $cells
+} -result {1 1 25.770 25.770 664.0929 103.080 1 4 400 spine_CH}
+
+test extract-spine-mim-l {spine: C_H cut to an L shape of 59 % of its area: Magic still writes the square; the check fails it, naming the MIM} -body {
+    set r [spine_check mim-l [spine_mim_copy l]]
+    lassign [lindex [dict get $r cmim] 0] name w l
+    set sum [::noble::env::slurp [dict get $r summary]]
+    list [format %.4g [expr {$w * 1e6}]] [format %.4g [expr {$l * 1e6}]] [mim_terms [dict get $r mimshape]] \
+        [reasons_match $r "the MIM drawn in cell spine_CH at * is not a rectangle (6 vertices, 391.8 um2 of its bounding box's 664.1 um2)*"] \
+        [reasons_match $r "MIM $name (X-P) extracted w=25.77u l=25.77u: w\\*l 664.093 um2 against the area 391.843 um2 of the MIM drawn in cell spine_CH*"] \
+        [reasons_match $r "MIM * against the schematic's drawn value*"] [regexp -line {^verdict\s+fail$} $sum]
+} -result {25.77 25.77 {area rect} 1 1 0 1} -output {mim: *L shape*59.0 %*} -match glob
+
+test extract-spine-mim-side {spine: C_H 1 % narrower: Magic extracts it as drawn and the shape check agrees (the schematic's 25.77 um still fails the device comparison)} -body {
+    set r [spine_check mim-side [spine_mim_copy side factor 0.99]]
+    lassign [lindex [dict get $r mimshape pairs] 0] name nets w l
+    lassign [lindex [dict get $r drawn mims] 0] x1 y1 x2 y2
+    list [dict get $r mimshape reasons] [format %.5g $w] [format %.5g $l] [format %.5g [expr {$x2 - $x1}]] [format %.5g [expr {$y2 - $y1}]] \
+        [reasons_match $r "devices differ*"]
+} -result {{} 25.51 25.77 25.51 25.77 1} -output {mim: *25.510 x 25.770*} -match glob
+
+test extract-spine-mim-none {spine: a GDS without the MIM layer fails: no MIM layer, with the schematic's C_H} -body {
+    set r [spine_check mim-none [spine_mim_copy none]]
+    list [mim_terms [dict get $r mimshape]] [regexp -line {^mimdrawn\s+no MIM layer 36/0 in the layout$} [::noble::env::slurp [dict get $r summary]]]
+} -result {layer 1} -output {mim: the MIM layer 36/0 deleted*} -match glob
+
+test extract-mim-drawn-missing {measuring the MIMs of a missing GDS is an error} -body {
+    ::noble::extract::drawn_mims [::noble::env::build tests extract-spine nothere.gds] spine [::noble::env::build tests extract-spine x]
+} -returnCodes error -match glob -result {*not found (MIM shape check)*}
+
+test extract-mim-drawn-wrong-top {measuring the MIMs under a cell the GDS does not hold is an error} -body {
+    ::noble::extract::drawn_mims [spine_gds] nocell [::noble::env::build tests extract-spine x]
+} -returnCodes error -match glob -result {*measuring the MIMs*no cell nocell*}
+
+test extract-mim-drawn-garbled {measuring the MIMs of a garbled GDS is an error} -body {
+    set g [::noble::env::build tests extract-spine garbled.gds]
+    set f [open [spine_gds] rb]; set b [read $f 3000]; close $f
+    set f [open $g wb]; puts -nonewline $f "[string range $b 0 999]garbage[string range $b 1000 end]"; close $f
+    ::noble::extract::drawn_mims $g spine [::noble::env::build tests extract-spine x]
+} -returnCodes error -match glob -result {*measuring the MIMs*failed*}
 
 test extract-spine-cli {noble-settle extract spine prints its summary with the caps on X, P and VOUT} -body {
     ::noble::cli::extract spine

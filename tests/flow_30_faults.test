@@ -11,6 +11,8 @@ source [file join $::tests_dir damage.tcl]
 #   open      the TopVia1 of X to CH's top plate removed        LVS and the spec check must fail
 #   missized  tail device M5 at half width (a key device)       LVS must fail; the spec check
 #                                                               must fail with a FAIL row
+#   mim       C_H's MIM cut to an L shape of 59 % of its area   the extraction check must fail
+#             (Magic still writes the whole square)             it, naming the MIM
 set main_gds [::noble::env::build spine layout spine.gds]
 
 proc fault_build {kind args} {
@@ -70,4 +72,10 @@ test fault-missized-spec "mis-sized tail device M5: the post-layout spec check f
     lassign [ns_in $dir check spine] rc out
     list $brc $rc [lsort [rows_with $dir FAIL]]
 } -result {0 1 {{tau_agree post ff} {tau_agree post ss} {tau_agree post tt}}}
+test fault-mim-extract "C_H cut to an L shape: noble-settle extract spine fails on the MIM's drawn shape, naming it" -body {
+    set dir [fault_build mim shape l]
+    lassign [ns_in $dir extract spine] rc out
+    list $rc [regexp {reason\s+the MIM drawn in cell spine_CH at [^\n]* is not a rectangle} $out] \
+        [regexp {reason\s+MIM \S+ \(X-P\) extracted w=\S+ l=\S+: w\*l \S+ um2 against the area \S+ um2 of the MIM drawn in cell spine_CH} $out]
+} -result {1 1 1}
 cleanupTests

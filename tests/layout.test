@@ -349,6 +349,7 @@ foreach {kind pattern} {
     short    {short: Metal3 box * joins VOUT and X}
     open     {open: TopVia1 at * removed (net X to the top plate of CH)}
     missized {missized: M2 (nmosHV) W * um -> * um, L * um, * fingers}
+    mim      {mim: the MIM of cell spine_CH cut to an L shape, the * um corner of * removed: 59.0 % of its area left; * MIM vias removed}
 } {
     test layout-damage-$kind "damage $kind makes a copy and leaves the spine's GDS as it was" -body {
         set g [dict get [spine_layout] gds]
@@ -366,6 +367,10 @@ test layout-damage-missized-read {the mis-sized copy reads back with M2 at half 
         [::noble::match::close [dict get $rd mos spine_M2 l] [dict get $s M2 l] 1e-9] \
         [llength [::noble::layout::compare_sizes $rd spine $s]]
 } -result {1 1 1}
+
+test layout-damage-mim-shape {the mim script refuses a shape it does not know} -body {
+    ::damage::fault mim [dict get [spine_layout] gds] [tdir damage mim-x.gds] shape bend
+} -returnCodes error -match glob -result {*unknown shape bend*}
 
 test layout-damage-unknown {an unknown damage kind is an error} -body {
     ::damage::fault bend [dict get [spine_layout] gds] [tdir damage bend.gds]

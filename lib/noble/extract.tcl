@@ -19,6 +19,23 @@
 #     perimeter*sidewall read from the kit's model files, and against the schematic's drawn
 #     value; a lone MIM of the same size, extracted the same way, has a bottom-plate cap to
 #     the substrate within 15 % of an estimate that does not come from Magic (plate_check);
+#   - each MIM's shape on the layout itself (mim_shapes): Magic writes a cap_cmim's w and l
+#     whatever the drawn shape (a MIM cut to an L shape of 59 % of its area still came out
+#     as the whole square, w=l=25.77u), so the MIM layer (36/0) of the top cell is
+#     measured with KLayout (the klayout Python module): flattened and merged, each polygon
+#     one drawn MIM, with its area, perimeter, bounding box, the cells that draw it and the
+#     Vmim (129/0) cuts inside it. The GDS measured is the extraction's input, or with a
+#     folder of .mag files the GDS that Magic writes of the cell it extracts. Each
+#     extracted cap_cmim (m counted) is paired with a drawn polygon as a multiset, not by
+#     position (the netlist carries none): largest w*l first, each with the unpaired
+#     polygon nearest in relative area plus relative perimeter. A pair fails when w*l is
+#     off the polygon's area, or 2(w+l) off its perimeter, by more than 1e-4 relative
+#     (gates mim_area, mim_perim). A polygon that is not a rectangle fails (w and l cannot
+#     describe it), so does a count of extracted caps other than the count of polygons, and
+#     a layout without the MIM layer when the schematic or the extraction holds a cap_cmim
+#     (a block with no MIM anywhere has nothing to measure; its summary says so). The Vmim
+#     count of each MIM is reported, not judged (a top plate left unconnected is a net
+#     difference, which the device comparison above fails);
 #   - the extracted netlist runs an .op in ngspice with the kit models, and its operating
 #     point agrees with the schematic netlist's under the same bias.
 namespace eval ::noble::extract {
@@ -27,11 +44,19 @@ namespace eval ::noble::extract {
     # The gates of the checks: NAME -> {rel abs}, applied by ::noble::extract::gate.
     #   cap    MIM value: ngspice against the model constants, and against the drawn value
     #   plate  MIM bottom plate to substrate: Magic against the estimate
+    #   mim_area, mim_perim  an extracted MIM's w*l and 2(w+l) against the area and
+    #          perimeter of the MIM polygon drawn on the layout. Magic writes w and l exactly
+    #          on the 5 nm grid (a side of 25.515 um came out as w=25.515u) and the polygon is
+    #          measured in the GDS's 1 nm units, so the two agree but for float rounding;
+    #          1e-4 is one 5 nm step on a 50 um side (in the area) and a 1 % change of one
+    #          side is 100 times past it (area) and 50 times (perimeter of a square)
     #   op_v   operating point: node voltages (V), extracted against schematic
     #   op_i   operating point: supply current (A), extracted against schematic
     variable gates {
         cap   {0.02 0}
         plate {0.15 0}
+        mim_area  {1e-4 0}
+        mim_perim {1e-4 0}
         op_v  {0 2e-3}
         op_i  {0.01 1e-9}
     }
@@ -47,12 +72,17 @@ proc ::noble::extract::gate {name a b} {
 
 # ---------------------------------------------------------------- Magic
 
-# The Magic script that extracts TOP from SOURCE (a .gds file, or a folder holding TOP.mag).
-proc ::noble::extract::magic_script {source top outspice} {
+# The Magic script that extracts TOP from SOURCE (a .gds file, or a folder holding TOP.mag;
+# from a folder it also writes the GDS of TOP as Magic read it, OUTGDS, which the MIM shape
+# check measures).
+proc ::noble::extract::magic_script {source top outspice {outgds ""}} {
     set s "drc off\n"
     if {[file isdirectory $source]} {
         append s "addpath [list [file normalize $source]]\n"
         append s "load [list $top]\n"
+        if {$outgds ne ""} {
+            append s "if {\[cellname list self\] eq {$top}} { gds write [list [file normalize $outgds]] }\n"
+        }
     } else {
         append s "gds readonly true\n"
         append s "gds read [list [file normalize $source]]\n"
@@ -76,6 +106,13 @@ proc ::noble::extract::magic_script {source top outspice} {
     return $s
 }
 
+# The GDS that the MIM shape check measures for an extraction of TOP from SOURCE in
+# WORKDIR: SOURCE itself when it is a GDS, else the GDS that run_magic had Magic write.
+proc ::noble::extract::measured_gds {source top workdir} {
+    if {[file isdirectory $source]} { return [file join $workdir ${top}_magic.gds] }
+    return $source
+}
+
 # Run Magic's flat extraction of TOP in WORKDIR (made fresh). Returns the raw netlist path.
 proc ::noble::extract::run_magic {source top workdir} {
     ::noble::env::setup
@@ -89,7 +126,8 @@ proc ::noble::extract::run_magic {source top workdir} {
     ::noble::env::fresh_dir $workdir
     set raw [file join $workdir ${top}_flat.spice]
     set script [file join $workdir extract.tcl]
-    ::noble::env::spit $script [magic_script $source $top $raw]
+    set outgds [measured_gds $source $top $workdir]
+    ::noble::env::spit $script [magic_script $source $top $raw [expr {$outgds eq $source ? {} : $outgds}]]
     set cmd [list sh -c {cd "$1" && exec "$2" -dnull -noconsole -rcfile "$3" "$4" </dev/null 2>&1} sh \
         [file normalize $workdir] $magic $rc [file normalize $script]]
     set status 0
@@ -106,6 +144,7 @@ proc ::noble::extract::run_magic {source top workdir} {
         }
     }
     if {![file exists $raw] || [file size $raw] == 0} { error "noble: Magic wrote no netlist for $top" }
+    if {![file exists $outgds]} { error "noble: Magic wrote no GDS $outgds of $top" }
     return $raw
 }
 
@@ -434,6 +473,164 @@ ly.write(out)
     return [dict create extracted $c estimate [plate_estimate $area $perim] area $area perim $perim]
 }
 
+# ---------------------------------------------------------------- MIM shapes on the layout
+
+# The Python (klayout module) that measures the MIMs drawn in a GDS: the MIM layer (36/0)
+# of cell TOP and its subcells, flattened and merged, each polygon one MIM. Prints
+#   layer 0|1                  1 when the layout has the MIM layer 36/0
+#   mim X1 Y1 X2 Y2 AREA PERIM BOX VERTICES VIAS {CELLS}
+#                              per polygon, left to right: bounding box (um), area (um2),
+#                              perimeter (um), BOX 1 for a rectangle, its vertex count, the
+#                              Vmim (129/0) cuts inside it, the cells whose own shapes draw it
+#   end
+proc ::noble::extract::mim_script {} {
+    return {import sys
+import klayout.db as db
+ly = db.Layout()
+ly.read(sys.argv[1])
+t = ly.cell(sys.argv[2])
+if t is None:
+    print("error no cell " + sys.argv[2]); sys.exit(1)
+um = ly.dbu
+mim, via = ly.find_layer(36, 0), ly.find_layer(129, 0)
+print("layer %d" % (mim is not None))
+if mim is not None:
+    region = db.Region(t.begin_shapes_rec(mim)).merged()
+    vias = db.Region(t.begin_shapes_rec(via)) if via is not None else db.Region()
+    owners = []
+    it = t.begin_shapes_rec(mim)
+    while not it.at_end():
+        s = it.shape()
+        if s.is_polygon() or s.is_box() or s.is_path():
+            owners.append((it.cell().name, db.Region(s.polygon.transformed(it.trans()))))
+        it.next()
+    for p in sorted(region.each(), key=lambda p: (p.bbox().left, p.bbox().bottom)):
+        pr = db.Region(p)
+        cells = sorted(set(n for n, r in owners if not (r & pr).is_empty()))
+        b = p.bbox()
+        print("mim %.4f %.4f %.4f %.4f %.6f %.4f %d %d %d {%s}" % (b.left * um, b.bottom * um,
+              b.right * um, b.top * um, p.area() * um * um, p.perimeter() * um,
+              1 if p.is_box() else 0, p.num_points(), vias.inside(pr).count(), " ".join(cells)))
+print("end")
+}
+}
+
+# The MIMs drawn in GDS under cell TOP (mim_script), measured in WORKDIR. Returns a dict
+# {layer 0|1 mims {{x1 y1 x2 y2 area perim box vertices vias cells} ...}} (um, um2). A
+# missing or unreadable GDS, a missing cell TOP or an unparsed line is an error.
+proc ::noble::extract::drawn_mims {gds top workdir} {
+    if {![file exists $gds]} { error "noble: layout $gds not found (MIM shape check)" }
+    set py [::noble::env::python]
+    file mkdir $workdir
+    set script [::noble::env::spit [file join $workdir mim_shapes.py] [mim_script]]
+    if {[catch {exec $py $script [file normalize $gds] $top 2>@1} out]} {
+        error "noble: measuring the MIMs of $gds failed: [string range $out 0 600]"
+    }
+    set layer ""
+    set mims {}
+    set ended 0
+    foreach line [split $out \n] {
+        if {[string trim $line] eq ""} continue
+        if {[catch {lindex $line 0} kind]} { error "noble: MIM reader line does not parse: $line" }
+        switch -- $kind {
+            layer {
+                if {[lindex $line 1] ni {0 1}} { error "noble: MIM reader line does not parse: $line" }
+                set layer [lindex $line 1]
+            }
+            mim {
+                if {[llength $line] != 11} { error "noble: MIM reader line does not parse: $line" }
+                foreach v [lrange $line 1 9] {
+                    if {![string is double -strict $v]} { error "noble: MIM reader line does not parse: $line" }
+                }
+                lappend mims [lrange $line 1 10]
+            }
+            end { set ended 1 }
+            default { error "noble: MIM reader line does not parse: $line" }
+        }
+    }
+    if {!$ended || $layer eq ""} { error "noble: MIM reader ended early on $gds:\n$out" }
+    return [dict create layer $layer mims $mims]
+}
+
+# A drawn MIM for a reason: "the MIM drawn in cell C at (x1, y1)-(x2, y2) um".
+proc ::noble::extract::mim_where {d} {
+    lassign $d x1 y1 x2 y2 area perim box vertices vias cells
+    return [format "the MIM drawn in cell %s at (%.3f, %.3f)-(%.3f, %.3f) um" \
+        [expr {[llength $cells] ? [join $cells {, }] : {(none)}}] $x1 $y1 $x2 $y2]
+}
+
+# The MIM shape check. EXT: the extracted cap_cmim devices (devices' dicts: name w l m
+# nets, SI); DRAWN: the dict of drawn_mims; NSCH: the schematic's cap_cmim count. Pairs
+# the extracted caps (each m times) with the drawn polygons as a multiset (largest w*l
+# first, each with the unpaired polygon nearest in relative area plus relative perimeter)
+# and judges each pair with the gates mim_area and mim_perim. Returns a dict
+#   {pairs {{name nets w l index} ...} reasons LIST}
+# (w, l in um; index the drawn polygon's place in DRAWN's mims).
+proc ::noble::extract::mim_shapes {ext drawn nsch} {
+    set reasons {}
+    set caps {}
+    foreach f $ext {
+        set m [dict get $f m]
+        if {$m < 1 || $m != round($m)} {
+            lappend reasons "MIM [dict get $f name]: m=$m is not a whole count"
+            continue
+        }
+        for {set k 0} {$k < round($m)} {incr k} {
+            set w [expr {[dict get $f w] * 1e6}]
+            set l [expr {[dict get $f l] * 1e6}]
+            lappend caps [list [dict get $f name] [join [dict get $f nets] -] $w $l [expr {$w * $l}]]
+        }
+    }
+    if {![dict get $drawn layer]} {
+        if {[llength $caps] || $nsch} {
+            lappend reasons "the layout has no MIM layer (36/0): [llength $caps] cap_cmim extracted, $nsch in the schematic, none drawn"
+        }
+        return [dict create pairs {} reasons $reasons]
+    }
+    set mims [dict get $drawn mims]
+    foreach d $mims {
+        lassign $d x1 y1 x2 y2 area perim box vertices
+        if {!$box} {
+            lappend reasons [format "%s is not a rectangle (%d vertices, %.4g um2 of its bounding box's %.4g um2): no w and l describe it" \
+                [mim_where $d] $vertices $area [expr {($x2 - $x1) * ($y2 - $y1)}]]
+        }
+    }
+    set free {}
+    for {set i 0} {$i < [llength $mims]} {incr i} { lappend free $i }
+    set pairs {}
+    set unpaired {}
+    foreach c [lsort -real -decreasing -index 4 $caps] {
+        lassign $c name nets w l a
+        set p [expr {2.0 * ($w + $l)}]
+        set best -1
+        set bestd 0
+        foreach i $free {
+            lassign [lindex $mims $i] - - - - da dp
+            set dist [expr {abs($da - $a) / max($a, $da) + abs($dp - $p) / max($p, $dp)}]
+            if {$best < 0 || $dist < $bestd} { set best $i; set bestd $dist }
+        }
+        if {$best < 0} { lappend unpaired "$name ($nets) w=[format %.6g $w]u l=[format %.6g $l]u"; continue }
+        set free [lsearch -all -inline -not -exact $free $best]
+        lappend pairs [list $name $nets $w $l $best]
+        set d [lindex $mims $best]
+        lassign $d - - - - da dp
+        if {![gate mim_area $a $da]} {
+            lappend reasons [format "MIM %s (%s) extracted w=%.6gu l=%.6gu: w*l %.6g um2 against the area %.6g um2 of %s" \
+                $name $nets $w $l $a $da [mim_where $d]]
+        }
+        if {![gate mim_perim $p $dp]} {
+            lappend reasons [format "MIM %s (%s) extracted w=%.6gu l=%.6gu: 2(w+l) %.6g um against the perimeter %.6g um of %s" \
+                $name $nets $w $l $p $dp [mim_where $d]]
+        }
+    }
+    if {[llength $caps] != [llength $mims]} {
+        set left $unpaired
+        foreach i $free { lappend left [mim_where [lindex $mims $i]] }
+        lappend reasons "MIM count: [llength $caps] cap_cmim extracted (m counted), [llength $mims] MIM polygons drawn; unpaired: [join $left {; }]"
+    }
+    return [dict create pairs $pairs reasons $reasons]
+}
+
 # The schematic CDL (xschem's LVS netlist) as a simulation subcircuit: M/C device lines of
 # the kit's subcircuit models become X lines. Returns the text.
 proc ::noble::extract::cdl_to_sim {cdltext} {
@@ -505,7 +702,8 @@ proc ::noble::extract::spine_bias {supply} {
 #   -nets {internal nets kept by name} -capnets {nets whose parasitic cap is reported}
 #   -bias DICT (the .op bias, see op; every pin, and no node left floating)
 # Writes D/B.spice (the extracted subcircuit) and D/extract.txt. Returns a dict {spice
-# summary reasons caps {NET F} cmim {{name w l C_ngspice C_formula C_drawn}} op_ext op_sch}.
+# summary reasons caps {NET F} cmim {{name w l C_ngspice C_formula C_drawn}} op_ext op_sch
+# drawn (drawn_mims) mimshape (mim_shapes) nsch}.
 proc ::noble::extract::check {args} {
     set o [dict create -source "" -block "" -pins "" -outdir "" -schematic "" -nets {} -bias "" -capnets {}]
     foreach {k v} $args {
@@ -573,6 +771,13 @@ proc ::noble::extract::check {args} {
     if {[llength $cm] != [llength $schcaps]} {
         lappend reasons "MIM count: extracted [llength $cm], schematic [llength $schcaps]"
     }
+    # MIM shapes: each extracted cap_cmim against the MIM polygon drawn on the layout
+    set extcaps {}
+    foreach f [devices $ext] { if {[dict get $f model] eq "cap_cmim"} { lappend extcaps $f } }
+    set drawn [drawn_mims [measured_gds [dict get $o -source] $block [file join $outdir magic]] $block \
+        [file join $outdir mimshape]]
+    set ms [mim_shapes $extcaps $drawn [llength $schcaps]]
+    lappend reasons {*}[dict get $ms reasons]
     # operating point: extracted against the schematic under the same bias
     set bias [dict get $o -bias]
     set simfile [::noble::env::spit [file join $outdir op_sch $block.sch.spice] [cdl_to_sim [::noble::env::slurp $schpath]]]
@@ -599,7 +804,7 @@ proc ::noble::extract::check {args} {
     set split [dict create]
     foreach n $capnets { dict set split $n [net_breakdown $ext $n] }
     set r [dict create spice $spice reasons $reasons caps $caps split $split cmim $cm plates $plates op_ext $ope op_sch $ops \
-        summary [file join $outdir extract.txt]]
+        drawn $drawn mimshape $ms nsch [llength $schcaps] summary [file join $outdir extract.txt]]
     ::noble::env::spit [dict get $r summary] [summary $r $o]
     return $r
 }
@@ -627,6 +832,30 @@ proc ::noble::extract::summary {r o} {
     dict for {k pc} [dict get $r plates] {
         append t [format "plate     lone MIM %s: Metal5 %.1f um2, %.1f um edge; Magic %.4g fF to substrate, estimate %.4g fF (eps*A/h + Sakurai-Tamaru edge fringe)\n" \
             $k [dict get $pc area] [dict get $pc perim] [expr {[dict get $pc extracted]*1e15}] [expr {[dict get $pc estimate]*1e15}]]
+    }
+    set drawn [dict get $r drawn]
+    if {![dict get $drawn layer]} {
+        append t "mimdrawn  no MIM layer 36/0 in the layout\n"
+    } elseif {![llength [dict get $drawn mims]]} {
+        append t "mimdrawn  MIM layer 36/0 present, no MIM drawn in the top cell\n"
+    }
+    set k 0
+    foreach d [dict get $drawn mims] {
+        lassign $d x1 y1 x2 y2 area perim box vertices vias cells
+        append t [format "mimdrawn  #%d cell %s at (%.3f, %.3f) um: %s %.4g x %.4g um, area %.6g um2, perimeter %.6g um, %d Vmim\n" \
+            $k [join $cells ,] $x1 $y1 [expr {$box ? "rectangle" : "NOT A RECTANGLE ($vertices vertices), bounding box"}] \
+            [expr {$x2 - $x1}] [expr {$y2 - $y1}] $area $perim $vias]
+        incr k
+    }
+    foreach pr [dict get $r mimshape pairs] {
+        lassign $pr name nets w l i
+        lassign [lindex [dict get $drawn mims] $i] - - - - area perim
+        append t [format "mimshape  %s (%s) w*l %.6g um2 against drawn #%d %.6g um2 (gate %s); 2(w+l) %.6g um against %.6g um (gate %s) (relative, absolute)\n" \
+            $name $nets [expr {$w * $l}] $i $area [dict get $::noble::extract::gates mim_area] \
+            [expr {2.0 * ($w + $l)}] $perim [dict get $::noble::extract::gates mim_perim]]
+    }
+    if {![dict get $drawn layer] && ![llength [dict get $r cmim]] && ![dict get $r nsch]} {
+        append t "mimshape  no cap_cmim in the schematic or the extraction and no MIM layer: nothing to measure\n"
     }
     append t [format "op        supply current extracted %.5g uA, schematic %.5g uA\n" \
         [expr {-[dict get $r op_ext isupply]*1e6}] [expr {-[dict get $r op_sch isupply]*1e6}]]

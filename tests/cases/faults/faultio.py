@@ -1,4 +1,4 @@
-# Shared by the deliberate test-fault scripts of this folder (spacing, short, open,
+# Shared by the deliberate test-fault scripts of this folder (spacing, short, open, mim,
 # missized): their arguments, their error line, reading the one top cell of the input copy
 # and writing the damaged copy. It damages nothing itself.
 import sys

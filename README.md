@@ -378,9 +378,15 @@ took 50 min 52 s (`make test` 3013 s).
   and meets the noise rows there).
 - Planted faults on copies of the signed-off layout (`tests/flow_30_faults.test`): a spacing
   cut (DRC), a VOUT–X short and an open X via (LVS and the spec check), the tail device at half
-  width (LVS, and tau_agree fails in the spec check). LVS alone also fails netlist copies with
-  one W or L just past the deck's tolerance (both sides) and with two ports swapped in the
-  subcircuit line (the project's pin-order check; the kit's deck matches pins by name).
+  width (LVS, and tau_agree fails in the spec check), C_H's MIM cut to an L shape of 59 % of
+  its area (the extraction check fails it: Magic still writes the whole square, `cap_cmim
+  w=l=25.77u`, so the check holds each extracted MIM's w*l and 2(w+l) against the area and
+  perimeter of the MIM polygon measured on the layout with KLayout, within 1e-4, and fails a
+  MIM that is not a rectangle, a count that differs and a layout without the MIM layer;
+  `lib/noble/extract.tcl` says how caps and polygons are paired). LVS alone also fails
+  netlist copies with one W or L just past the deck's tolerance (both sides) and with two
+  ports swapped in the subcircuit line (the project's pin-order check; the kit's deck
+  matches pins by name).
 - The tables' agreement (`noble-settle agree`): damaged copies must fail it (a column scaled
   by 2, a pmos table with a sign flipped in three ways, the pmos tables in place of the nmos
   ones, one corner's gate capacitance 2.5 % high, a garbled and a missing `.op` output); the
