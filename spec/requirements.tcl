@@ -144,6 +144,9 @@ req spine.switch_phases.post { kind spine check {verdict spine switch_phases pos
 # The amplifier's OTA on its own (blocks/fcota/fcota.spec): its gain at the ends of the swing.
 req fcota.a_swing_p.pre    { kind project check {verdict fcota a_swing_p pre} }
 req fcota.a_swing_n.pre    { kind project check {verdict fcota a_swing_n pre} }
+# The OTA's layout (issue "Layout of the folded-cascode OTA"): DRC and LVS from their reports.
+req fcota.layout_drc       { kind project check {verdict fcota layout_drc layout} }
+req fcota.layout_lvs       { kind project check {verdict fcota layout_lvs layout} }
 req amp4.layout {
     kind feature
     find "It is laid out whole: common-centroid input pair with dummies"
@@ -190,8 +193,8 @@ req stretch.area {
     find "Stretch rows: gain error 0.2 %, 0.01 % settling, OTA area 0.04 mm²."
     part "OTA area 0.04 mm²"
     limit {max 0.04e-6}
-    check {verdict fcota area_stretch pre}
-    why "judged on the sizing's estimate (blocks/fcota/fcota.spec, row area_stretch) until the OTA's layout gives its area"
+    check {verdict fcota area_layout layout}
+    why "judged on the OTA's layout (its bounding box, with the bias, the SC CMFB and its caps); the sizing's estimate stays a row of fcota's spec (area_stretch)"
 }
 
 # ---- planted faults of the specification
@@ -211,8 +214,8 @@ req fault.drop_cin {
 req layout.cc_pair {
     kind feature
     find "common-centroid input pair with dummies"
-    check none
-    why "the spine's pair is plain side-by-side; no common-centroid generator yet"
+    check {verdict fcota ring_check layout}
+    why "the OTA's layout (blocks/fcota/layout/fcota.py): the pair in 2-D common centroid with dummies, judged by the ring-and-dummy check"
 }
 req layout.cc_caps {
     kind feature
@@ -224,14 +227,14 @@ req layout.guard_rings {
     kind feature
     find "common-centroid input pair with dummies, unit cap_cmim arrays for C1 and C2 in common centroid, guard rings."
     part "guard rings"
-    check none
-    why "guard rings around the gain-of-4 amplifier's devices are not drawn (the spine has ties only)"
+    check {verdict fcota ring_check layout}
+    why "the OTA's rings (substrate, n-well, the pair's own), judged by the ring-and-dummy check; the amplifier's capacitor arrays and switches are not laid out yet (the issue on the whole amplifier's layout)"
 }
 req layout.ring_dummy_check {
     kind feature
     find "A layout script checks the rings and dummies, since R-C extraction can't see them."
-    check none
-    why "no ring-and-dummy checking script yet"
+    check {verdict fcota ring_check layout}
+    why "noble-settle rings (lib/noble/rings.py) on the OTA's layout"
 }
 
 # ---- flow features

@@ -58,11 +58,13 @@ proc fcota_fault {kind args} {
 proc ns_in {dir args} { return [ns_project $::root_dir $dir {*}$args] }
 proc fault_gds {dir} { return [file join $dir fcota layout fcota.gds] }
 
+# (the box lies 5 nm too close under the lowest Metal3 track, which is drawn in two pieces
+# there: the deck marks an edge pair on each, M3.b 2)
 test fcota-fault-spacing "spacing cut on the OTA: DRC fails with M3.b and nothing else" -body {
     set dir [fcota_fault spacing]
     lassign [ns_in $dir drc fcota --gds [fault_gds $dir]] rc out
     set rules [::noble::env::slurp [file join $dir fcota drc drc.txt]]
-    list $rc [regexp -all -line {^(?!total|seconds)[A-Za-z][\w.]*\s+[1-9][0-9]*$} $rules] [regexp -line {^M3\.b\s+1$} $rules]
+    list $rc [regexp -all -line {^(?!total|seconds)[A-Za-z][\w.]*\s+[1-9][0-9]*$} $rules] [regexp -line {^M3\.b\s+[1-9][0-9]*$} $rules]
 } -result {1 1 1}
 
 test fcota-fault-short "OUTP shorted to OUTN by a Metal3 bridge: LVS fails" -body {
@@ -80,7 +82,7 @@ test fcota-fault-open "the lowest MIM's TopVia1 removed (CC1's top plate floatin
 test fcota-fault-missized "the tail M0 with half its fingers: LVS fails on M0's parameters" -body {
     set dir [fcota_fault missized inst M0 halve fingers]
     lassign [ns_in $dir lvs fcota --gds [fault_gds $dir]] rc out
-    list $rc [regexp {MM0[^\n]*parameters differ|parameters differ[^\n]*MM0} $out]
+    list $rc [regexp {/ M0: parameters differ} $out]
 } -result {1 1}
 
 # W or L of one device just past the LVS setup's tolerance (KLayout's default relative

@@ -262,8 +262,9 @@ print(len(keys), " ".join(bad) or "none")
 test layout-cli {noble-settle layout spine prints the summary} -body {
     set out [exec [info nameofexecutable] [file join $::root_dir bin noble-settle] layout spine]
     unset -nocomplain ::spine_r ::spine_rd
-    string match "layout spine: * x * um (* um2), * MOS units + CH*" $out
-} -result 1
+    list [string match "layout spine: * x * um (* um2, * mm2), 11 MOS units, 1 MIM cells*" $out] \
+        [regexp -line {^area_m2 [0-9.]+e-[0-9]+$} $out]
+} -result {1 1}
 
 # ---------------------------------------------------------------- other sizes
 
@@ -388,5 +389,88 @@ test layout-damage-missing-input {damage of a missing layout is an error} -body 
 test layout-damage-open-twice {the open script refuses a layout without exactly one TopVia1} -body {
     ::damage::fault open [tdir damage open.gds] [tdir damage open2.gds]
 } -returnCodes error -match glob -result {*expected one TopVia1 shape in the top cell, found 0*}
+
+# ---------------------------------------------------------------- a block drawn in KLayout: units, nets
+
+# compare_sizes on a read-back made up here: M1 split into two units of 23 fingers (113.62 um
+# each) against the schematic's 227.24 um in 46 fingers; one unit short, one unit of another
+# length, a device placed whole and as units.
+proc units_r {w2 l2} {
+    return [dict create insts {{fcota_M1_u1 0 0} {fcota_M1_u2 0 5}} mim {} \
+        mos [dict create fcota_M1_u1 {ng 23 w 113.62e-6 l 1e-6} fcota_M1_u2 [list ng 23 w $w2 l $l2]]]
+}
+test layout-units-sum "a device drawn as units: their widths and fingers add up to the schematic's" -body {
+    set sizes {M1 {pcell nmosHV w 227.24e-6 l 1e-6 ng 46 m 1}}
+    list [::noble::layout::compare_sizes [units_r 113.62e-6 1e-6] fcota $sizes] \
+        [llength [::noble::layout::compare_sizes [units_r 113.60e-6 1e-6] fcota $sizes]] \
+        [llength [::noble::layout::compare_sizes [units_r 113.62e-6 2e-6] fcota $sizes]] \
+        [::noble::layout::compare_sizes [dict replace [units_r 113.62e-6 1e-6] insts {{fcota_M1_u1 0 0} {fcota_M1 0 9}}] fcota $sizes]
+} -result {{} 1 1 {{M1: placed whole and as units} {M1: units' w 0.00011362, schematic 227.24e-6} {M1: units' ng 23, schematic 46}}}
+
+test layout-net-lines "the device list of a KLayout-drawn block: sizes from the schematic, nets from its LVS netlist, the pins last" -body {
+    set nl [tdir netlines.cdl]
+    file mkdir [tdir]
+    ::noble::env::spit $nl ".subckt b VDD VSS A\nMM1 A A VSS VSS sg13_hv_nmos w=2u l=1u ng=2 m=1\nCC1 A VSS cap_cmim w=5u l=5u m=1\n.ends\n"
+    set sizes {M1 {pcell nmosHV w 2e-6 l 1e-6 ng 2 m 1} C1 {pcell cmim w 5e-6 l 5e-6 m 1}}
+    list [::noble::layout::net_lines $sizes $nl {VDD VSS A}] \
+        [catch {::noble::layout::net_lines [dict remove $sizes C1] $nl {VDD VSS A}}] \
+        [catch {::noble::layout::net_lines [dict replace $sizes M9 {pcell nmosHV w 1e-6 l 1e-6 ng 1 m 1}] $nl {VDD VSS A}}]
+} -result {{M1 nmos w=2e-06 l=1e-06 ng=2 d=A g=A s=VSS
+C1 cmim w=5e-06 l=5e-06 top=A bottom=VSS
+pins VDD VSS A
+} 1 1}
+
+# ---------------------------------------------------------------- the layout's rows of the verdict
+
+# A made-up build of block fcota (its spec declares rings): reports written here.
+proc rows_in {files} {
+    set b [tdir rows]
+    file delete -force $b
+    dict for {path text} $files {
+        file mkdir [file dirname [file join $b fcota $path]]
+        ::noble::env::spit [file join $b fcota $path] $text
+    }
+    set saved [array get ::env NOBLE_BUILD]
+    set ::env(NOBLE_BUILD) $b
+    set spec [::noble::spec::load [::noble::spec::file_of fcota]]
+    set rc [catch {::noble::layout::verdict_rows fcota $spec} r]
+    if {[llength $saved]} { set ::env(NOBLE_BUILD) [lindex $saved 1] } else { unset ::env(NOBLE_BUILD) }
+    if {$rc} { error $r }
+    return [lmap v $r {list [dict get $v row] [dict get $v verdict] [dict get $v value]}]
+}
+set ::good_reports {
+    layout/layout.txt "layout fcota: 1 x 1 um\narea_m2 1.0393e-08\n"
+    drc/drc.txt "total 0\nverdict clean\n"
+    lvs/lvs.txt "verdict   pass\n"
+    rings/report.txt "ring sub\nverdict pass\n"
+}
+test layout-rows-pass "every layout report passing: four rows of view layout pass" -body {
+    rows_in $::good_reports
+} -result {{layout_drc pass clean} {layout_lvs pass pass} {ring_check pass pass} {area_layout pass 1.0393e-08}}
+
+test layout-rows-each-fails "each report failing alone fails its own row alone" -body {
+    set out {}
+    foreach {path text} {drc/drc.txt "M3.b 2\ntotal 2\nverdict violations\n" lvs/lvs.txt "verdict   fail\n" rings/report.txt "verdict FAIL 1\n"} {
+        set r [rows_in [dict replace $::good_reports $path $text]]
+        lappend out [lmap x $r {expr {[lindex $x 1] eq "pass" ? [continue] : [lrange $x 0 1]}}]
+    }
+    set out
+} -result {{{layout_drc FAIL}} {{layout_lvs FAIL}} {{ring_check FAIL}}}
+
+test layout-rows-missing "a report missing or without its verdict line is MISSING; no layout in the build, no rows" -body {
+    set a [rows_in [dict remove $::good_reports rings/report.txt]]
+    set b [rows_in [dict replace $::good_reports drc/drc.txt "total 0\n"]]
+    set c [rows_in [dict remove $::good_reports layout/layout.txt]]
+    list [lindex $a 2 1] [lindex $b 0 1] $c
+} -result {MISSING MISSING {}}
+
+test layout-rows-area "the area row just past 0.04 mm2 fails, at it passes; a garbled area is MISSING; the row is a stretch row" -body {
+    set out {}
+    foreach a {4.00001e-08 4e-08 3.99999e-08 x} {
+        set r [rows_in [dict replace $::good_reports layout/layout.txt "area_m2 $a\n"]]
+        lappend out [lindex $r 3 1]
+    }
+    lappend out [string match "*stretch*" [::noble::layout::row_text area_layout]]
+} -result {FAIL pass pass MISSING 1}
 
 cleanupTests

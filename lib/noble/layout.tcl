@@ -615,9 +615,75 @@ proc ::noble::layout::build {block args} {
         [expr {$bx2 - $bx1}] [expr {$by2 - $by1}] [expr {($bx2 - $bx1) * ($by2 - $by1)}] \
         [expr {($bx2 - $bx1) * ($by2 - $by1) * 1e-6}] [dict get $rep units] $nmim]
     append summary "schematic [file tail $sch]; $how; GDS $gds; $secs s\n"
+    append summary [format "area_m2 %.6g\n" [expr {($bx2 - $bx1) * ($by2 - $by1) * 1e-12}]]
     ::noble::env::spit [file join $outdir layout.txt] $summary
     return [dict create gds $gds mag [file join $outdir $block.mag] outdir $outdir report $rep \
         sizes $sizes summary $summary]
+}
+
+# ---------------------------------------------------------------- the layout's rows of the verdict
+
+# A block that declares its layout checks (spec key rings) and was laid out in this build
+# (build/BLOCK/layout/layout.txt) gets rows of view `layout` in its verdict (`noble-settle
+# check`), each read from its step's own report:
+#   layout_drc   DRC with the kit's full deck: the line "verdict clean" of drc/drc.txt
+#   layout_lvs   LVS with the project's checks: the line "verdict   pass" of lvs/lvs.txt
+#   ring_check   the ring-and-dummy check: the last line "verdict pass" of rings/report.txt
+#   area_layout  the layout's bounding-box area (layout.txt) against the specification's
+#                stretch row, 0.04 mm2 or less (a stretch row: it gates nothing)
+# A missing report, or one without its verdict line, is a MISSING row; any other verdict FAIL.
+namespace eval ::noble::layout {
+    variable rows {
+        layout_drc  {drc/drc.txt       {^verdict (\S+)$}   clean "DRC with the kit's full deck (density off, antenna on): zero violations"}
+        layout_lvs  {lvs/lvs.txt       {^verdict\s+(\S+)$} pass  "LVS against the schematic: the kit's deck matches, pins in the declared order, sizes, no black box"}
+        ring_check  {rings/report.txt  {^verdict (.+)$}     pass  "the ring-and-dummy check: rings closed, contacted, on their nets; dummies at every matched row's ends; centroids within the grid"}
+    }
+    variable area_limit 0.04e-6
+}
+proc ::noble::layout::row_names {} {
+    variable rows
+    return [concat [dict keys $rows] area_layout]
+}
+proc ::noble::layout::row_text {row} {
+    variable rows
+    if {$row eq "area_layout"} { return "the layout's area (bounding box): 0.04 mm2 or less (the specification's stretch row)" }
+    return [lindex [dict get $rows $row] 3]
+}
+proc ::noble::layout::verdict_rows {block spec} {
+    variable rows
+    variable area_limit
+    if {![dict exists $spec rings]} { return {} }
+    set lt [::noble::env::build $block layout layout.txt]
+    if {![file exists $lt]} { return {} }
+    set out {}
+    dict for {row r} $rows {
+        lassign $r path re want text
+        set f [::noble::env::build $block {*}[split $path /]]
+        set v [dict create row $row view layout corner $block figure report limit $want kind report value "" verdict MISSING note ""]
+        if {![file exists $f]} {
+            dict set v note "no report $path in this build (the step did not run)"
+        } else {
+            set got ""
+            foreach line [split [::noble::env::slurp $f] \n] { regexp $re $line -> got }
+            if {$got eq ""} {
+                dict set v note "report $path has no verdict line"
+            } else {
+                dict set v value $got
+                dict set v verdict [expr {$got eq $want ? "pass" : "FAIL"}]
+            }
+        }
+        lappend out $v
+    }
+    set v [dict create row area_layout view layout corner $block figure area limit $area_limit kind max value "" verdict MISSING \
+        stretch 1 note "stretch row: gates nothing"]
+    if {[regexp -line {^area_m2 (\S+)$} [::noble::env::slurp $lt] -> a] && [::noble::match::is_number $a]} {
+        dict set v value $a
+        dict set v verdict [expr {$a <= $area_limit ? "pass" : "FAIL"}]
+    } else {
+        dict set v note "stretch row: gates nothing; layout.txt has no area_m2 line"
+    }
+    lappend out $v
+    return $out
 }
 
 # noble-settle layout BLOCK ?--sch SCHEMATIC?

@@ -763,6 +763,9 @@ proc ::noble::cli::check {args} {
             lappend verdict {*}[::noble::phases::verdict $spec $view $path $why]
         }
     }
+    # The layout's rows (DRC, LVS, the ring-and-dummy check, area), when the block declares
+    # its layout checks and was laid out in this build (::noble::layout::verdict_rows).
+    lappend verdict {*}[::noble::layout::verdict_rows $block $spec]
     ::noble::spec::save $spec $verdict
     puts [::noble::spec::table $verdict]
     set n [::noble::spec::misses $verdict]

@@ -93,6 +93,10 @@ proc ::noble::unmet::words {id body spectext} {
     if {$row eq "switch_phases" && [llength [lindex [::noble::phases::of_spec $spec] 1]]} {
         return "$block: [::noble::phases::text]"
     }
+    # The layout's rows (lib/noble/layout.tcl) of a block that declares its layout checks.
+    if {$row in [::noble::layout::row_names] && [dict exists $spec rings]} {
+        return "$block: [::noble::layout::row_text $row]"
+    }
     error "noble: requirement $id: no row $row in the spec of $block"
 }
 
