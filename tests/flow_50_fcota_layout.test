@@ -8,7 +8,7 @@ source [file join $::tests_dir damage.tcl]
 # in a build folder of its own (build/faults/fcota-KIND):
 #   spacing     one Metal3 box 5 nm under the M3.b minimum          DRC must fail with M3.b alone
 #   short       a Metal3 bridge between two nets (OUTP, OUTN)        LVS must fail
-#   open        the TopVia1 of the lowest MIM (CC1's top plate)      LVS must fail
+#   open        the TopVia1 cuts of the lowest MIM (CC1's top plate) LVS must fail
 #   missized    the tail M0 with half its fingers (half its W)       LVS must fail on M0's parameters
 #   w_tol, l_tol  one device's W, then L, just past the LVS tolerance (on the schematic netlist)
 #   swapped     two ports swapped in the subcircuit line             LVS must fail the pin order
@@ -47,6 +47,20 @@ test fcota-rings "the ring-and-dummy check passes: three rings, six matched grou
         [lindex [split [string trimright $t \n] \n] end]
 } -result {0 3 6 {verdict pass}}
 
+# Two cuts a connection where room allows (tests/cases/layout/vias.py counts them): no Via2,
+# Via3, Via4 or TopVia1 connection of one cut; a Via1 of one cut only on a diffusion lower than
+# 0.77 um (a source/drain strip too short for two cuts along it).
+test fcota-vias "every via connection of the OTA has two cuts or more, but Via1 on the lowest diffusions" -body {
+    set out [exec [::noble::env::python] [case_path layout vias.py] $::fcota_gds fcota]
+    set r {}
+    foreach line [split $out \n] {
+        if {[llength $line] != 5} continue
+        lassign $line name cuts conns single low
+        lappend r [list $name [expr {$conns > 0}] [expr {$single - $low}] [expr {$name eq "Via1" ? 1 : $single == 0}]]
+    }
+    set r
+} -result {{Via1 1 0 1} {Via2 1 0 1} {Via3 1 0 1} {Via4 1 0 1} {TopVia1 1 0 1}}
+
 # ---- planted faults
 proc fcota_fault {kind args} {
     set dir [::noble::env::build faults fcota-$kind]
@@ -73,7 +87,7 @@ test fcota-fault-short "OUTP shorted to OUTN by a Metal3 bridge: LVS fails" -bod
     list $rc [regexp {verdict   fail} $out]
 } -result {1 1}
 
-test fcota-fault-open "the lowest MIM's TopVia1 removed (CC1's top plate floating): LVS fails" -body {
+test fcota-fault-open "the lowest MIM's TopVia1 cuts removed (CC1's top plate floating): LVS fails" -body {
     set dir [fcota_fault open which 0]
     lassign [ns_in $dir lvs fcota --gds [fault_gds $dir]] rc out
     list $rc [regexp {verdict   fail} $out]

@@ -16,10 +16,9 @@
 # it, and brings each terminal (gate and every source/drain strip) up to a via pad at the
 # top of its diffusion; from there a vertical Metal2 stub runs to the net's horizontal
 # Metal3 track, which lies over the row itself. Nets in several bands (or on a MIM) are
-# joined by vertical Metal4 risers. Source/drain and gate connections use two cuts per via
-# where the diffusion is tall enough (Via1 stacked along the strip), Via2 and Via3 two cuts
-# side by side; Via4 two cuts; TopVia1 one (its pad holds one 0.42 cut at the kit's
-# enclosures).
+# joined by vertical Metal4 risers. Every connection has two cuts a via: Via1 stacked along
+# the strip or the gate riser (a source/drain strip on a diffusion lower than 0.77 um holds
+# one: the CMFB's smallest switches), Via2, Via3, Via4 and TopVia1 side by side.
 #   substrate ring (VSS) around every nmos band, and inside it a ring of its own (VSS)
 #   around the input pair's two bands; n-well ring (VDD) in one NWell around every pmos band;
 #   the four MIMs in a column right of the rings.
@@ -403,9 +402,11 @@ for b in bands:
         ytop = ya2 - (PAD2 if two else PAD) // 2 if h >= PAD else (ya1 + ya2) // 2
         if h < PAD:
             fail("unit %s diffusion %d nm is lower than a via pad" % (u["name"], h))
-        rect("m1", gc - PAD // 2, yc, gc + PAD // 2, ytop + (PAD2 if two else PAD) // 2)
-        cuts("via1", "m1", "m2", gc, ytop, 2 if two else 1, True)
-        terms.append((u["nets"]["g"], gc, ytop, b["name"]))
+        # the gate riser lies beside the diffusion: it reaches as high as two cuts need
+        yg = ya1 + max(h, PAD2 + 60) - PAD2 // 2
+        rect("m1", gc - PAD // 2, yc, gc + PAD // 2, yg + PAD2 // 2)
+        cuts("via1", "m1", "m2", gc, yg, 2, True)
+        terms.append((u["nets"]["g"], gc, yg, b["name"]))
         for net, sx, _, s in nt:
             x = ux + sx
             cuts("via1", "m1", "m2", x, ytop, 2 if two else 1, True)
@@ -554,9 +555,12 @@ for c in CAPS:
     nt, nb = d["top"], d["bottom"]
     xt, xb = lane_x[nt], lane_x[nb]
     cuts("via4", "m4", "m5", xt, yt, 2, False)
-    sq("m5", xt, yt, M5I + 200)
-    sq("tv1", xt, yt, TV1)
-    rect("tm1", xt - TM1 // 2, yt - TM1 // 2, ox + tm[0] + 1000, yt + TM1 // 2)
+    # two TopVia1 cuts side by side (0.42 apart, TV1.b), Metal5 0.1 um around them (TV1.c),
+    # TopMetal1 0.42 um around them (TV1.d) and 1.64 um wide (TM1.a)
+    rect("m5", xt - TV1 - TV1 // 2 - 100 - 150, yt - M5I // 2, xt + TV1 + TV1 // 2 + 100 + 150, yt + M5I // 2)
+    for dx in (-TV1, TV1):
+        sq("tv1", xt + dx, yt, TV1)
+    rect("tm1", xt - TV1 - TV1 // 2 - TV1, yt - TM1 // 2, ox + tm[0] + 1000, yt + TM1 // 2)
     # bottom plate: Via4 at the riser, Metal5 tab into the plate
     cuts("via4", "m4", "m5", xb, yb, 2, False)
     rect("m5", xb - PAD2 // 2, yb - PAD // 2 - 150, ox + m5[0] + 1000, yb + PAD // 2 + 150)
