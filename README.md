@@ -13,8 +13,9 @@ prove it, laid out and signed off. The binding document is the noble-settle spec
   complementary switches, bottom-plate timing, clocked at 2 MHz, around a fully differential
   folded-cascode OTA with the switched-capacitor CMFB of section 13.5, with its noise (the
   tool's two-phase model, `.noise` and transient noise) and its offset (the kit's mismatch in
-  the sizing, a three-set Monte Carlo). Its layout is not built yet (the unmet list says so
-  row by row).
+  the sizing, a three-set Monte Carlo). Its OTA is laid out (DRC, LVS, the ring-and-dummy
+  check, extraction); the amplifier's capacitor arrays and switches are not laid out yet (the
+  unmet list says so row by row).
 
 ## The two commands
 
@@ -38,7 +39,7 @@ Make prerequisites (the tables, the sizing, the pre-layout benches), for either 
 | `make vcvs` | the ideal-VCVS bench of the unity-gain sampler's Vo = A/(A+1)·Vin + A/(A+1)²·Vos ("Exercise 2") at two values each of A and Vos |
 | `make bench` | `noble-settle bench BLOCK --view pre` (`--corners`, `--benches` pick pairs and benches): the block's benches at every corner pair of its spec file; the spine: `spine_tb-tau`, `-loopgain`, `-supply`, `-vos` at tt, ss, ff and `spine_tb-mc`, 20 fixed seeds; amp4: `amp4_tb-gain`, `-tau`, `-loopgain`, `-supply`, `-noise`, `-settle` at the nine corner pairs and `amp4_tb-mc`, three mismatch sets of 20 fixed seeds |
 | `make mc-long` | `noble-settle bench BLOCK --view pre --long --mc-only`: the Monte Carlo alone in its long form (amp4: the 60 seeds of `seeds_long`, 10000 time steps a period); the collected figures then hold its rows only |
-| `make layout`, `drc`, `lvs`, `extract` | one step each (KLayout PCells assembled in Magic; the kit's KLayout DRC and LVS decks; Magic flat extraction) |
+| `make layout`, `drc`, `lvs`, `extract` | one step each (the spine: KLayout PCells assembled in Magic; fcota: drawn whole in KLayout Python, `blocks/fcota/layout/fcota.py`; the kit's KLayout DRC and LVS decks; Magic flat extraction) |
 | `make rings` | `noble-settle rings BLOCK`: the ring-and-dummy check of the layout (`lib/noble/rings.py`, KLayout Python) against the spec's `rings` and `matched`: each guard ring found on its net, closed, contacted all along, holding its devices; each matched group's equal units, a tied-off dummy of the same L and finger width at both ends of every row, centroids within `centroid_grid`; the report in `build/BLOCK/rings/report.txt`, non-zero exit on any miss |
 | `make bench-post` | the same benches on the extracted netlist |
 | `make check` | every figure against the block's limits, per corner pair and view: the verdict table |
@@ -218,6 +219,37 @@ of the schematic before layout, the extracted netlist after (the spine's). The a
 S1, S2 (on the early phase PHI1E/PHI1EB) and S3 of each side, and at its OTA instance the OTA's
 eight CMFB switches (named in `blocks/fcota/fcota.spec`); every device gated by a clock must
 belong to a named switch. Each switch is a row `switch_phases` of the verdict.
+
+### The OTA's layout (fcota)
+
+`noble-settle layout fcota` (`make layout BLOCK=fcota`) draws the OTA with its bias network
+and its SC CMFB (the four CMFB caps, the eight switches) in KLayout Python
+(`blocks/fcota/layout/fcota.py`, whose header gives the floorplan and the dimensions), from
+the sizes that the schematic holds and the nets of its LVS netlist: every MOS a kit PCell
+(`nmosHV`, `pmosHV` of SG13_dev), every MIM a `cmim` PCell; the gate bars and contacts, via
+pads, Metal2 stubs, Metal3 tracks over each row, Metal4 risers between rows, tie rings, wells,
+the thick-oxide region and the labels (pins on the x/25 text layers) are drawn by the script.
+- Matched devices are split into equal units (the sizing makes their fingers a multiple of
+  the units, `::noble::fcamp::layout_units`): the input pair M1/M2 in two-dimensional common
+  centroid (A B / B A over two rows) inside a substrate ring of its own; the folding sources
+  M3/M4 in four units each over two rows (A B B A / B A A B); M5/M6, M7/M8, M9/M10, M11/M12 in
+  one row each (A B B A). Every row of a matched group has a dummy at each end: a unit of the
+  schematic's dummy devices MDI, MDF, MDC, MDO, MDS, MDM (one finger of the flanked devices'
+  finger width and length, gate, drain and source on VSS or VDD), which the sizing writes into
+  `fcota.sch` so that LVS compares them like every other device.
+- Rings: a substrate ring (VSS) around every nmos device, the pair's own ring (VSS) inside it,
+  an n-well ring (VDD) in one NWell around every pmos device; each closed and contacted all
+  along.
+- Every via connection has two cuts (Via1 stacked along a strip or gate riser; Via2, Via3,
+  Via4 and TopVia1 side by side), but the Via1 of a source/drain strip on a diffusion lower
+  than 0.77 um (the CMFB's 0.5 um switches): a test counts them.
+The layout step compares the drawn devices with the schematic (units added up). LVS counts
+devices after the kit deck's simplification on both sides (parallel units and dummies of one
+size combined). `noble-settle rings fcota` judges the rings, the dummies and the centroids
+(`fcota.spec`: `rings`, `matched`). After `noble-settle check fcota`, the verdict holds the
+layout's rows (view `layout`): DRC, LVS and the ring check from their reports, and the
+layout's area against the specification's 0.04 mm² stretch row. The figures of the last
+recorded run are in `blocks/fcota/reports/`.
 
 ### Offset in the sizing
 
