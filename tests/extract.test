@@ -271,6 +271,92 @@ test extract-no-magic {Magic missing from PATH: an error, not a pass} -body {
     list $rc [string match {*'magic' is not on PATH*} $msg]
 } -result {1 1}
 
+# ---------------------------------------------------------------- the block's settings and .op bias
+
+# The extraction's settings come from each block's spec file (its `extract` entry): the spine's
+# sampling-phase bias, the OTA's closed loop with its CMFB node held.
+test extract-settings-spine "the spine's settings: X kept, caps on X, P and VOUT, the sampling-phase bias of every pin" -body {
+    set x [::noble::extract::settings [::noble::spec::load [::noble::spec::file_of spine]]]
+    list [dict get $x nets] [dict get $x capnets] [dict get $x hold] [dict get $x bias VOUT] [dict get $x bias PHI1E] [dict size [dict get $x bias]]
+} -result {X {X P VOUT} {} {r 1e9 0} {v 3.3} 11}
+
+test extract-settings-fcota "the OTA's settings: every internal net kept, the outputs fed back to the opposite inputs, the clocks in PHI2, CMFB held" -body {
+    set x [::noble::extract::settings [::noble::spec::load [::noble::spec::file_of fcota]]]
+    list [llength [dict get $x nets]] [dict get $x bias INN] [dict get $x bias INP] [dict get $x bias OUTP] \
+         [dict get $x bias PHI2] [dict keys [dict get $x hold]]
+} -result {13 {to OUTP} {to OUTN} open {v 3.3} CMFB}
+
+# A spec with its extract entry changed (MAP on the OTA's spec text), loaded; its error if any.
+proc settings_variant {map} {
+    set d [makeDirectory xvar]
+    set text [::noble::env::slurp [::noble::spec::file_of fcota]]
+    set new [string map $map $text]
+    if {$new eq $text} { error "test: the map changed nothing" }
+    set f [file join $d fcota.spec]
+    ::noble::env::spit $f $new
+    return [::noble::extract::settings [::noble::spec::load $f]]
+}
+test extract-settings-errors "settings that cannot bias the .op are errors: a pin without bias, a malformed form, a tie to a non-pin or to itself, a held net not kept, a hold reading a non-pin, an unknown key, a pin among the nets, no extract entry" -body {
+    set out {}
+    foreach {map pat} {
+        {{INN {to OUTP}  } {}}                          {*pin INN has no bias*}
+        {{VCM {v 1.65}} {VCM {v}}}                        {*bias of VCM is 'v'*}
+        {{VCM {v 1.65}} {VCM {w 1.65}}}                   {*bias of VCM is 'w 1.65'*}
+        {{INN {to OUTP}} {INN {to FN}}}                   {*bias of INN is 'to FN'*}
+        {{INN {to OUTP}} {INN {to INN}}}                  {*bias of INN is 'to INN'*}
+        {{VDD {v 3.3}} {VDD {i 1e-3}}}                    {*first pin VDD is the supply*}
+        {"CMFB \{(v(OUTP)" "XB \{(v(OUTP)"}                 {*held net XB is not one of nets*}
+        {{v(VCM)} {v(FN)}}                                {*reads v(FN); only the pins' voltages*}
+        {"capnets \{FN" "colour \{FN"}                    {*unknown key 'colour'*}
+        {"nets    \{VBP" "nets    \{OUTP VBP"}            {*net OUTP is a pin*}
+        {"extract \{" "extract_off \{"}                  {*unknown key 'extract_off'*}
+    } {
+        lappend out [catch {settings_variant $map} m] [string match $pat $m]
+    }
+    lappend out [catch {::noble::extract::settings [::noble::spec::load [::noble::spec::file_of amp4]]} m] [string match "*no extract entry*" $m]
+    set out
+} -cleanup { removeDirectory xvar } -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+# The .op of the OTA's schematic netlist under its own bias: both outputs at the common mode the
+# CMFB sets (VCM, within the loop's error), CMFB where the hold puts it, the supply current about
+# the sized one; the same netlist against itself agrees, and a copy with the input pair's W
+# halved moves the tail node past the gate (a planted difference the comparison must see).
+proc fcota_sim {} {
+    set d [makeDirectory xop]
+    set cdl [::noble::lvs::schematic_netlist [file join $::root_dir blocks fcota fcota.sch] [file join $d sch] fcota]
+    return [::noble::env::spit [file join $d fcota.spice] [::noble::extract::cdl_to_sim [::noble::env::slurp $cdl]]]
+}
+test extract-op-fcota "the OTA's .op under its closed-loop bias: outputs at VCM, CMFB held at V(IBIAS) + output CM - VCM, 50 to 200 uA" -body {
+    set spec [::noble::spec::load [::noble::spec::file_of fcota]]
+    set x [::noble::extract::settings $spec]
+    set sim [fcota_sim]
+    set o [::noble::extract::op $sim fcota [dict get $spec pins] [dict get $x bias] VDD [file join [file dirname $sim] op] [dict get $x nets] [dict get $x hold]]
+    set cm [expr {([dict get $o v_OUTP] + [dict get $o v_OUTN]) / 2.0}]
+    list [::noble::match::close $cm 1.65 0 5e-3] [::noble::match::close [dict get $o v_INN] [dict get $o v_OUTP] 0 1e-9] \
+         [::noble::match::close [dict get $o v_CMFB] [expr {[dict get $o v_IBIAS] + $cm - 1.65}] 0 1e-5] \
+         [expr {-[dict get $o isupply] > 50e-6 && -[dict get $o isupply] < 200e-6}]
+} -cleanup { removeDirectory xop } -result {1 1 1 1}
+
+test extract-op-fcota-differs "the OTA's .op: the input pair at half width moves the tail node by more than the op_v gate" -body {
+    set spec [::noble::spec::load [::noble::spec::file_of fcota]]
+    set x [::noble::extract::settings $spec]
+    set sim [fcota_sim]
+    set half [::noble::env::spit [file join [file dirname $sim] half fcota.spice] [string map {w=227.24u w=113.62u} [::noble::env::slurp $sim]]]
+    set args [list fcota [dict get $spec pins] [dict get $x bias] VDD]
+    set a [::noble::extract::op $sim {*}$args [file join [file dirname $sim] opa] [dict get $x nets] [dict get $x hold]]
+    set b [::noble::extract::op $half {*}$args [file join [file dirname $sim] opb] [dict get $x nets] [dict get $x hold]]
+    list [expr {[::noble::env::slurp $half] ne [::noble::env::slurp $sim]}] [::noble::extract::gate op_v [dict get $a v_NT] [dict get $a v_NT]] \
+         [::noble::extract::gate op_v [dict get $a v_NT] [dict get $b v_NT]]
+} -cleanup { removeDirectory xop } -result {1 1 0}
+
+test extract-fcota-no-layout "noble-settle extract fcota without the OTA's layout: an error that names the missing input" -body {
+    set saved [array get ::env NOBLE_BUILD]
+    set ::env(NOBLE_BUILD) [makeDirectory xnolayout]
+    set rc [catch {::noble::extract::block fcota} m]
+    if {[llength $saved]} { set ::env(NOBLE_BUILD) [lindex $saved 1] } else { unset ::env(NOBLE_BUILD) }
+    list $rc [string match "*extraction input*fcota.gds not found*" $m]
+} -cleanup { removeDirectory xnolayout } -result {1 1}
+
 # ---------------------------------------------------------------- the spine
 
 proc spine_extract {} {
@@ -302,10 +388,11 @@ test extract-spine-half-ch {spine: CH drawn at half its area (planted fault) is 
     set g [::noble::env::build tests extract-spine half-ch.gds]
     ::noble::lvs::damage halve_mim [::noble::env::build spine layout spine.gds] $g spine
     set spec [::noble::spec::load [::noble::spec::file_of spine]]
+    set x [::noble::extract::settings $spec]
     set r [::noble::extract::check -source $g -block spine -pins [dict get $spec pins] \
         -outdir [::noble::env::build tests extract-spine half-ch] \
         -schematic [::noble::env::build spine extract schematic spine.spice] -nets X -capnets {X P VOUT} \
-        -bias [::noble::extract::spine_bias [dict get $spec supply]]]
+        -bias [dict get $x bias]]
     list [reasons_match $r "MIM * against the schematic's drawn value*"] [reasons_match $r "devices on net X differ*"]
 } -result {1 1}
 

@@ -20,7 +20,8 @@
 #     value; a lone MIM of the same size, extracted the same way, has a bottom-plate cap to
 #     the substrate within 15 % of an estimate that does not come from Magic (plate_check);
 #   - the extracted netlist runs an .op in ngspice with the kit models, and its operating
-#     point agrees with the schematic netlist's under the same bias.
+#     point agrees with the schematic netlist's under the same bias (the block's own, from its
+#     spec file's `extract` entry: settings).
 namespace eval ::noble::extract {
     variable mos_models {sg13_hv_nmos sg13_hv_pmos}
     variable cap_models {cap_cmim}
@@ -450,15 +451,19 @@ proc ::noble::extract::cdl_to_sim {cdltext} {
 }
 
 # An .op of a subcircuit file with the kit models (mos_tt, cap_typ). BIAS is a dict PIN ->
-# {v VOLTS}, {r OHMS VOLTS} (a resistor to a source) or {i AMPS} (a current into the pin);
-# every pin must be biased. Returns
-# a dict: v_PIN for each pin, v_NET for each internal net of NETS, and isupply (the
-# current through the source of the pin SUPPLY, negative when it delivers).
-proc ::noble::extract::op {subfile block pins bias supply dir {nets {}}} {
+# {v VOLTS}, {r OHMS VOLTS} (a resistor to a source), {i AMPS} (a current into the pin), {to
+# OTHER} (the pin on the node of pin OTHER, through a 0 V source: a feedback connection) or
+# {open} (no element: a node the block drives, e.g. an output that another pin's `to` reads);
+# every pin must be biased. HOLD is a dict NET -> EXPRESSION: an internal net of the
+# subcircuit held by a voltage source at an ngspice expression of the pins' voltages, written
+# v(PIN) (a node that no DC path reaches, such as the node of a switched-capacitor CMFB; the
+# source reaches it as the hierarchical node xdut.NET, and adds nothing to the block). Returns a
+# dict: v_PIN for each pin, v_NET for each internal net of NETS, and isupply (the current
+# through the source of the pin SUPPLY, negative when it delivers).
+proc ::noble::extract::op {subfile block pins bias supply dir {nets {}} {hold {}}} {
     set deck "* noble-settle: operating point of $block\n"
     append deck ".lib cornerMOShv.lib mos_tt\n.lib cornerCAP.lib cap_typ\n"
     append deck ".include [file tail $subfile]\n"
-    set i 0
     set xline "Xdut"
     foreach p $pins {
         if {![dict exists $bias $p]} { error "noble: op of $block: pin $p has no bias" }
@@ -468,13 +473,22 @@ proc ::noble::extract::op {subfile block pins bias supply dir {nets {}}} {
             v { append deck "V_$p n_$p 0 dc [lindex $b 1]\n" }
             r { append deck "R_$p n_$p b_$p [lindex $b 1]\nV_$p b_$p 0 dc [lindex $b 2]\n" }
             i { append deck "I_$p 0 n_$p dc [lindex $b 1]\n" }
-            default { error "noble: op of $block: bias of $p is not {v V}, {r R V} or {i A}" }
+            to {
+                if {[lindex $b 1] ni $pins} { error "noble: op of $block: $p is tied to [lindex $b 1], which is not a pin" }
+                append deck "V_$p n_$p n_[lindex $b 1] dc 0\n"
+            }
+            open {}
+            default { error "noble: op of $block: bias of $p is not {v V}, {r R V}, {i A}, {to PIN} or {open}" }
         }
     }
     append deck "$xline $block\n"
+    dict for {n e} $hold {
+        append deck "E_hold_$n xdut.[string tolower $n] 0 vol='[hold_expression $e $pins]'\n"
+    }
     append deck ".control\nop\n"
     foreach p $pins { append deck "echo noble: v_$p \$&v(n_$p)\n" }
     foreach n $nets { append deck "echo noble: v_$n \$&v(xdut.[string tolower $n])\n" }
+    if {[lindex [dict get $bias $supply] 0] ni {v r}} { error "noble: op of $block: the supply pin $supply needs a source ({v V} or {r R V})" }
     append deck "echo noble: isupply \$&i(V_$supply)\n"
     append deck ".endc\n.end\n"
     file mkdir $dir
@@ -486,16 +500,76 @@ proc ::noble::extract::op {subfile block pins bias supply dir {nets {}}} {
     return [::noble::spice::figures $out $req]
 }
 
-# The spine's bias for the .op check: the sampling phase (S1 and S2 closed, S3 open: the
-# OTA in unity feedback through S2, so that X is driven and no node floats), VIN and VREF at
-# mid-supply, 4 uA into the bias diode (about the sized bias current; the check compares
-# the extracted netlist with the schematic under this same bias, so the exact value does
-# not matter).
-proc ::noble::extract::spine_bias {supply} {
-    set mid [expr {$supply / 2.0}]
-    return [dict create VDD [list v $supply] VSS {v 0} VIN [list v $mid] VREF [list v $mid] \
-        IBIAS {i 4e-6} PHI1 [list v $supply] PHI1B {v 0} PHI1E [list v $supply] \
-        PHI2 {v 0} PHI2B [list v $supply] VOUT {r 1e9 0}]
+# A hold expression with each v(PIN) written as the op deck's node v(n_PIN); an error when it
+# reads a voltage that is not a pin's.
+proc ::noble::extract::hold_expression {e pins} {
+    set out ""
+    set rest $e
+    while {[regexp -nocase -indices {v\(\s*([A-Za-z0-9_]+)\s*\)} $rest all name]} {
+        set n [string range $rest {*}$name]
+        if {$n ni $pins} { error "noble: hold expression '$e' reads v($n); only the pins' voltages can be read" }
+        append out [string range $rest 0 [expr {[lindex $all 0] - 1}]] "v(n_$n)"
+        set rest [string range $rest [expr {[lindex $all 1] + 1}] end]
+    }
+    return $out$rest
+}
+
+# The extraction's settings of a block, from its spec file's `extract` entry:
+#   nets     internal nets the layout labels with their schematic names: each must be a net of
+#            the extraction, with the same devices on it; the .op compares their voltages
+#   capnets  nets whose parasitic cap the summary reports (default: nets)
+#   bias     the .op bias of every pin (see op: {v V} {r R V} {i A} {to PIN} {open}); with the
+#            block's own pins only, so that no node floats
+#   hold     (optional) internal nets held at an expression of the pins' voltages (see op);
+#            each must be one of nets
+# The bias is the block's own (read from its spec, not from code here): the spine's holds the
+# sampling phase, the OTA's a closed loop. An error when a key is unknown or missing, a pin has
+# no bias or a malformed one, or a held net is not kept by name. Returns {nets capnets bias hold}.
+proc ::noble::extract::settings {spec} {
+    set path [expr {[dict exists $spec file] ? [dict get $spec file] : "spec"}]
+    if {![dict exists $spec extract]} { error "noble: $path: no extract entry (the extraction's nets and .op bias of [dict get $spec block])" }
+    set x [dict get $spec extract]
+    if {[catch {dict size $x}]} { error "noble: $path: extract is not key/value pairs" }
+    foreach k [dict keys $x] {
+        if {$k ni {nets capnets bias hold}} { error "noble: $path: extract: unknown key '$k' (has: nets capnets bias hold)" }
+    }
+    foreach k {nets bias} {
+        if {![dict exists $x $k]} { error "noble: $path: extract: '$k' missing" }
+    }
+    if {![dict exists $x capnets]} { dict set x capnets [dict get $x nets] }
+    if {![dict exists $x hold]} { dict set x hold {} }
+    set pins [dict get $spec pins]
+    foreach n [dict get $x nets] {
+        if {$n in $pins} { error "noble: $path: extract: net $n is a pin; nets names internal nets" }
+    }
+    set bias [dict get $x bias]
+    if {[catch {dict size $bias}]} { error "noble: $path: extract: bias is not PIN {FORM ...} pairs" }
+    foreach p [dict keys $bias] {
+        if {$p ni $pins} { error "noble: $path: extract: bias of $p, which is not a pin" }
+    }
+    foreach p $pins {
+        if {![dict exists $bias $p]} { error "noble: $path: extract: pin $p has no bias" }
+        set b [dict get $bias $p]
+        set ok [switch -- [lindex $b 0] {
+            v { expr {[llength $b] == 2 && [::noble::match::is_number [lindex $b 1]]} }
+            r { expr {[llength $b] == 3 && [::noble::match::is_number [lindex $b 1]] && [lindex $b 1] > 0 && [::noble::match::is_number [lindex $b 2]]} }
+            i { expr {[llength $b] == 2 && [::noble::match::is_number [lindex $b 1]]} }
+            to { expr {[llength $b] == 2 && [lindex $b 1] in $pins && [lindex $b 1] ne $p} }
+            open { expr {[llength $b] == 1} }
+            default { expr 0 }
+        }]
+        if {!$ok} { error "noble: $path: extract: bias of $p is '$b', not {v V}, {r R V}, {i A}, {to PIN} or {open}" }
+    }
+    if {[lindex [dict get $bias [lindex $pins 0]] 0] ni {v r}} {
+        error "noble: $path: extract: the first pin [lindex $pins 0] is the supply whose current the .op compares; it needs {v V} or {r R V}"
+    }
+    set hold [dict get $x hold]
+    if {[catch {dict size $hold}]} { error "noble: $path: extract: hold is not NET EXPRESSION pairs" }
+    dict for {n e} $hold {
+        if {$n ni [dict get $x nets]} { error "noble: $path: extract: held net $n is not one of nets (the layout must label it)" }
+        hold_expression $e $pins
+    }
+    return $x
 }
 
 # ---------------------------------------------------------------- the whole step
@@ -504,10 +578,11 @@ proc ::noble::extract::spine_bias {supply} {
 #   -source GDS-or-.mag-folder -block B -pins {declared} -outdir D -schematic CDL
 #   -nets {internal nets kept by name} -capnets {nets whose parasitic cap is reported}
 #   -bias DICT (the .op bias, see op; every pin, and no node left floating)
+#   -hold DICT (internal nets held at an expression of the pins' voltages, see op)
 # Writes D/B.spice (the extracted subcircuit) and D/extract.txt. Returns a dict {spice
 # summary reasons caps {NET F} cmim {{name w l C_ngspice C_formula C_drawn}} op_ext op_sch}.
 proc ::noble::extract::check {args} {
-    set o [dict create -source "" -block "" -pins "" -outdir "" -schematic "" -nets {} -bias "" -capnets {}]
+    set o [dict create -source "" -block "" -pins "" -outdir "" -schematic "" -nets {} -bias "" -capnets {} -hold {}]
     foreach {k v} $args {
         if {![dict exists $o $k]} { error "noble: extract::check: unknown option $k" }
         dict set o $k $v
@@ -582,8 +657,14 @@ proc ::noble::extract::check {args} {
     set have [dict create]
     foreach f [devices $ext] { foreach n [dict get $f nets] { dict set have $n 1 } }
     foreach n [dict get $o -nets] { if {[dict exists $have $n]} { lappend nets $n } }
-    set ope [op $spice $block $pins $bias [lindex $pins 0] [file join $outdir op_ext] $nets]
-    set ops [op $simfile $block [dict get $sch pins] $bias [lindex $pins 0] [file join $outdir op_sch] $nets]
+    # a held net that the extraction lost cannot be held: no .op then (the comparison above
+    # already holds the lost net as a reason; an .op with the node floating would prove nothing)
+    set hold [dict get $o -hold]
+    foreach n [dict keys $hold] {
+        if {$n ni $nets} { error "noble: the .op of $block holds net $n, which is not in the extracted netlist (its label is missing or lost)" }
+    }
+    set ope [op $spice $block $pins $bias [lindex $pins 0] [file join $outdir op_ext] $nets $hold]
+    set ops [op $simfile $block [dict get $sch pins] $bias [lindex $pins 0] [file join $outdir op_sch] $nets $hold]
     foreach p [concat $pins $nets] {
         set a [dict get $ope v_$p]; set b [dict get $ops v_$p]
         if {![gate op_v $a $b]} {
@@ -637,18 +718,19 @@ proc ::noble::extract::summary {r o} {
 
 # The block's extraction: layout at build/BLOCK/layout/BLOCK.gds (or the .mag files in
 # that folder with -mag), schematic from blocks/BLOCK/BLOCK.sch, output in build/BLOCK/extract.
-# For the spine the internal net X is kept by name and checked; the summary reports the
-# parasitic cap on X, P and VOUT.
+# The internal nets kept by name, the nets whose caps the summary reports and the .op's bias
+# come from the block's spec file (its `extract` entry, ::noble::extract::settings): the
+# spine keeps X and reports X, P and VOUT; the OTA keeps the nets its benches address.
 proc ::noble::extract::block {block {source ""}} {
     set spec [::noble::spec::load [::noble::spec::file_of $block]]
+    set x [settings $spec]
     set pins [dict get $spec pins]
     set outdir [::noble::env::build $block extract]
     if {$source eq ""} { set source [::noble::env::build $block layout $block.gds] }
     set sch [file join [::noble::env::root] blocks $block $block.sch]
     set cdl [::noble::lvs::schematic_netlist $sch [file join $outdir schematic] $block]
-    if {$block ne "spine"} { error "noble: extraction knows the internal nets and the .op bias of the spine only, not of $block" }
     return [check -source $source -block $block -pins $pins -outdir $outdir -schematic $cdl \
-        -nets {X} -capnets {X P VOUT} -bias [spine_bias [dict get $spec supply]]]
+        -nets [dict get $x nets] -capnets [dict get $x capnets] -bias [dict get $x bias] -hold [dict get $x hold]]
 }
 
 # noble-settle extract BLOCK ?--mag?  (--mag: load the .mag files beside the GDS)

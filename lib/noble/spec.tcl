@@ -25,6 +25,8 @@ proc ::noble::spec::_words {path} {
 
 # Load a spec file into a dict: block pins supply corners mc views rows agree. ROWS is a
 # list of dicts {name text figure kind limit where}; kind is max, min or absmax.
+# EXTRACT (optional) holds the extraction's settings (read by ::noble::extract::settings, which
+# checks them here).
 proc ::noble::spec::load {path} {
     set w [_words $path]
     set d [dict create rows {} agree {} agree_mc {} file $path]
@@ -33,7 +35,7 @@ proc ::noble::spec::load {path} {
     while {$i < $n} {
         set key [lindex $w $i]
         switch -- $key {
-            block - supply - pins - corners - mc - views - benches - mc_benches - clocks - switches - ci {
+            block - supply - pins - corners - mc - views - benches - mc_benches - clocks - switches - ci - extract {
                 if {$i + 1 >= $n} { error "noble: $path: '$key' without a value" }
                 dict set d $key [lindex $w [incr i]]
             }
@@ -69,6 +71,7 @@ proc ::noble::spec::load {path} {
     foreach v [dict get $d views] {
         if {$v ni {pre post}} { error "noble: $path: unknown view '$v'" }
     }
+    if {[dict exists $d extract]} { ::noble::extract::settings $d }
     dict for {c pair} [dict get $d corners] {
         if {[catch {dict get $pair mos} m] || [catch {dict get $pair cap} cp]} {
             error "noble: $path: corner $c needs mos and cap"
