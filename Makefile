@@ -5,6 +5,10 @@ NS      := tclsh bin/noble-settle
 BLOCK   ?= amp4
 REQUEST ?= requests/$(BLOCK).req
 GRID    ?= short
+# The view of `make bench`: pre (the schematic), post (the block's extraction) or a view its spec
+# declares (amp4's ota: the schematic amplifier around the extracted OTA, once `make extract
+# BLOCK=fcota` has run).
+VIEW    ?= pre
 
 # Files each step leaves, so that a step builds what it needs first: the tables, the sizing's
 # prediction, the pre-layout figures.
@@ -48,8 +52,8 @@ $(PREDICTED): $(TABLES_DONE) $(REQUEST) $(LIB)
 vcvs: ## ideal-VCVS bench of the unity-gain sampler's Vo formula
 	$(NS) vcvs
 
-bench: $(PREDICTED) ## pre-layout benches of BLOCK at every corner pair (and its Monte Carlo, if it has one)
-	$(NS) bench $(BLOCK) --view pre
+bench: $(PREDICTED) ## benches of BLOCK in VIEW (pre; VIEW=ota: amp4 around the extracted OTA) at every corner pair (and its Monte Carlo, if it has one)
+	$(NS) bench $(BLOCK) --view $(VIEW)
 
 bench-long: $(PREDICTED) ## the same benches in their long form (four times the time steps of CI's short form; a Monte Carlo with seeds_long runs them)
 	$(NS) bench $(BLOCK) --view pre --long

@@ -1,5 +1,5 @@
-# Every requirement of the noble-settle specification, of the spine issue and of the
-# gain-of-4 amplifier's issue, with what
+# Every requirement of the noble-settle specification, of the spine issue, of the gain-of-4
+# amplifier's issue and of the issue on the OTA's layout, with what
 # decides it. Read by ::noble::unmet. The words printed for a specification row are read
 # from the specification itself at run time (FIND is a phrase that occurs once in it);
 # the words of a spine row come from the spine's spec file.
@@ -12,7 +12,8 @@
 #           on its magnitude: absmax)
 #   check   none                       nothing checks it yet: printed as NOT BUILT, with WHY
 #           verdict BLOCK ROW VIEW      met when every corner of ROW in VIEW passes in the
-#                                       last verdict of BLOCK (build/BLOCK/verdict.tcl)
+#                                       last verdict of BLOCK (build/BLOCK/verdict.tcl); not
+#                                       built while the verdict's rows of VIEW are NOT BUILT
 #           caught BLOCK FAULT ROW VIEW  a planted fault: met when ROW in VIEW fails at every
 #                                       corner run in the verdict of the damaged copy
 #                                       (build/faults/FAULT/BLOCK/verdict.tcl)
@@ -144,6 +145,16 @@ req spine.switch_phases.post { kind spine check {verdict spine switch_phases pos
 # The amplifier's OTA on its own (blocks/fcota/fcota.spec): its gain at the ends of the swing.
 req fcota.a_swing_p.pre    { kind project check {verdict fcota a_swing_p pre} }
 req fcota.a_swing_n.pre    { kind project check {verdict fcota a_swing_n pre} }
+# The amplifier around its extracted OTA (the issue "Layout of the folded-cascode OTA", item 4):
+# the amplifier's rows in its view ota (blocks/amp4/amp4.spec: the schematic amplifier with the
+# OTA's extracted netlist in every bench), the project's rows beside the specification's pre
+# and post rows. NOT BUILT until the OTA's extraction exists (noble-settle extract fcota).
+req amp4.gain_error.ota { kind project check {verdict amp4 gain_error ota} }
+req amp4.pm.ota         { kind project check {verdict amp4 pm ota} }
+req amp4.idd.ota        { kind project check {verdict amp4 idd ota} }
+req amp4.cm_error.ota   { kind project check {verdict amp4 cm_error ota} }
+req amp4.noise.ota      { kind project check {verdict amp4 noise ota} }
+req amp4.offset.ota     { kind project check {verdict amp4 offset ota} }
 req amp4.layout {
     kind feature
     find "It is laid out whole: common-centroid input pair with dummies"

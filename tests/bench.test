@@ -532,7 +532,8 @@ test bench-analyses "a block's analyses come from its spec: corner benches, Mont
 # failed.txt); the collected rows keep every other run's figures, and the spec check then fails
 # the failed run's own row and every row its figures would have fed.
 test bench-failed-run-rows "the noise run at ff_bcs failed: its figures are absent, ff_bcs keeps the gain bench's, tt_typ keeps all" -body {
-    set s [::noble::spec::load [file join $::root_dir blocks amp4 amp4.spec]]
+    # view pre alone (the spec's view ota is not run here)
+    set s [dict replace [::noble::spec::load [file join $::root_dir blocks amp4 amp4.spec]] views {pre}]
     lassign [::noble::bench::analyses $s] cb mb req
     set done {}
     foreach c {tt_typ ff_bcs} {

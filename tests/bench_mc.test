@@ -6,7 +6,8 @@ source [file join [file dirname [info script]] common.tcl]
 file mkdir [::noble::env::build tests bench_mc]
 ::tcltest::configure -tmpdir [::noble::env::build tests bench_mc]
 
-set amp [::noble::spec::load [file join $::root_dir blocks amp4 amp4.spec]]
+# view pre alone (the spec's view ota, the amplifier around the extracted OTA, is not run here)
+set amp [dict replace [::noble::spec::load [file join $::root_dir blocks amp4 amp4.spec]] views {pre}]
 lassign [::noble::bench::analyses $amp] cb mb req
 
 # Made-up runs of every set: {analysis label seed dir figures set}. Offsets of set S at seed k

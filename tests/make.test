@@ -46,4 +46,8 @@ test make-mc-long "make mc-long runs the Monte Carlo alone in its long form (see
     set out [dry mc-long]
     list [order $out {"size requests/amp4.req" "bench amp4 --view pre --long --mc-only"}] [regexp -all {noble-settle bench } $out]
 } -cleanup { removeDirectory makedry } -result {1 1}
+test make-bench-view "make bench runs view pre; VIEW=ota the amplifier around the extracted OTA; make extract BLOCK=fcota the OTA's extraction" -body {
+    list [regexp -line {bench amp4 --view pre$} [dry bench]] [regexp -line {bench amp4 --view ota$} [dry bench VIEW=ota]] \
+         [regexp -line {extract fcota$} [dry extract BLOCK=fcota]]
+} -cleanup { removeDirectory makedry } -result {1 1 1}
 cleanupTests

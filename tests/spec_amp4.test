@@ -5,7 +5,10 @@ source [file join [file dirname [info script]] common.tcl]
 # at one corner pair while the other eight pass: each row, each side of its limit, each term of
 # its verdict. Also a figure removed, a garbled figures file, and the agreement checks.
 
-set amp [::noble::spec::load [file join $::root_dir blocks amp4 amp4.spec]]
+set amp_spec [::noble::spec::load [file join $::root_dir blocks amp4 amp4.spec]]
+# The cases below judge view pre (the spec also declares view ota, the amplifier around the
+# extracted OTA: its cases are at the end of this file and in tests/bench_view.test).
+set amp [dict replace $amp_spec views {pre}]
 # The corner pairs' figures of one run, and made-up Monte Carlo sets (mc.txt; its own cases are
 # in spec_amp4_mc.test).
 set base_m [concat [::noble::spec::read_figures [case_path spec amp4 figures.txt]] \
@@ -45,21 +48,31 @@ proc verdict_of {m {p ""}} {
     return [::noble::spec::verdict $::amp [dict create pre [dict create measured $m predicted $p]]]
 }
 # Rows that gate and are not pass, as "row corner verdict" (stretch rows gate nothing; a row
-# NOT RUN, its bench left out at that pair by CI's short form, neither).
+# NOT RUN, its bench left out at that pair by CI's short form, neither; nor a row NOT BUILT, of a
+# view that waits for an extraction).
 proc failing {verdict} {
     set out {}
     foreach v $verdict {
         if {[dict exists $v stretch] && [dict get $v stretch]} continue
-        if {[dict get $v verdict] ni {pass {NOT RUN}}} { lappend out "[dict get $v row] [dict get $v corner] [dict get $v verdict]" }
+        if {[dict get $v verdict] ni {pass {NOT RUN} {NOT BUILT}}} { lappend out "[dict get $v row] [dict get $v corner] [dict get $v verdict]" }
+    }
+    return $out
+}
+# The same with the view: "row view corner verdict".
+proc failing_views {verdict} {
+    set out {}
+    foreach v $verdict {
+        if {[dict exists $v stretch] && [dict get $v stretch]} continue
+        if {[dict get $v verdict] ni {pass {NOT RUN} {NOT BUILT}}} { lappend out "[dict get $v row] [dict get $v view] [dict get $v corner] [dict get $v verdict]" }
     }
     return $out
 }
 
-test amp4-spec-load "amp4's spec: pins, the nine corner pairs, pre view, benches, rows with kinds and limits" -body {
-    list [dict get $amp block] [dict get $amp pins] [llength $corners] [dict get $amp views] \
+test amp4-spec-load "amp4's spec: pins, the nine corner pairs, views pre and ota, benches, rows with kinds and limits" -body {
+    list [dict get $amp block] [dict get $amp pins] [llength $corners] [dict get $amp_spec views] \
         [dict keys [dict get $amp benches]] \
         [lmap r [dict get $amp rows] {list [dict get $r name] [dict get $r figure] [dict get $r kind] [dict get $r limit]}]
-} -result {amp4 {VDD VSS VINP VINN VOUTP VOUTN VCM IBIAS PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B} 9 pre {gain tau loopgain supply noise settle} {{gain_error ge_1 absmax 0.01} {gain_error_2v ge_2 absmax 0.01} {vos_nominal vos_out absmax 2e-3} {pm pm min 60} {idd idd max 500e-6} {cm_error cm_err absmax 30e-3} {gain_error_stretch ge_1 absmax 0.002} {tau_agree tau_err absmax 0.25} {offset offset max 5e-3} {cm_error_mc cm_err_mc absmax 30e-3} {noise noise_tr max 150e-6} {noise_agree noise_err absmax 0.20} {trnoise_check tr_err absmax 0.20} {offset_model offset_model_err absmax 0.45} {settling_stretch settle_err max 1e-4} {beta_agree beta_err absmax 0.02}}}
+} -result {amp4 {VDD VSS VINP VINN VOUTP VOUTN VCM IBIAS PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B} 9 {pre ota} {gain tau loopgain supply noise settle} {{gain_error ge_1 absmax 0.01} {gain_error_2v ge_2 absmax 0.01} {vos_nominal vos_out absmax 2e-3} {pm pm min 60} {idd idd max 500e-6} {cm_error cm_err absmax 30e-3} {gain_error_stretch ge_1 absmax 0.002} {tau_agree tau_err absmax 0.25} {offset offset max 5e-3} {cm_error_mc cm_err_mc absmax 30e-3} {noise noise_tr max 150e-6} {noise_agree noise_err absmax 0.20} {trnoise_check tr_err absmax 0.20} {offset_model offset_model_err absmax 0.45} {settling_stretch settle_err max 1e-4} {beta_agree beta_err absmax 0.02}}}
 
 test amp4-spec-pairs "the corner pairs: every MOS corner with every cap corner" -body {
     dict map {c p} [dict get $amp corners] { list [dict get $p mos] [dict get $p cap] }
@@ -414,4 +427,84 @@ test fcota-agree-a0 "the open-loop gain half the tool's A0 fails the agreement; 
     set a [::noble::spec::value $ota_p tt_bcs a0]
     list [failing [ota_verdict [edit $ota_m tt_bcs a_0 [expr {0.5 * $a}]]]] [failing [ota_verdict [edit $ota_m tt_bcs a_0 ""]]]
 } -result {{{agree:a_0~pred.a0 tt_bcs FAIL}} {{agree:a_0~pred.a0 tt_bcs MISSING}}}
+# --- view ota: the amplifier around the extracted OTA (amp4.spec, view ota) -----------------
+# The spec's own view: declared, judged by the same rows as pre, NOT BUILT while the OTA's
+# extraction does not exist, with CI's short form of its own; a spec that declares a view wrongly
+# is an error.
+proc spec_variant {name map} {
+    set d [makeDirectory specvar]
+    set f [file join $d $name.spec]
+    set text [::noble::env::slurp [file join $::root_dir blocks amp4 amp4.spec]]
+    set new [string map $map $text]
+    if {$new eq $text} { error "test: the map changed nothing" }
+    ::noble::env::spit $f $new
+    return [::noble::spec::load $f]
+}
+test amp4-view-declared "view ota: the sub-block fcota, its words; pre and post built in; another name is an error" -body {
+    list [dict get $amp_spec view ota sub] [dict get $amp_spec view ota text] [::noble::spec::view_sub $amp_spec ota] \
+         [::noble::spec::view_sub $amp_spec pre] [::noble::spec::view_sub $amp_spec post] \
+         [catch {::noble::spec::view_sub $amp_spec nonesuch} m] [string match "*no view nonesuch*" $m]
+} -result {fcota {the schematic amplifier around the extracted OTA} fcota {} {} 1 1}
+test amp4-view-load-errors "a view in views and not declared, declared and not in views, named twice, its sub-block the block itself or without a spec file, an unknown key, a built-in name: errors" -body {
+    set out {}
+    foreach {map pat} {
+        {{views {pre ota}} {views {pre ota other}}}     {*unknown view 'other'*}
+        {{views {pre ota}} {views {pre}}}                {*view ota is declared and not in views*}
+        {{views {pre ota}} {views {pre ota ota}}}        {*named twice*}
+        {{sub  fcota} {sub  amp4}}                       {*the block itself*}
+        {{sub  fcota} {sub  nonesuch}}                   {*nonesuch has no spec file*}
+        {{sub  fcota} {sub  fcota colour red}}           {*unknown key 'colour'*}
+        {{view ota } {view post }}                       {*view post is built in*}
+    } {
+        lappend out [catch {spec_variant v $map} m] [string match $pat $m]
+    }
+    set out
+} -cleanup { removeDirectory specvar } -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+test amp4-view-ci "CI's short form: view ota's own (gain, tau, loopgain, supply, settle at tt_typ, ss_wcs, ff_bcs; noise and the Monte Carlo left out); pre keeps the spec's; a bad pair, bench or set is an error" -body {
+    set c [::noble::spec::ci_pairs $amp_spec ota]
+    list [dict get $c gain] [dict get $c settle] [dict get $c noise] [dict get $c mc_sets] [dict get [::noble::spec::ci_pairs $amp_spec pre] noise] \
+         [catch {spec_variant v {{gain     {tt_typ ss_wcs ff_bcs}} {gain     {tt_typ xx_yy}}}} m1] [string match "*view ota: ci gain: xx_yy is not a corner pair*" $m1] \
+         [catch {spec_variant v {{gain     {tt_typ ss_wcs ff_bcs}} {gains    {tt_typ}}}} m2] [string match "*names gains, which is not a corner bench*" $m2] \
+         [catch {spec_variant v {{mc_sets  {}} {mc_sets  {tt_mc nonesuch}}}} m3] [string match "*nonesuch is not a Monte Carlo set*" $m3]
+} -cleanup { removeDirectory specvar } -result {{tt_typ ss_wcs ff_bcs} {tt_typ ss_wcs ff_bcs} {} {} {tt_typ ss_wcs ff_bcs} 1 1 1 1 1 1}
+test amp4-view-same-rows "view ota is judged by the same rows as pre: the run's figures pass both; a figure past its limit in ota alone fails there alone" -body {
+    set figs [dict create pre [dict create measured $base_m predicted $base_p] ota [dict create measured $base_m predicted $base_p]]
+    set v [::noble::spec::verdict $amp_spec $figs]
+    dict set figs ota measured [edits $base_m ss_bcs {pm 59.99999 pm_alt 60.5}]
+    set v2 [::noble::spec::verdict $amp_spec $figs]
+    list [llength $v] [failing_views $v] [lsort -unique [lmap x $v {dict get $x view}]] [failing_views $v2] \
+         [llength [lsearch -all [split [::noble::spec::table $v] \n] {* ota *}]]
+} -result {504 {} {ota pre} {{pm ota ss_bcs FAIL}} 252}
+test amp4-view-not-built "view ota while the OTA's extraction does not exist: every row NOT BUILT with the reason, none counted as a miss; a pre row still fails" -body {
+    set figs [dict create pre [dict create measured $base_m predicted $base_p] ota [dict create notbuilt "waits for the extraction of fcota"]]
+    set v [::noble::spec::verdict $amp_spec $figs]
+    dict set figs pre measured [edit $base_m tt_typ ge_2 0.02]
+    set v2 [::noble::spec::verdict $amp_spec $figs]
+    list [::noble::spec::not_built_count $v] [::noble::spec::misses $v] \
+         [lsort -unique [lmap x $v {expr {[dict get $x view] eq "ota" ? "[dict get $x verdict]: [regsub {^stretch row: gates nothing; } [dict get $x note] {}]" : [continue]}}]] \
+         [failing_views $v2] [::noble::spec::misses $v2]
+} -result {252 0 {{NOT BUILT: waits for the extraction of fcota}} {{gain_error_2v pre tt_typ FAIL}} 1}
+test amp4-view-collect "the figures of view ota: NOT BUILT without the OTA's extraction; with it and no bench run, every row of the view MISSING (view ota not run)" -setup {
+    set d [makeDirectory viewcollect]
+} -body {
+    set saved [array get ::env NOBLE_BUILD]
+    set ::env(NOBLE_BUILD) $d
+    set f1 [::noble::spec::collect $amp_spec]
+    file mkdir [file join $d fcota extract]
+    ::noble::env::spit [file join $d fcota extract fcota.spice] "* present\n"
+    set f2 [::noble::spec::collect $amp_spec]
+    set v2 [::noble::spec::verdict $amp_spec $f2]
+    if {[llength $saved]} { set ::env(NOBLE_BUILD) [lindex $saved 1] } else { unset ::env(NOBLE_BUILD) }
+    list [string match "view ota (the schematic amplifier around the extracted OTA) waits for the extraction of fcota*" [dict get $f1 ota notbuilt]] \
+         [dict exists $f2 ota] \
+         [lsort -unique [lmap x $v2 {expr {[dict get $x view] eq "ota" ? "[dict get $x verdict] [regsub {^stretch row: gates nothing; } [dict get $x note] {}]" : [continue]}}]]
+} -cleanup { removeDirectory viewcollect } -result {1 0 {{MISSING view ota not run}}}
+test amp4-view-mc-not-run "the Monte Carlo sets left out by CI's short form of view ota: every row of each set NOT RUN; a set missing without a notrun line stays MISSING" -body {
+    set m [lsearch -all -inline -not -regexp $base_m {^(tt_mc|ss_mc|ff_mc) }]
+    set nr [lmap s {tt_mc ss_mc} {list mc $s "CI's short form of view ota leaves it out"}]
+    set v [::noble::spec::verdict [dict replace $amp_spec views {ota}] [dict create ota [dict create measured $m predicted $base_p notrun $nr]]]
+    list [lsort -unique [lmap x $v {expr {[dict get $x corner] in {tt_mc ss_mc} ? [dict get $x verdict] : [continue]}}]] \
+         [llength [lsearch -all -exact [lmap x $v {expr {[dict get $x corner] in {tt_mc ss_mc} ? 1 : [continue]}}] 1]] \
+         [failing $v]
+} -result {{{NOT RUN}} 12 {{offset ff_mc MISSING} {cm_error_mc ff_mc MISSING} {offset_model ff_mc MISSING} {agree:offset~offset_pred ff_mc MISSING} {agree:offset~vos_prev ff_mc MISSING} {agree:cm_out~cm_prev ff_mc MISSING}}}
 cleanupTests

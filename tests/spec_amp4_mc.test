@@ -6,7 +6,9 @@ source [file join [file dirname [info script]] common.tcl]
 # just past a limit while the other two pass: each term of the offset verdict, the common-mode
 # error on each side, a run too few, a figure missing or garbled, and the run-by-run agreements.
 
-set amp [::noble::spec::load [file join $::root_dir blocks amp4 amp4.spec]]
+# view pre alone (the spec's view ota, the amplifier around the extracted OTA, has its cases in
+# tests/spec_amp4.test and tests/bench_view.test)
+set amp [dict replace [::noble::spec::load [file join $::root_dir blocks amp4 amp4.spec]] views {pre}]
 set corner_m [::noble::spec::read_figures [case_path spec amp4 figures.txt]]
 set mc_m [::noble::spec::read_figures [case_path spec amp4 mc.txt]]
 set base_m [concat $corner_m $mc_m]

@@ -185,8 +185,8 @@ test unmet-fcota-area-vs-spec "the OTA's area row (on the sizing's estimate) car
 } -result {max 1 1}
 
 # ---- status of a verdict row: met, unmet with the worst figure, not measured ------------
-proc vrow {row view corner value verdict {kind min} {limit 60}} {
-    dict create row $row view $view corner $corner figure $row value $value limit $limit kind $kind verdict $verdict note ""
+proc vrow {row view corner value verdict {kind min} {limit 60} {note ""}} {
+    dict create row $row view $view corner $corner figure $row value $value limit $limit kind $kind verdict $verdict note $note
 }
 set body {kind spine check {verdict spine pm post}}
 test unmet-status-met "all corners pass: met, with the least phase margin as the worst, both orders" -body {
@@ -219,6 +219,19 @@ test unmet-status-not-run "NOT RUN pairs: met at the pairs run with the pairs na
          [lindex [::noble::unmet::status x $body [list [vrow pm post tt 59 FAIL] [vrow pm post ss "" "NOT RUN"]]] 0] \
          [lindex [::noble::unmet::status x $body [list [vrow pm post tt "" "NOT RUN"] [vrow pm post ss "" "NOT RUN"]]] 0]
 } -result {{met {worst 65 at ff (limit: min 60); not run at ss (CI's short form: `noble-settle bench` without --ci runs every pair)} ss} unmet unmet}
+
+# A view that waits for an extraction (the amplifier's view ota before the OTA's layout): its
+# rows are NOT BUILT in the verdict, and the requirement is not built with the verdict's reason,
+# never met; a verdict with some rows NOT BUILT and some judged (mixed builds) is unmet.
+test unmet-status-not-built "NOT BUILT rows: not built with the reason; mixed with judged rows: unmet; the view's rows are in the requirements" -body {
+    set b {kind project check {verdict amp4 pm ota}}
+    set why "view ota (the schematic amplifier around the extracted OTA) waits for the extraction of fcota"
+    set ids [lmap r $reqs {lindex $r 0}]
+    list [::noble::unmet::status x $b [list [vrow pm ota tt_typ "" "NOT BUILT" min 60 $why] [vrow pm ota ss_wcs "" "NOT BUILT" min 60 $why]]] \
+         [lindex [::noble::unmet::status x $b [list [vrow pm ota tt_typ 70 pass] [vrow pm ota ss_wcs "" "NOT BUILT"]]] 0] \
+         [lmap n {amp4.gain_error.ota amp4.pm.ota amp4.idd.ota amp4.cm_error.ota amp4.noise.ota amp4.offset.ota} {expr {$n in $ids}}] \
+         [lmap n {amp4.gain_error.post amp4.pm.post amp4.idd.post amp4.cm_error.post amp4.noise.post amp4.offset.post} {lindex [::noble::unmet::status $n [lindex $reqs [lsearch -exact -index 0 $reqs $n] 1] {}] 0}]
+} -result {{not-built {view ota (the schematic amplifier around the extracted OTA) waits for the extraction of fcota}} unmet {1 1 1 1 1 1} {not-built not-built not-built not-built not-built not-built}}
 
 # ---- ledger: a row once met that is missed fails the gate ---------------------------------
 test unmet-ledger-missed "a ledger row that is not met now is reported missed" -setup {

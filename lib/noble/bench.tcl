@@ -10,7 +10,13 @@
 #
 # View pre simulates the schematic's subcircuit; view post replaces the block's
 # ".subckt <block> ... .ends" in every netlist by an .include of the extracted netlist
-# (build/<block>/extract/<block>.spice: same subcircuit name and pin order).
+# (build/<block>/extract/<block>.spice: same subcircuit name and pin order). A view that the
+# block's spec declares (`view NAME {sub SUB}`, the amplifier around its extracted OTA) replaces
+# the sub-block's ".subckt SUB ... .ends" in every netlist by an .include of the sub-block's
+# extraction (build/SUB/extract/SUB.spice, its pins in the order of SUB's spec), named after
+# the schematic (named_after: each schematic device's drawn units merged into one device of its
+# name, so that a bench that addresses the sub-block's devices by name finds them); the block's
+# own subcircuit stays the schematic's.
 #
 # Benches that name a probe ("* noble-probe INST XNET XGNET" in their netlist) get a probe copy
 # of the block's subcircuit, <block>_probe, in which the gate of every device whose gate is on
@@ -128,10 +134,10 @@ proc ::noble::bench::check_pins {pins want what} {
     }
 }
 
-# Replace ".subckt NAME ... .ends" in a netlist by ".include PATH" (view post).
-proc ::noble::bench::replace_subckt {text name path} {
-    set lines [split $text \n]
-    # Locate on the raw lines: continuation lines belong to the span they follow.
+# Line indices {first last} of ".subckt NAME ... .ends" in the raw lines of a netlist (a
+# continuation line belongs to the span it follows); an error when the subcircuit is missing,
+# defined more than once or not closed.
+proc ::noble::bench::subckt_raw_span {lines name} {
     set n [llength $lines]
     set first -1
     set last -1
@@ -150,7 +156,15 @@ proc ::noble::bench::replace_subckt {text name path} {
         }
     }
     if {$first < 0} { error "noble: no .subckt $name in the netlist to replace" }
-    set inc [list "* .subckt $name replaced by the extracted netlist (view post)" ".include $path"]
+    return [list $first $last]
+}
+
+# Replace ".subckt NAME ... .ends" in a netlist by ".include PATH" (view VIEW: post, the block's
+# own extraction; a declared view, a sub-block's).
+proc ::noble::bench::replace_subckt {text name path {view post}} {
+    set lines [split $text \n]
+    lassign [subckt_raw_span $lines $name] first last
+    set inc [list "* .subckt $name replaced by the extracted netlist (view $view)" ".include $path"]
     return [join [lreplace $lines $first $last {*}$inc] \n]
 }
 
@@ -367,24 +381,185 @@ proc ::noble::bench::schematic {block analysis} {
     return $sch
 }
 
+# Where the extraction step writes BLOCK's extracted netlist (build/BLOCK/extract/BLOCK.spice).
+proc ::noble::bench::extracted_path {block} {
+    return [::noble::env::build $block extract $block.spice]
+}
+
 # The extracted netlist of view post; an error when it is missing.
 proc ::noble::bench::extracted {block} {
-    set p [::noble::env::build $block extract $block.spice]
+    set p [extracted_path $block]
     if {![file isfile $p]} { error "noble: view post needs the extracted netlist $p (run the extraction first)" }
     return $p
 }
 
+# A sub-block's extracted netlist for a declared view: an error when the file is missing, when
+# it holds no ".subckt SUB" (or more than one subcircuit, or devices outside it), or when its
+# pins are not in the order SUB's spec declares. Returns {path text subtext}: SUBTEXT is the
+# ".subckt SUB ... .ends" text (continuation lines joined).
+proc ::noble::bench::sub_extracted {sub} {
+    set p [extracted_path $sub]
+    if {![file isfile $p]} { error "noble: the view needs the extracted netlist of $sub, $p (noble-settle extract $sub writes it)" }
+    set text [::noble::env::slurp $p]
+    if {[catch {::noble::lvs::the_subckt [::noble::lvs::parse_netlist $text] $sub} m]} {
+        error "noble: extracted netlist $p: $m (it must hold one .subckt $sub)"
+    }
+    check_pins [subckt_pins $text $sub] [dict get [spec $sub] pins] "extracted netlist $p"
+    return [dict create path $p text $text subtext [subckt_text $text $sub]]
+}
+
+# The sub-block's extracted subcircuit of a declared view, named after its schematic. EXTTEXT
+# holds ".subckt NAME ... .ends" as the extraction step writes it (Magic's device names; each
+# drawn unit of a device, a finger or a part of a common-centroid group, a device line of its
+# own); SCHTEXT the schematic's ".subckt NAME ... .ends" (from the bench's netlist). The MOS
+# units of the extraction are grouped by model, L, drain/source pair, gate and bulk (nets
+# compared without case), and each group becomes one device line: W summed (W times m of each
+# unit), NG the count of fingers (each unit's ng times m, 1 when a unit gives none), AS AD PS PD
+# summed when every unit gives them (drain and source taken as the first unit's, or the
+# schematic device's; a unit drawn the other way round adds its AS to AD), L and pre_layout as
+# extracted (every unit of a group alike). A group on the nets of a schematic device (same
+# model, L and net names: so every net of a schematic MOS device must carry its schematic name
+# in the layout) takes that device's name and its nets as the schematic writes them; another
+# group (dummies, gate tied off) keeps its first unit's name. Parallel devices on the same four nets are the same
+# circuit; the benches that address the sub-block's devices by their schematic names (the noise
+# bench: each device's sid and .noise entries) find them, and the simulator evaluates one
+# device a group. MIMs and parasitic C elements are kept as they are. An error when a schematic
+# MOS device has no unit in the extraction (a net label missing or moved), when two schematic
+# devices have the same model, L and nets (their units could not be told apart), when a unit
+# gives a parameter this merge does not know or gives AS..PD where another of its group does
+# not, or when a kept name is a schematic device's name. Returns the text.
+proc ::noble::bench::named_after {exttext schtext name} {
+    variable mos_models
+    set sch [::noble::lvs::the_subckt [::noble::lvs::parse_netlist $schtext] $name]
+    set ext [::noble::lvs::the_subckt [::noble::lvs::parse_netlist $exttext] $name]
+    # Schematic MOS devices by key {model L {d s} g b}.
+    set schkey [dict create]
+    set schnames {}
+    foreach dev [dict get $sch devices] {
+        lappend schnames [string tolower [dict get $dev name]]
+        set f [::noble::lvs::device_form $dev]
+        if {![regexp $mos_models [dict get $f model]]} continue
+        set key [_unit_key $f]
+        if {[dict exists $schkey $key]} {
+            error "noble: schematic devices [dict get $schkey $key name] and [dict get $dev name] of $name have the same model, L and nets: their extracted units could not be told apart"
+        }
+        dict set schkey $key [dict create name [dict get $dev name] nets [dict get $f nets]]
+    }
+    # Extracted MOS units grouped by the same key, in the order met.
+    set known {w l ng m as ad ps pd pre_layout}
+    set groups [dict create]
+    set kept {}
+    set nunits 0
+    foreach dev [dict get $ext devices] {
+        set f [::noble::lvs::device_form $dev]
+        if {![regexp $mos_models [dict get $f model]]} {
+            lappend kept [dict get $dev line]
+            continue
+        }
+        foreach k [dict keys [dict get $f params]] {
+            if {$k ni $known} { error "noble: extracted device [dict get $dev name] of $name gives $k=[dict get $f params $k], which the merge of its drawn units does not know" }
+        }
+        dict lappend groups [_unit_key $f] $f
+        incr nunits
+    }
+    dict for {key d} $schkey {
+        if {![dict exists $groups $key]} {
+            lassign [dict get $d nets] sd sg ss sb
+            error "noble: the extraction of $name has no device for [dict get $d name] ([lindex $key 0] L=[lindex $key 1] between $sd and $ss, gate $sg, bulk $sb): its nets must carry their schematic names in the layout"
+        }
+    }
+    set out {}
+    set nsch 0
+    dict for {key units} $groups {
+        if {[dict exists $schkey $key]} {
+            set dname [dict get $schkey $key name]
+            set nets [dict get $schkey $key nets]
+            incr nsch
+        } else {
+            set dname [dict get [lindex $units 0] name]
+            set nets [dict get [lindex $units 0] nets]
+            if {[string tolower $dname] in $schnames} {
+                error "noble: extracted device $dname of $name matches no schematic device and has a schematic device's name"
+            }
+        }
+        lappend out [_merged $dname $nets [lindex $key 0] $units]
+    }
+    foreach line $kept {
+        if {[string tolower [lindex $line 0]] in $schnames} {
+            error "noble: extracted device [lindex $line 0] of $name is not a MOS unit and has a schematic device's name"
+        }
+        lappend out $line
+    }
+    set t "* $name: its extracted netlist named after the schematic: $nunits drawn MOS units in [dict size $groups] devices\n"
+    append t "* ($nsch of them the schematic's, W summed over each one's units), [llength $kept] lines kept as extracted (MIMs, parasitic caps)\n"
+    append t ".subckt $name [join [dict get $ext pins] { }]\n"
+    append t [join $out \n]\n
+    append t ".ends $name\n"
+    return $t
+}
+
+# One device line NAME on NETS {d g s b} of MODEL for the parallel UNITS (device forms), see
+# named_after.
+proc ::noble::bench::_merged {dname nets model units} {
+    set sd [lindex $nets 0]
+    set w 0.0
+    set ng 0.0
+    set geo [dict create as 0.0 ad 0.0 ps 0.0 pd 0.0]
+    set ngeo 0
+    foreach f $units {
+        set p [dict get $f params]
+        foreach k {w l} { if {![dict exists $p $k]} { error "noble: extracted unit [dict get $f name] of $dname has no $k" } }
+        set m [expr {[dict exists $p m] ? [::noble::lvs::spice_number [dict get $p m]] : 1.0}]
+        set w [expr {$w + $m * [::noble::lvs::spice_number [dict get $p w]]}]
+        set ng [expr {$ng + $m * ([dict exists $p ng] ? [::noble::lvs::spice_number [dict get $p ng]] : 1.0)}]
+        set has [lmap k {as ad ps pd} {dict exists $p $k}]
+        if {$has eq {1 1 1 1}} {
+            incr ngeo
+            # a unit drawn with drain and source the other way round
+            set flip [expr {![string equal -nocase [lindex [dict get $f nets] 0] $sd]}]
+            foreach {k kf} {as ad ad as ps pd pd ps} {
+                set to [expr {$flip ? $kf : $k}]
+                dict set geo $to [expr {[dict get $geo $to] + $m * [::noble::lvs::spice_number [dict get $p $k]]}]
+            }
+        } elseif {$has ne {0 0 0 0}} {
+            error "noble: extracted unit [dict get $f name] of $dname gives only some of as, ad, ps, pd"
+        }
+    }
+    if {$ngeo && $ngeo != [llength $units]} { error "noble: the units of $dname give as, ad, ps, pd on some units only" }
+    set pl [lsort -unique [lmap f $units {expr {[dict exists $f params pre_layout] ? [dict get $f params pre_layout] : "-"}}]]
+    if {[llength $pl] != 1} { error "noble: the units of $dname give pre_layout differently ([join $pl {, }]; - is none)" }
+    set line "$dname [join $nets { }] $model w=[format %.6g $w] l=[dict get [lindex $units 0] params l] ng=[format %.0f $ng] m=1"
+    if {$ngeo} { foreach k {as ad ps pd} { append line " $k=[format %.6g [dict get $geo $k]]" } }
+    if {$pl ne "-"} { append line " pre_layout=$pl" }
+    return $line
+}
+
+# The key that matches an extracted unit to its schematic device: {model L {drain source} gate
+# bulk}, nets in lower case, drain and source sorted.
+proc ::noble::bench::_unit_key {f} {
+    lassign [string tolower [dict get $f nets]] d g s b
+    if {![dict exists $f params l]} { error "noble: device [dict get $f name] has no l" }
+    return [list [dict get $f model] [format %.6g [::noble::lvs::spice_number [dict get $f params l]]] [lsort [list $d $s]] $g $b]
+}
+
 # Netlist every bench of ANALYSES and make it ready for VIEW: returns a dict analysis -> deck
-# text (still with the schematic's literal seed). Checks the subcircuit's pin order.
+# text (still with the schematic's literal seed). Checks the subcircuit's pin order (the block's
+# in every bench; the extraction's against the declared order of the block, or of the sub-block
+# in a declared view). In a declared view every bench must hold the same schematic subcircuit
+# of the sub-block (the one the extracted units are named after); the named-after netlist is
+# written beside the bench netlists (build/BLOCK/VIEW/netlist/SUB.spice) and each deck includes it.
 proc ::noble::bench::decks {block view analyses pins} {
+    set sub [::noble::spec::view_sub [spec $block] $view]
     set dir [::noble::env::fresh_dir [::noble::env::build $block $view netlist]]
     if {$view eq "post"} {
         set ext [extracted $block]
         set exttext [::noble::env::slurp $ext]
         check_pins [subckt_pins $exttext $block] $pins "extracted netlist $ext"
         set dutsub [subckt_text $exttext $block]
-    } elseif {$view ne "pre"} {
-        error "noble: view must be pre or post, not $view"
+    } elseif {$sub ne ""} {
+        set sx [sub_extracted $sub]
+        set schsub ""
+        set named [file join $dir $sub.spice]
     }
     set out [dict create]
     foreach a $analyses {
@@ -392,13 +567,23 @@ proc ::noble::bench::decks {block view analyses pins} {
         set text [::noble::env::slurp $nl]
         check_pins [subckt_pins $text $block] $pins "netlist of ${block}_tb-$a"
         if {$view eq "pre"} {
-            set sub [subckt_text $text $block]
-        } else {
+            set blocksub [subckt_text $text $block]
+        } elseif {$view eq "post"} {
             set text [replace_subckt $text $block $ext]
-            set sub $dutsub
+            set blocksub $dutsub
+        } else {
+            set s [subckt_text $text $sub]
+            if {$schsub eq ""} {
+                set schsub $s
+                ::noble::env::spit $named [named_after [dict get $sx subtext] $schsub $sub]
+            } elseif {$s ne $schsub} {
+                error "noble: the netlist of ${block}_tb-$a holds another schematic of $sub than the benches before it"
+            }
+            set text [replace_subckt $text $sub $named $view]
+            set blocksub [subckt_text $text $block]
         }
-        set text [apply_probes $text $block $sub]
-        set text [apply_breaks $text $block $sub]
+        set text [apply_probes $text $block $blocksub]
+        set text [apply_breaks $text $block $blocksub]
         dict set out $a $text
     }
     return $out
@@ -415,6 +600,14 @@ proc ::noble::bench::run_figures {dir output required} {
     return $figs
 }
 
+# The reason a run is left out by CI's short form of VIEW, whose list for the bench (or, with
+# WHAT sets, for the Monte Carlo) is KEEP: the pairs (or sets) it runs, or none.
+proc ::noble::bench::ci_reason {view keep {what pairs}} {
+    set form [expr {$view eq "pre" ? "CI's short form" : "CI's short form of view $view"}]
+    if {![llength $keep]} { return "$form leaves it out (`noble-settle bench` without --ci runs it)" }
+    return "$form runs it at [join $keep {, }] only"
+}
+
 # The whole step. Returns a dict: runs (list of {analysis label seed dir figures set}: label is
 # the corner, or for a Monte Carlo run mc-SEED (one-set form), SET-SEED or SET-nom (sets form)),
 # rows (the collected "corner figure value" rows), file (the collected figures file), mc
@@ -422,8 +615,9 @@ proc ::noble::bench::run_figures {dir output required} {
 # list. MC_ONLY: the Monte Carlo benches alone (with the one-set form, the corner benches still
 # run at the nominal corner, whose figures its offset prediction needs). BENCHES: only these
 # corner benches (analysis names; all when empty; the Monte Carlo runs as MC says). CI: CI's
-# short form: the benches that the spec's `ci` names run at its pairs only; each run so left out
-# is listed in notrun.txt beside the figures (the spec check prints its rows NOT RUN).
+# short form of VIEW (::noble::spec::ci_pairs): the benches it names run at its pairs only, and
+# the Monte Carlo sets its mc_sets names only; each run so left out is listed in notrun.txt
+# beside the figures (the spec check prints its rows NOT RUN).
 proc ::noble::bench::run {block view {corners {}} {mc 1} {form short} {mc_only 0} {benches {}} {ci 0}} {
     set spec [spec $block]
     lassign [analyses $spec] corner_benches mc_benches required
@@ -470,15 +664,25 @@ proc ::noble::bench::run {block view {corners {}} {mc 1} {form short} {mc_only 0
     }
     set plan {}
     set notrun {}
-    set cipairs [expr {$ci ? [::noble::spec::ci_pairs $spec] : {}}]
+    set cipairs [expr {$ci ? [::noble::spec::ci_pairs $spec $view] : {}}]
     foreach a $corner_benches {
         foreach c $runcorners {
             if {[dict exists $cipairs $a] && $c ni [dict get $cipairs $a]} {
-                lappend notrun [list $a $c "CI's short form runs it at [join [dict get $cipairs $a] {, }] only"]
+                lappend notrun [list $a $c [ci_reason $view [dict get $cipairs $a]]]
                 continue
             }
             lappend plan [list $a $c "" [dict get $all $c mos] [dict get $all $c cap] ""]
         }
+    }
+    # CI's short form may leave Monte Carlo sets out (mc_sets): each mc bench of such a set is
+    # listed in notrun.txt under the set's name (the one-set form's: mc).
+    if {$mc && [dict exists $cipairs mc_sets]} {
+        set keep [dict get $cipairs mc_sets]
+        foreach set [::noble::spec::mc_set_names $spec] {
+            if {$set in $keep} continue
+            foreach a $mc_benches { lappend notrun [list $a $set [ci_reason $view $keep sets]] }
+        }
+        if {!$sets && "mc" ni $keep} { set mc 0 }
     }
     if {$mc && !$sets} {
         set m [dict get $spec mc]
@@ -491,6 +695,7 @@ proc ::noble::bench::run {block view {corners {}} {mc 1} {form short} {mc_only 0
     } elseif {$mc} {
         set seeds [::noble::spec::mc_seeds $spec $form]
         dict for {set def} [dict get $spec mc sets] {
+            if {[dict exists $cipairs mc_sets] && $set ni [dict get $cipairs mc_sets]} continue
             set nom [dict get $def nominal]
             foreach a $mc_benches {
                 lappend plan [list $a $set-nom "" [dict get $all $nom mos] [dict get $all $nom cap] $set]
@@ -754,15 +959,18 @@ proc ::noble::bench::rows {done corners mc corner_benches required} {
     return [dict create rows $rows mc $stats]
 }
 
-# noble-settle bench BLOCK --view pre|post ?--corners tt,ss,ff? ?--benches gain,noise? ?--no-mc? ?--mc-only? ?--long? ?--ci?
+# noble-settle bench BLOCK --view pre|post|VIEW ?--corners tt,ss,ff? ?--benches gain,noise? ?--no-mc? ?--mc-only? ?--long? ?--ci?
+#   --view     pre (the schematic), post (the block's extraction) or a view the block's spec
+#              declares (`view NAME {sub SUB}`: the block with SUB's extraction)
 #   --long     the long form: 10000 time steps a clock period (short: 2500) and, when the spec
 #              has them, the Monte Carlo's seeds_long
 #   --benches  only these corner benches; the collected figures then hold their rows only
 #   --mc-only  the Monte Carlo benches alone; the collected figures then hold their rows only
-#   --ci       CI's short form: the benches the spec's `ci` names run at its pairs only
+#   --ci       CI's short form: the benches the spec's `ci` (a declared view's own, when it has
+#              one) names run at its pairs only, the Monte Carlo sets its mc_sets names only
 #              (notrun.txt lists the runs left out; the check prints their rows NOT RUN)
 proc ::noble::cli::bench {args} {
-    set usage "usage: noble-settle bench BLOCK --view pre|post ?--corners tt,ss,ff? ?--benches gain,noise? ?--no-mc? ?--mc-only? ?--long? ?--ci?"
+    set usage "usage: noble-settle bench BLOCK --view pre|post|VIEW ?--corners tt,ss,ff? ?--benches gain,noise? ?--no-mc? ?--mc-only? ?--long? ?--ci?"
     if {![llength $args]} { error $usage }
     set block [lindex $args 0]
     set view ""
@@ -784,7 +992,9 @@ proc ::noble::cli::bench {args} {
             default   { error "unknown option [lindex $args $i]\n$usage" }
         }
     }
-    if {$view ni {pre post}} { error $usage }
+    if {$view eq ""} { error $usage }
+    # pre, post or a view the spec declares (an error names the spec's views)
+    ::noble::spec::view_sub [::noble::bench::spec $block] $view
     if {$mc_only && !$mc} { error "--mc-only and --no-mc exclude each other\n$usage" }
     if {$mc_only && [llength $benches]} { error "--mc-only runs no corner benches; drop --benches\n$usage" }
     if {$ci && $form eq "long"} { error "--ci is CI's short form; drop --long\n$usage" }

@@ -19,7 +19,9 @@
 # layout yet; the spine has no sub-block).
 #
 # Pre-layout the netlist is xschem's LVS netlist of the block's schematic; post-layout the
-# extracted netlist (flat: its nets carry the layout's labels). Each switch is one row of
+# extracted netlist (flat: its nets carry the layout's labels); in a view with a sub-block's
+# extraction (the amplifier around its extracted OTA), the schematic's netlist with the
+# sub-block's extracted subcircuit in place of its own. Each switch is one row of
 # the verdict (row switch_phases, its name in the corner column): pass, FAIL (a wrong gate,
 # a missing or foreign device) or MISSING (no netlist, or one that does not parse).
 namespace eval ::noble::phases {
@@ -182,23 +184,35 @@ proc ::noble::phases::text {} {
 }
 
 # The netlist the check reads for VIEW of BLOCK: pre, xschem's LVS netlist of the block's
-# schematic (written under build/BLOCK/pre/structure/); post, the extracted netlist.
+# schematic (written under build/BLOCK/pre/structure/); post, the extracted netlist; a declared
+# view (`view NAME {sub SUB}` in the spec), the schematic's LVS netlist with the sub-block's
+# subcircuit replaced by its extracted one (flat: the sub-block's switches are then read on the
+# nets its layout labels), written under build/BLOCK/VIEW/structure/.
 proc ::noble::phases::netlist {block view} {
+    set sch [file join [::noble::env::root] blocks $block $block.sch]
     switch -- $view {
         pre {
-            set sch [file join [::noble::env::root] blocks $block $block.sch]
             if {![file exists $sch]} { error "noble: schematic $sch not found" }
             return [::noble::xschem::netlist $sch [::noble::env::fresh_dir [::noble::env::build $block pre structure]] 1]
         }
         post { return [::noble::bench::extracted $block] }
-        default { error "noble: view must be pre or post, not $view" }
     }
+    set sub [::noble::spec::view_sub [::noble::spec::load [::noble::spec::file_of $block]] $view]
+    if {![file exists $sch]} { error "noble: schematic $sch not found" }
+    set dir [::noble::env::fresh_dir [::noble::env::build $block $view structure]]
+    set text [::noble::env::slurp [::noble::xschem::netlist $sch $dir 1]]
+    set ext [::noble::bench::sub_extracted $sub]
+    set lines [split $text \n]
+    lassign [::noble::bench::subckt_raw_span $lines $sub] a b
+    set text [join [lreplace $lines $a $b {*}[split [string trimright [dict get $ext subtext] \n] \n]] \n]
+    return [::noble::env::spit [file join $dir $block.$view.spice] $text]
 }
 
 # Verdict rows (the spec check's form) of the switch check of SPEC in VIEW, from the netlist
-# at PATH (or an error message in PATH's place when it could not be made: every row is then
-# MISSING). None when the spec and its sub-blocks name no switch.
-proc ::noble::phases::verdict {spec view path {failed ""}} {
+# at PATH (or, with FAILED, the reason why it could not be made: every row is then MISSING, or
+# NOT BUILT with VERDICT "NOT BUILT" for a view that waits for an extraction). None when the
+# spec and its sub-blocks name no switch.
+proc ::noble::phases::verdict {spec view path {failed ""} {verdict MISSING}} {
     lassign [of_spec $spec] sw clocks
     if {![llength $clocks]} { return {} }
     set out {}
@@ -206,7 +220,8 @@ proc ::noble::phases::verdict {spec view path {failed ""}} {
     if {$failed eq "" && [catch {rows $spec [::noble::env::slurp $path]} rows]} { set failed $rows }
     if {$failed ne ""} {
         foreach name [concat [dict keys $sw] unlisted] {
-            lappend out [dict merge $base [dict create corner $name value "" limit "" verdict MISSING note "no netlist to read: $failed"]]
+            set note [expr {$verdict eq "MISSING" ? "no netlist to read: $failed" : $failed}]
+            lappend out [dict merge $base [dict create corner $name value "" limit "" verdict $verdict note $note]]
         }
         return $out
     }

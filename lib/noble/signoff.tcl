@@ -109,7 +109,8 @@ proc ::noble::signoff::report_parts {block} {
     return [list [list blocks $block reports] $parts]
 }
 
-# The measured figures of each view as one table (figure by corner), the Monte Carlo as
+# The measured figures of each view as one table (figure by corner; a declared view that waits
+# for its sub-block's extraction says so), the Monte Carlo as
 # mean, sigma and |mean| + 3 sigma of the offset (one-set form), or per set the mean, sigma
 # with its 95 % interval, 3 sigma, |mean| + 3 sigma, the worst common-mode error and the run
 # that gave it (sets form: ::noble::bench::mc_summary).
@@ -119,6 +120,11 @@ proc ::noble::signoff::figure_tables {block} {
     set sets [::noble::spec::mc_set_names $spec]
     set t ""
     foreach view [dict get $spec views] {
+        set nb [::noble::spec::view_not_built $spec $view]
+        if {$nb ne ""} {
+            append t "## measured figures, $view\n\nNot built: $nb.\n\n"
+            continue
+        }
         set f [::noble::env::build $block $view figures.txt]
         if {![file exists $f]} { error "noble: figures $f not found (run the flow first)" }
         set figs [::noble::spec::read_figures $f]

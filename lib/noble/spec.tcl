@@ -4,8 +4,12 @@
 # unparsed or not a number is a failed row, never a pass; so is a bench run that ended without
 # its figures (failed.txt), and a row marked `positive` fails a value of zero or less. A row at
 # a pair whose bench CI's short form left out (the spec's `ci`, notrun.txt) is NOT RUN: printed
-# with its reason, not counted as met or missed. The verdict of `noble-settle check` also holds
-# the switches' structural check (phases.tcl).
+# with its reason, not counted as met or missed. Besides pre (the schematic) and post (the
+# block's own extraction), a spec may declare views of its own (`view NAME {sub BLOCK}`): the
+# schematic block with one sub-block's extracted netlist in place of that sub-block's
+# subcircuit; while that extraction does not exist, the view's rows are NOT BUILT (printed with
+# the reason, not counted as met or missed; the unmet list holds them). The verdict of
+# `noble-settle check` also holds the switches' structural check (phases.tcl).
 namespace eval ::noble::spec {}
 
 # ---------------------------------------------------------------- spec file
@@ -24,12 +28,13 @@ proc ::noble::spec::_words {path} {
 }
 
 # Load a spec file into a dict: block pins supply corners mc views rows agree. ROWS is a
-# list of dicts {name text figure kind limit where}; kind is max, min or absmax.
-# EXTRACT (optional) holds the extraction's settings (read by ::noble::extract::settings, which
-# checks them here).
+# list of dicts {name text figure kind limit where}; kind is max, min or absmax. VIEW holds the
+# views the spec declares itself (`view NAME {sub BLOCK ?text WORDS? ?ci {...}?}`): dict NAME ->
+# {sub text ?ci?}. EXTRACT (optional) holds the extraction's settings (read by
+# ::noble::extract::settings, which checks them here).
 proc ::noble::spec::load {path} {
     set w [_words $path]
-    set d [dict create rows {} agree {} agree_mc {} file $path]
+    set d [dict create rows {} agree {} agree_mc {} view {} file $path]
     set i 0
     set n [llength $w]
     while {$i < $n} {
@@ -38,6 +43,13 @@ proc ::noble::spec::load {path} {
             block - supply - pins - corners - mc - views - benches - mc_benches - clocks - switches - ci - extract {
                 if {$i + 1 >= $n} { error "noble: $path: '$key' without a value" }
                 dict set d $key [lindex $w [incr i]]
+            }
+            view {
+                if {$i + 2 >= $n} { error "noble: $path: view without a name and body" }
+                set name [lindex $w [incr i]]
+                set body [lindex $w [incr i]]
+                if {[dict exists $d view $name]} { error "noble: $path: view $name declared twice" }
+                dict set d view $name [_view $path $name $body]
             }
             row {
                 if {$i + 2 >= $n} { error "noble: $path: row without a name and body" }
@@ -67,10 +79,17 @@ proc ::noble::spec::load {path} {
     if {[dict exists $d mc_benches] && ![dict exists $d mc]} { error "noble: $path: mc_benches without mc" }
     if {[llength [dict get $d rows]] == 0} { error "noble: $path: no rows" }
     ::noble::phases::of_spec $d
-    ci_pairs $d
     foreach v [dict get $d views] {
-        if {$v ni {pre post}} { error "noble: $path: unknown view '$v'" }
+        if {$v ni {pre post} && ![dict exists $d view $v]} {
+            error "noble: $path: unknown view '$v' (a view other than pre and post is declared by: view $v {sub BLOCK})"
+        }
     }
+    if {[llength [lsort -unique [dict get $d views]]] != [llength [dict get $d views]]} { error "noble: $path: a view is named twice in views" }
+    dict for {v body} [dict get $d view] {
+        if {$v ni [dict get $d views]} { error "noble: $path: view $v is declared and not in views" }
+        if {[dict get $body sub] eq [dict get $d block]} { error "noble: $path: view $v: the sub-block is the block itself (that is view post)" }
+    }
+    foreach v [concat pre [dict keys [dict get $d view]]] { ci_pairs $d $v }
     if {[dict exists $d extract]} { ::noble::extract::settings $d }
     dict for {c pair} [dict get $d corners] {
         if {[catch {dict get $pair mos} m] || [catch {dict get $pair cap} cp]} {
@@ -160,21 +179,81 @@ proc ::noble::spec::_check_mc {path d} {
     }
 }
 
-# CI's short form of a spec: `ci {ANALYSIS {CORNER ...} ...}` names corner benches that
-# `noble-settle bench --ci` runs at those pairs only (the specification lets CI hold the short
-# forms at typical and at least two extreme corners; `make bench` and `make signoff` run every
-# bench at every pair). Returns the dict (empty when the spec has none); an error when a bench
-# is not a corner bench of the spec, a pair is not a corner of it, or the list is empty.
-proc ::noble::spec::ci_pairs {spec} {
-    if {![dict exists $spec ci]} { return {} }
-    set ci [dict get $spec ci]
+# A view the spec declares: `view NAME {sub BLOCK ?text WORDS? ?ci {...}?}`. SUB names the
+# sub-block whose extracted netlist (build/SUB/extract/SUB.spice, the form `noble-settle extract
+# SUB` writes) the view puts in place of the sub-block's subcircuit in every bench; it must
+# have a spec file of its own (its declared pins). TEXT says what the view is. CI holds the
+# view's own short form (see ci_pairs). Returns {sub text ?ci?}.
+proc ::noble::spec::_view {path name body} {
+    if {$name in {pre post}} { error "noble: $path: view $name is built in; a declared view needs another name" }
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} { error "noble: $path: view name '$name' must be a lower-case word" }
+    if {[catch {dict size $body}]} { error "noble: $path: view $name body is not key/value pairs" }
+    foreach k [dict keys $body] {
+        if {$k ni {sub text ci}} { error "noble: $path: view $name: unknown key '$k' (has: sub text ci)" }
+    }
+    if {![dict exists $body sub] || [llength [dict get $body sub]] != 1} { error "noble: $path: view $name needs sub BLOCK (one sub-block)" }
+    if {![file exists [file_of [dict get $body sub]]]} {
+        error "noble: $path: view $name: the sub-block [dict get $body sub] has no spec file ([file_of [dict get $body sub]])"
+    }
+    if {![dict exists $body text]} { dict set body text "the block with the extracted [dict get $body sub]" }
+    return $body
+}
+
+# The sub-block of a declared view, or "" for pre and post; an error for a view the spec lacks.
+proc ::noble::spec::view_sub {spec view} {
+    if {$view in {pre post}} { return "" }
+    if {![dict exists $spec view $view]} {
+        error "noble: [dict get $spec block] has no view $view (views: pre, post[join [lmap v [dict keys [dict get $spec view]] {string cat ", " $v}] {}])"
+    }
+    return [dict get $spec view $view sub]
+}
+
+# Why VIEW of SPEC cannot be built now, or "" when it can: a declared view waits for its
+# sub-block's extraction (the extraction step writes it; its absence is not a miss of the
+# view's rows but a state the verdict prints and the unmet list holds).
+proc ::noble::spec::view_not_built {spec view} {
+    set sub [view_sub $spec $view]
+    if {$sub eq "" || [file exists [::noble::bench::extracted_path $sub]]} { return "" }
+    return "view $view ([dict get $spec view $view text]) waits for the extraction of $sub (noble-settle extract $sub writes it once $sub is laid out)"
+}
+
+# CI's short form of a spec's VIEW: `ci {ANALYSIS {CORNER ...} ... ?mc_sets {SET ...}?}` names
+# corner benches that `noble-settle bench --ci` runs at those pairs only, and with mc_sets the
+# Monte Carlo sets it runs (the one-set form's set is `mc`); the specification lets CI hold the
+# short forms at typical and at least two extreme corners; `make bench` and `make signoff` run
+# every bench at every pair. The spec's `ci` is the form of views pre and post, and of a
+# declared view without a `ci` of its own. A declared view's `ci` may give a bench or mc_sets
+# an empty list: CI leaves it out of that view (its rows print NOT RUN with the reason; the
+# view's rows are the project's, beside the specification's pre and post rows, and the same
+# benches run in view pre). Returns the dict (empty when there is none); an error when a bench
+# is not a corner bench of the spec, a pair is not a corner of it, a set is not a set of its
+# Monte Carlo, or (in the spec's own `ci`) a list is empty.
+proc ::noble::spec::ci_pairs {spec {view pre}} {
     set path [expr {[dict exists $spec file] ? [dict get $spec file] : "spec"}]
-    if {[catch {dict size $ci}]} { error "noble: $path: ci must be ANALYSIS {CORNER ...} pairs" }
+    set own [expr {$view ni {pre post} && [dict exists $spec view $view ci]}]
+    if {$own} {
+        set ci [dict get $spec view $view ci]
+        set where "view $view: ci"
+    } elseif {[dict exists $spec ci]} {
+        set ci [dict get $spec ci]
+        set where ci
+    } else {
+        return {}
+    }
+    if {[catch {dict size $ci}]} { error "noble: $path: $where must be ANALYSIS {CORNER ...} pairs" }
     dict for {a cs} $ci {
-        if {![dict exists $spec benches $a]} { error "noble: $path: ci names $a, which is not a corner bench of the spec" }
-        if {![llength $cs]} { error "noble: $path: ci $a names no corner pair" }
+        if {$a eq "mc_sets"} {
+            if {![dict exists $spec mc]} { error "noble: $path: $where names mc_sets and the spec has no Monte Carlo" }
+            foreach s $cs {
+                if {$s ni [mc_set_names $spec]} { error "noble: $path: $where mc_sets: $s is not a Monte Carlo set of the spec (has: [mc_set_names $spec])" }
+            }
+            if {!$own && ![llength $cs]} { error "noble: $path: $where mc_sets names no set" }
+            continue
+        }
+        if {![dict exists $spec benches $a]} { error "noble: $path: $where names $a, which is not a corner bench of the spec" }
+        if {!$own && ![llength $cs]} { error "noble: $path: $where $a names no corner pair" }
         foreach c $cs {
-            if {![dict exists $spec corners $c]} { error "noble: $path: ci $a: $c is not a corner pair of the spec" }
+            if {![dict exists $spec corners $c]} { error "noble: $path: $where $a: $c is not a corner pair of the spec" }
         }
     }
     return $ci
@@ -412,13 +491,15 @@ proc ::noble::spec::judge {row value} {
 }
 
 # The verdict of a block: FIGS is a dict VIEW -> {measured LIST predicted LIST ?failed LIST?
-# ?notrun LIST?}, where a view that was not run is absent; FAILED lists the bench runs of the
-# view that ended without their figures, NOTRUN the runs that CI's short form left out (each
-# {analysis label reason}, from the bench's failed.txt and notrun.txt). Returns a list of dicts
-# {row view corner figure value limit kind verdict note}; verdict pass, FAIL, MISSING or NOT RUN.
-# Each failed run is a FAIL row of its own (row run:ANALYSIS, its corner or Monte Carlo run in
-# the corner column), besides the rows its figures would have fed (MISSING); a row whose
-# figures a left-out run would have given is NOT RUN (::noble::spec::not_run).
+# ?notrun LIST?} or {notbuilt REASON}, where a view that was not run is absent; FAILED lists the
+# bench runs of the view that ended without their figures, NOTRUN the runs that CI's short form
+# left out (each {analysis label reason}, from the bench's failed.txt and notrun.txt), NOTBUILT
+# why a declared view cannot be built yet (view_not_built). Returns a list of dicts {row view
+# corner figure value limit kind verdict note}; verdict pass, FAIL, MISSING, NOT RUN or NOT
+# BUILT. Each failed run is a FAIL row of its own (row run:ANALYSIS, its corner or Monte Carlo
+# run in the corner column), besides the rows its figures would have fed (MISSING); a row whose
+# figures a left-out run would have given is NOT RUN (::noble::spec::not_run); every row of a
+# view not built is NOT BUILT, with the reason.
 proc ::noble::spec::verdict {spec figs} {
     set out {}
     foreach view [dict get $spec views] {
@@ -434,8 +515,7 @@ proc ::noble::spec::verdict {spec figs} {
                 set v [dict create row [dict get $row name] view $view corner $corner \
                     figure [dict get $row figure] limit [dict get $row limit] kind [dict get $row kind] \
                     value "" verdict MISSING note ""]
-                if {![dict exists $figs $view]} {
-                    dict set v note "view $view not run"
+                if {[absent v $figs $view]} {
                 } elseif {[catch {derive $spec [dict get $row figure] $corner \
                         [dict get $figs $view measured] [dict get $figs $view predicted]} val opts]} {
                     dict set v note $val
@@ -460,8 +540,7 @@ proc ::noble::spec::verdict {spec figs} {
                 set v [dict create row "agree:[dict get $ag a]~[dict get $ag b]" view $view corner $corner \
                     figure [dict get $ag a] limit [dict get $ag tol] kind [dict get $ag how] \
                     value "" verdict MISSING note ""]
-                if {![dict exists $figs $view]} {
-                    dict set v note "view $view not run"
+                if {[absent v $figs $view]} {
                 } elseif {[catch {
                     set m [dict get $figs $view measured]
                     set p [dict get $figs $view predicted]
@@ -489,10 +568,10 @@ proc ::noble::spec::verdict {spec figs} {
                 set v [dict create row "agree:[dict get $ag a]~[dict get $ag b]" view $view corner $set \
                     figure [dict get $ag a] limit [dict get $ag tol] kind [dict get $ag how] \
                     value "" verdict MISSING note ""]
-                if {![dict exists $figs $view]} {
-                    dict set v note "view $view not run"
-                } elseif {[catch {agree_runs $spec [dict get $figs $view measured] $set $ag} res]} {
+                if {[absent v $figs $view]} {
+                } elseif {[catch {agree_runs $spec [dict get $figs $view measured] $set $ag} res opts]} {
                     dict set v note $res
+                    not_run v $spec [dict get $figs $view] $opts
                 } else {
                     lassign $res ok a b seed nbad n
                     dict set v value "[format %.4g $a] vs [format %.4g $b]"
@@ -507,17 +586,42 @@ proc ::noble::spec::verdict {spec figs} {
     return $out
 }
 
+# 1 when VIEW has no figures to judge (the row dict in vVar then says why: "view V not run",
+# MISSING; or the view is not built, NOT BUILT with the reason), else 0.
+proc ::noble::spec::absent {vVar figs view} {
+    upvar 1 $vVar v
+    if {![dict exists $figs $view]} {
+        dict set v note "view $view not run"
+        return 1
+    }
+    if {[dict exists $figs $view notbuilt]} {
+        dict set v verdict "NOT BUILT"
+        dict set v note [dict get $figs $view notbuilt]
+        return 1
+    }
+    return 0
+}
+
 # A row that could not be formed because a figure is missing (error code NOBLE MISSING FIGURE
 # CORNER) whose bench the step's CI short form left out at that pair (notrun.txt): the row's
-# verdict becomes NOT RUN, with the reason. Any other missing figure stays MISSING.
+# verdict becomes NOT RUN, with the reason. A Monte Carlo set that CI's short form left out
+# (its Monte Carlo bench listed with the set's name) makes every row of that set NOT RUN. Any
+# other missing figure stays MISSING.
 proc ::noble::spec::not_run {vVar spec viewfigs opts} {
     upvar 1 $vVar v
     set code [dict get $opts -errorcode]
     if {[lrange $code 0 1] ne {NOBLE MISSING} || ![dict exists $viewfigs notrun]} return
     lassign [lrange $code 2 3] figure corner
+    set mcb [expr {[dict exists $spec mc_benches] ? [dict get $spec mc_benches] : {}}]
     foreach n [dict get $viewfigs notrun] {
         lassign $n a label reason
-        if {$label ne $corner || ![dict exists $spec benches $a]} continue
+        if {$label ne $corner} continue
+        if {[dict exists $mcb $a] && $corner in [mc_set_names $spec]} {
+            dict set v verdict "NOT RUN"
+            dict set v note "Monte Carlo set $corner not run: $reason"
+            return
+        }
+        if {![dict exists $spec benches $a]} continue
         if {$figure ni [dict get $spec benches $a]} continue
         dict set v verdict "NOT RUN"
         dict set v note "$a bench not run at $corner: $reason"
@@ -546,12 +650,18 @@ proc ::noble::spec::agree_runs {spec figs set ag} {
 }
 
 # The figures of a block as the benches and the sizing left them in the build folder, with
-# the runs that failed (failed.txt beside the figures, written by the bench step).
+# the runs that failed (failed.txt beside the figures, written by the bench step); a declared
+# view whose sub-block's extraction does not exist is {notbuilt REASON}.
 proc ::noble::spec::collect {spec} {
     set block [dict get $spec block]
     set figs [dict create]
     set predf [::noble::env::build $block size predicted.txt]
     foreach view [dict get $spec views] {
+        set why [view_not_built $spec $view]
+        if {$why ne ""} {
+            dict set figs $view [dict create notbuilt $why]
+            continue
+        }
         set mf [::noble::env::build $block $view figures.txt]
         if {![file exists $mf]} continue
         set pred {}
@@ -592,20 +702,25 @@ proc ::noble::spec::table {verdict} {
     return [join $lines \n]
 }
 
-# Count of rows that are not pass; a stretch row is judged and printed and gates nothing, and a
-# row NOT RUN (its bench left out at that pair by CI's short form) is printed with its reason and
-# counted apart (not_run_count).
+# Count of rows that are not pass; a stretch row is judged and printed and gates nothing, a row
+# NOT RUN (its bench left out at that pair by CI's short form) is printed with its reason and
+# counted apart (not_run_count), and so is a row NOT BUILT (a declared view whose sub-block's
+# extraction does not exist yet: not_built_count; the unmet list holds such rows).
 proc ::noble::spec::misses {verdict} {
     set n 0
     foreach v $verdict {
         if {[dict exists $v stretch] && [dict get $v stretch]} continue
-        if {[dict get $v verdict] ni {pass {NOT RUN}}} { incr n }
+        if {[dict get $v verdict] ni {pass {NOT RUN} {NOT BUILT}}} { incr n }
     }
     return $n
 }
 
 proc ::noble::spec::not_run_count {verdict} {
     return [llength [lsearch -all -exact [lmap v $verdict {dict get $v verdict}] "NOT RUN"]]
+}
+
+proc ::noble::spec::not_built_count {verdict} {
+    return [llength [lsearch -all -exact [lmap v $verdict {dict get $v verdict}] "NOT BUILT"]]
 }
 
 # Write the verdict (table and a machine-readable list) into the build folder.
@@ -625,8 +740,14 @@ proc ::noble::cli::check {args} {
     set verdict [::noble::spec::verdict $spec [::noble::spec::collect $spec]]
     # The structural check of the switches' phases, on each view's netlist (a spec that names
     # clocks: ::noble::phases).
+    # A view not built yet has its switch rows NOT BUILT, with the reason.
     if {[llength [lindex [::noble::phases::of_spec $spec] 1]]} {
         foreach view [dict get $spec views] {
+            set nb [view_not_built $spec $view]
+            if {$nb ne ""} {
+                lappend verdict {*}[::noble::phases::verdict $spec $view "" $nb "NOT BUILT"]
+                continue
+            }
             set path ""
             set why ""
             if {[catch {::noble::phases::netlist $block $view} path]} { set why $path }
@@ -638,11 +759,13 @@ proc ::noble::cli::check {args} {
     set n [::noble::spec::misses $verdict]
     set ns 0
     foreach v $verdict {
-        if {[dict exists $v stretch] && [dict get $v stretch] && [dict get $v verdict] ni {pass {NOT RUN}}} { incr ns }
+        if {[dict exists $v stretch] && [dict get $v stretch] && [dict get $v verdict] ni {pass {NOT RUN} {NOT BUILT}}} { incr ns }
     }
     set st [expr {$ns ? " ($ns stretch rows missed: they gate nothing)" : ""}]
     set nr [::noble::spec::not_run_count $verdict]
     if {$nr} { append st " ($nr rows NOT RUN: their benches ran in CI's short form, at fewer pairs; `noble-settle bench` without --ci runs every pair)" }
+    set nb [::noble::spec::not_built_count $verdict]
+    if {$nb} { append st " ($nb rows NOT BUILT: [join [lsort -unique [lmap v $verdict {expr {[dict get $v verdict] eq {NOT BUILT} ? [dict get $v view] : [continue]}}]] {, }] not built; the unmet list holds them)" }
     if {$n} { error "$n of [llength $verdict] rows of $block are not met (see the table above)$st" }
     puts "every row of $block that gates is met ([llength $verdict] rows)$st"
 }

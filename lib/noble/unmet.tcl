@@ -1,6 +1,7 @@
-# The unmet list: every requirement of the specification, of the spine issue and of the gain-of-4
-# amplifier's issue (spec/requirements.tcl) that is not built or not met, one a line, with its
-# reason or its worst figure. The ledger spec/met.txt holds the rows once met: a ledger row that is not
+# The unmet list: every requirement of the specification, of the spine issue, of the gain-of-4
+# amplifier's issue and of the issue on the OTA's layout (spec/requirements.tcl) that is not
+# built or not met, one a line, with its reason or its worst figure (a row of a view that waits
+# for an extraction: NOT BUILT, with the verdict's reason). The ledger spec/met.txt holds the rows once met: a ledger row that is not
 # met now fails the gate.
 namespace eval ::noble::unmet {}
 
@@ -116,7 +117,8 @@ proc ::noble::unmet::read_verdict {f} {
     return $out
 }
 
-# State of one requirement: {state detail}; state is met, unmet or not-built.
+# State of one requirement: {state detail}; state is met, unmet or not-built (check none, or
+# a verdict whose rows of the view are NOT BUILT: a declared view waiting for an extraction).
 proc ::noble::unmet::status {id body {verdicts ""}} {
     set c [dict get $body check]
     if {[lindex $c 0] eq "none"} { return [list not-built [dict get $body why]] }
@@ -128,6 +130,12 @@ proc ::noble::unmet::status {id body {verdicts ""}} {
         if {[dict get $v row] eq $row && [dict get $v view] eq $view} { lappend rows $v }
     }
     if {![llength $rows]} { return [list unmet "not measured in this build (no verdict of $block $view)"] }
+    # A view that waits for an extraction (NOT BUILT in the verdict): not built, with the reason.
+    set nb [lsearch -all -inline -exact [lmap v $rows {dict get $v verdict}] "NOT BUILT"]
+    if {[llength $nb]} {
+        if {[llength $nb] != [llength $rows]} { return [list unmet "some rows of view $view are NOT BUILT and some judged: a verdict of mixed builds"] }
+        return [list not-built [dict get [lindex $rows 0] note]]
+    }
     set bad {}
     set vals {}
     set notrun {}
@@ -168,7 +176,7 @@ proc ::noble::unmet::caught_status {block fault row view} {
     set run {}
     set missed {}
     foreach v $rows {
-        if {[dict get $v verdict] in {MISSING {NOT RUN}}} continue
+        if {[dict get $v verdict] in {MISSING {NOT RUN} {NOT BUILT}}} continue
         lappend run [dict get $v corner]
         if {[dict get $v verdict] ne "FAIL"} { lappend missed [dict get $v corner] }
     }
@@ -219,7 +227,7 @@ proc ::noble::cli::unmet {args} {
     set gate [expr {"--gate" in $args}]
     set e [::noble::unmet::evaluate]
     set n 0; set nb 0; set nm 0
-    puts "unmet list (noble-settle specification, the spine issue and the gain-of-4 amplifier's issue):"
+    puts "unmet list (noble-settle specification, the spine issue, the gain-of-4 amplifier's issue and the issue on the OTA's layout):"
     foreach r [dict get $e rows] {
         lassign $r id kind state words detail notrun
         # A stretch row is measured and printed whatever its state, and gates nothing.
