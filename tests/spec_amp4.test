@@ -507,4 +507,17 @@ test amp4-view-mc-not-run "the Monte Carlo sets left out by CI's short form of v
          [llength [lsearch -all -exact [lmap x $v {expr {[dict get $x corner] in {tt_mc ss_mc} ? 1 : [continue]}}] 1]] \
          [failing $v]
 } -result {{{NOT RUN}} 12 {{offset ff_mc MISSING} {cm_error_mc ff_mc MISSING} {offset_model ff_mc MISSING} {agree:offset~offset_pred ff_mc MISSING} {agree:offset~vos_prev ff_mc MISSING} {agree:cm_out~cm_prev ff_mc MISSING}}}
+test amp4-view-check-cli "noble-settle check amp4 in a build without the OTA's extraction: view ota's rows and its switches' rows NOT BUILT, counted apart in the message; view pre's missing figures fail" -setup {
+    set d [makeDirectory viewcheck]
+} -body {
+    set saved [array get ::env NOBLE_BUILD]
+    set ::env(NOBLE_BUILD) $d
+    set rc [catch {::noble::cli::check amp4} m]
+    set v [::noble::unmet::last_verdict amp4]
+    if {[llength $saved]} { set ::env(NOBLE_BUILD) [lindex $saved 1] } else { unset ::env(NOBLE_BUILD) }
+    list $rc [regexp {rows of amp4 are not met .*\((\d+) rows NOT BUILT: ota not built; the unmet list holds them\)} $m -> nb] $nb \
+         [lsort -unique [lmap x $v {expr {[dict get $x view] eq "ota" ? [dict get $x verdict] : [continue]}}]] \
+         [llength [lmap x $v {expr {[dict get $x view] eq "ota" && [dict get $x row] eq "switch_phases" ? 1 : [continue]}}]] \
+         [lsort -unique [lmap x $v {expr {[dict get $x view] eq "pre" && [dict get $x row] ne "switch_phases" ? [dict get $x verdict] : [continue]}}]]
+} -cleanup { removeDirectory viewcheck } -output {*} -match glob -result {1 1 2* {{NOT BUILT}} 7 MISSING}
 cleanupTests

@@ -743,7 +743,7 @@ proc ::noble::cli::check {args} {
     # A view not built yet has its switch rows NOT BUILT, with the reason.
     if {[llength [lindex [::noble::phases::of_spec $spec] 1]]} {
         foreach view [dict get $spec views] {
-            set nb [view_not_built $spec $view]
+            set nb [::noble::spec::view_not_built $spec $view]
             if {$nb ne ""} {
                 lappend verdict {*}[::noble::phases::verdict $spec $view "" $nb "NOT BUILT"]
                 continue
