@@ -58,11 +58,14 @@ proc apply_edits {d name} {
         }
     }
 }
-# The rows of the copy's last verdict of BLOCK: "row corner verdict" of the rows named ROWS (all
-# when empty) at the corners CORNERS (all when empty) whose verdict is not pass.
+# The rows of view pre in the copy's last verdict of BLOCK: "row corner verdict" of the rows named
+# ROWS (all when empty) at the corners CORNERS (all when empty) whose verdict is not pass. (The
+# copies judge the schematic amplifier; amp4's view ota, around the OTA's extraction, is NOT
+# BUILT in them.)
 proc case_misses {d block {rows {}} {corners {}}} {
     set out {}
     foreach r [::noble::unmet::read_verdict [file join $d $block verdict.tcl]] {
+        if {[dict get $r view] ne "pre"} continue
         if {[llength $rows] && [dict get $r row] ni $rows} continue
         if {[llength $corners] && [dict get $r corner] ni $corners} continue
         if {[dict exists $r stretch] && [dict get $r stretch]} continue
@@ -72,7 +75,7 @@ proc case_misses {d block {rows {}} {corners {}}} {
 }
 proc case_value {d block row corner} {
     foreach r [::noble::unmet::read_verdict [file join $d $block verdict.tcl]] {
-        if {[dict get $r row] eq $row && [dict get $r corner] eq $corner} { return [dict get $r value] }
+        if {[dict get $r view] eq "pre" && [dict get $r row] eq $row && [dict get $r corner] eq $corner} { return [dict get $r value] }
     }
     error "test: no row $row at $corner in the verdict of $block"
 }
