@@ -36,9 +36,9 @@ Make prerequisites (the tables, the sizing, the pre-layout benches), for either 
 | `make tables-bench` | a benchmark, not a test: the full grid built on every core and on one worker, wall times and their ratio |
 | `make size` | `noble-settle size requests/BLOCK.req`: sizes the block from the tables, writes W, L, ng, m (and capacitor sizes) into its schematics (for amp4 also `blocks/fcota/fcota.sch`), the bias current and clock parameters into the benches, the prediction per corner pair and the design into `build/BLOCK/size/`, and the CACE datasheet `blocks/BLOCK/BLOCK.yaml` |
 | `make vcvs` | the ideal-VCVS bench of the unity-gain sampler's Vo = A/(A+1)·Vin + A/(A+1)²·Vos ("Exercise 2") at two values each of A and Vos |
-| `make bench` | `noble-settle bench BLOCK --view pre` (`--corners`, `--benches` pick pairs and benches): the block's benches at every corner pair of its spec file; the spine: `spine_tb-tau`, `-loopgain`, `-supply`, `-vos` at tt, ss, ff and `spine_tb-mc`, 20 fixed seeds; amp4: `amp4_tb-gain`, `-tau`, `-loopgain`, `-supply`, `-noise`, `-settle` at the nine corner pairs and `amp4_tb-mc`, three mismatch sets of 20 fixed seeds |
+| `make bench` | `noble-settle bench BLOCK --view VIEW` (`VIEW=pre` by default; `VIEW=ota` for amp4 around the extracted OTA, below; `--corners`, `--benches` pick pairs and benches): the block's benches at every corner pair of its spec file; the spine: `spine_tb-tau`, `-loopgain`, `-supply`, `-vos` at tt, ss, ff and `spine_tb-mc`, 20 fixed seeds; amp4: `amp4_tb-gain`, `-tau`, `-loopgain`, `-supply`, `-noise`, `-settle` at the nine corner pairs and `amp4_tb-mc`, three mismatch sets of 20 fixed seeds |
 | `make mc-long` | `noble-settle bench BLOCK --view pre --long --mc-only`: the Monte Carlo alone in its long form (amp4: the 60 seeds of `seeds_long`, 10000 time steps a period); the collected figures then hold its rows only |
-| `make layout`, `drc`, `lvs`, `extract` | one step each (KLayout PCells assembled in Magic; the kit's KLayout DRC and LVS decks; Magic flat extraction) |
+| `make layout`, `drc`, `lvs`, `extract` | one step each (KLayout PCells assembled in Magic; the kit's KLayout DRC and LVS decks; Magic flat extraction, its kept nets and `.op` bias from the block's spec file; `make extract BLOCK=fcota` for the OTA) |
 | `make bench-post` | the same benches on the extracted netlist |
 | `make check` | every figure against the block's limits, per corner pair and view: the verdict table |
 | `make signoff BLOCK=spine` | tables, sizing and pre-layout benches when missing, then layout, DRC, LVS, extraction, post-layout benches and the verdict; non-zero exit on a miss (amp4 has no layout yet: its sign-off fails at the layout step) |
@@ -328,6 +328,46 @@ steps a clock period, the noise bench's transients four times as long, the Monte
 seeds) runs behind a make target; CI runs the short form, with the noise bench at three pairs
 (`--ci`, above).
 
+### The amplifier around the extracted OTA (view ota)
+
+amp4's spec file declares a view of its own beside pre: `ota`, the schematic amplifier around
+the extracted OTA (`view ota {sub fcota ...}`). `noble-settle bench amp4 --view ota` netlists
+every amplifier bench as view pre does and replaces the subcircuit `fcota`, and nothing else, by
+an `.include` of the OTA's extraction (`build/fcota/extract/fcota.spice`, written by
+`noble-settle extract fcota` once the OTA is laid out; its pins must be in the order of
+`fcota.spec`, it must hold one `.subckt fcota`: each is an error otherwise). The extraction draws
+each device as units (one a finger, the parts of a common-centroid group, dummies): the view
+groups the units that sit on the same model, L and four nets into one device of the summed W
+(and finger count, AS, AD, PS, PD), named after the schematic device on those nets, so that the
+benches that address the OTA's devices by name (the noise bench) find them; the parasitic caps
+and the MIMs stay as extracted. So every net of an OTA device must carry its schematic name in
+the layout: `fcota.spec`'s `extract` entry keeps all thirteen internal nets, and the extraction
+checks each. The verdict (`noble-settle check amp4`) judges view ota by the same rows as pre;
+until the OTA's extraction exists its rows print NOT BUILT with the reason (not counted as met
+or missed) and the unmet list holds the view's rows (`amp4.*.ota`) as not built. The
+specification's post-extraction rows (view post) wait for the whole amplifier's layout.
+
+The OTA's extraction is checked as the spine's is (devices and nets against the schematic, the
+MIMs), and its `.op` against the schematic's under the OTA's own bias, read from `fcota.spec`:
+the closed loop of the OTA's gain bench (each output on the opposite input, the clocks in PHI2,
+6.7 uA into IBIAS), the CMFB node, which no DC path reaches through its caps, held by a source
+on the hierarchical node at the SC CMFB's steady state V(CMFB) = V(IBIAS) + output CM - VCM
+(nothing is added to the block). The spine's bias moved from the code into `spine.spec` the same
+way.
+
+CI's short form of view ota (`--ci`, the view's own `ci`): the gain, tau, loop-gain, supply and
+settling benches at tt_typ, ss_wcs and ff_bcs; the noise bench and the Monte Carlo are left out
+(their rows of view ota print NOT RUN, the unmet list names them), since they cost too much for
+the hour: measured on 2026-12-18 on an 8-core machine of this workplace (one core, one run at a
+time, tt_typ, the OTA a stand-in made from its schematic with one device a finger, dummies and a
+coupling cap between every pair of its nets), the five benches took 44.8 s a pair (view pre
+36.8 s), the noise bench 123.8 s (pre 105.2 s), one Monte Carlo run 11.6 s (pre 9.7 s; the
+three sets are 63 runs). Scaled to the CI machine's pre figures (55 s and 185 s a pair) that is
+some 200 s of one core for the five benches at three pairs, against some 650 s more for the
+noise bench there and 1100 s for the Monte Carlo. `make bench BLOCK=amp4 VIEW=ota` runs every
+bench at every pair and the three sets. The flow test that runs the OTA from layout to this
+verdict is written and waits for the layout (`tests/flow_50_fcota.test.draft`).
+
 Sizing benchmark: `noble-settle size requests/amp4.req` (one process, one core; it prints its
 wall time as its last figure line) took 95.4 s in `bash .ci/run` on a clean clone of 633ce7f
 (2026-12-18, 2 cores with `taskset -c 0,1`, while the other tests of the run waited; the same
@@ -339,7 +379,10 @@ took 50 min 52 s (`make test` 3013 s).
 ## Gates
 
 - `noble-settle check BLOCK` judges every row at every corner and view; a figure that is
-  missing, unparsed or not a number is a failed row. A bench run that ends without its figures
+  missing, unparsed or not a number is a failed row. A declared view whose sub-block's
+  extraction does not exist (amp4's view ota before the OTA's layout) prints its rows NOT BUILT
+  with the reason, counted apart, as a row NOT RUN is; once the extraction exists, the view's
+  figures missing are failed rows. A bench run that ends without its figures
   (an ngspice stop, a figure missing) does not hide the others': `noble-settle bench` writes the
   figures of the runs that ended, lists the failed runs in `failed.txt` beside them and exits
   non-zero; the check fails each failed run as a row of its own (`run:ANALYSIS`) and judges
