@@ -82,17 +82,24 @@ test view-merge-m "a unit with m counts m times (W, NG and the geometry)" -body 
     lindex [merged_lines $e] 2
 } -result {XM2 N1 B VSS VSS sg13_hv_nmos w=2e-06 l=2u ng=2 m=1 as=8e-13 ad=8e-13 ps=6e-06 pd=6e-06 pre_layout=0}
 
-test view-merge-errors "a label lost (M2's drain on an unnamed net), two schematic devices alike, a parameter it does not know, geometry on some units only, pre_layout on some, a kept name that is a schematic name: errors" -body {
+test view-merge-errors "a label lost (M2's drain on an unnamed net), a parameter it does not know, geometry on some units only, pre_layout on some, a kept name that is a schematic name: errors" -body {
     set out {}
     lappend out [catch {merged_lines [string map {{X2 VSS B N1} {X2 VSS B a_12_7#}} $ext_small]} m] [string match "*no device for XM2*nets must carry their schematic names*" $m]
-    lappend out [catch {merged_lines $ext_small [string map {{XM3 OUT VSS VDD VDD sg13_hv_pmos w=3u l=1u} {XM3 OUT VSS VDD VDD sg13_hv_pmos w=3u l=1u
-XM4 VDD VSS OUT VDD sg13_hv_pmos w=3u l=1u}} $::sch_small]} m] [string match "*XM3 and XM4*could not be told apart*" $m]
     lappend out [catch {merged_lines [string map {{w=3u l=1u pre_layout=0} {w=3u l=1u nf=2 pre_layout=0}} $ext_small]} m] [string match "*gives nf=2*does not know*" $m]
     lappend out [catch {merged_lines [string map {{X1 N1 A OUT VSS sg13_hv_nmos ad=0.7p pd=4u as=0.2p ps=1u} {X1 N1 A OUT VSS sg13_hv_nmos}} $ext_small]} m] [string match "*as, ad, ps, pd on some units only*" $m]
     lappend out [catch {merged_lines [string map {{ps=1u w=2u l=1u pre_layout=0} {ps=1u w=2u l=1u}} $ext_small]} m] [string match "*pre_layout differently*" $m]
     lappend out [catch {merged_lines [string map {X4 XM2} $ext_small]} m] [string match "*XM2*has a schematic device's name*" $m]
     set out
-} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+test view-merge-parallel "two schematic devices in parallel (the same model, L and nets, as dummies drawn as devices): one line under the first's name with every unit, a comment names the other" -body {
+    set sch [string map {{XM3 OUT VSS VDD VDD sg13_hv_pmos w=3u l=1u ng=1 m=1} {XM3 OUT VSS VDD VDD sg13_hv_pmos w=3u l=1u ng=1 m=1
+XM4 VDD VSS OUT VDD sg13_hv_pmos w=3u l=1u ng=1 m=1}} $::sch_small]
+    set e [string map {{X6 OUT VSS cap_cmim} {X7 VDD VSS OUT VDD sg13_hv_pmos ad=0.6p pd=4u as=0.6p ps=4u w=3u l=1u pre_layout=0
+X6 OUT VSS cap_cmim}} $::ext_small]
+    set t [::noble::bench::named_after $e $sch ota]
+    list [lsearch -inline -regexp [split $t \n] {^XM3 }] [lsearch -inline -regexp [split $t \n] {^\* XM4:}] [llength [lsearch -all -regexp [split $t \n] {^XM4 }]]
+} -result {{XM3 OUT VSS VDD VDD sg13_hv_pmos w=6e-06 l=1u ng=2 m=1 as=1.2e-12 ad=1.2e-12 ps=8e-06 pd=8e-06 pre_layout=0} {* XM4: in parallel with XM3 in the schematic (same model, L and nets), their units in its line} 0}
 
 test view-merge-standin "the OTA's stand-in (each device one unit a finger, every other one flipped) merges back into the schematic's 32 MOS devices: names, nets, model, L, NG and W" -body {
     set sch [::noble::bench::subckt_text [::noble::extract::cdl_to_sim [ota_cdl]] fcota]

@@ -423,11 +423,12 @@ proc ::noble::bench::sub_extracted {sub} {
 # group (dummies, gate tied off) keeps its first unit's name. Parallel devices on the same four nets are the same
 # circuit; the benches that address the sub-block's devices by their schematic names (the noise
 # bench: each device's sid and .noise entries) find them, and the simulator evaluates one
-# device a group. MIMs and parasitic C elements are kept as they are. An error when a schematic
-# MOS device has no unit in the extraction (a net label missing or moved), when two schematic
-# devices have the same model, L and nets (their units could not be told apart), when a unit
-# gives a parameter this merge does not know or gives AS..PD where another of its group does
-# not, or when a kept name is a schematic device's name. Returns the text.
+# device a group. Schematic devices in parallel (the same model, L and nets: dummies drawn as
+# devices of their own) are one device: their units go into the line of the first, and a
+# comment line names the others. MIMs and parasitic C elements are kept as they are. An error
+# when a schematic MOS device has no unit in the extraction (a net label missing or moved), when
+# a unit gives a parameter this merge does not know or gives AS..PD where another of its group
+# does not, or when a kept name is a schematic device's name. Returns the text.
 proc ::noble::bench::named_after {exttext schtext name} {
     variable mos_models
     set sch [::noble::lvs::the_subckt [::noble::lvs::parse_netlist $schtext] $name]
@@ -441,9 +442,11 @@ proc ::noble::bench::named_after {exttext schtext name} {
         if {![regexp $mos_models [dict get $f model]]} continue
         set key [_unit_key $f]
         if {[dict exists $schkey $key]} {
-            error "noble: schematic devices [dict get $schkey $key name] and [dict get $dev name] of $name have the same model, L and nets: their extracted units could not be told apart"
+            # in parallel with an earlier schematic device: one device with it
+            dict set schkey $key also [concat [dict get $schkey $key also] [list [dict get $dev name]]]
+            continue
         }
-        dict set schkey $key [dict create name [dict get $dev name] nets [dict get $f nets]]
+        dict set schkey $key [dict create name [dict get $dev name] nets [dict get $f nets] also {}]
     }
     # Extracted MOS units grouped by the same key, in the order met.
     set known {w l ng m as ad ps pd pre_layout}
@@ -475,6 +478,9 @@ proc ::noble::bench::named_after {exttext schtext name} {
             set dname [dict get $schkey $key name]
             set nets [dict get $schkey $key nets]
             incr nsch
+            if {[llength [dict get $schkey $key also]]} {
+                lappend out "* [join [dict get $schkey $key also] {, }]: in parallel with $dname in the schematic (same model, L and nets), their units in its line"
+            }
         } else {
             set dname [dict get [lindex $units 0] name]
             set nets [dict get [lindex $units 0] nets]
