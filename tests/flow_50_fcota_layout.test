@@ -47,6 +47,14 @@ test fcota-rings "the ring-and-dummy check passes: three rings, six matched grou
         [lindex [split [string trimright $t \n] \n] end]
 } -result {0 3 6 {verdict pass}}
 
+test fcota-check-layout-rows "noble-settle check fcota: the verdict holds the layout's rows (DRC, LVS, ring check pass; the area under the stretch row)" -body {
+    lassign [ns check fcota] rc out
+    set v [::noble::unmet::last_verdict fcota]
+    set lay [lmap r $v {expr {[dict get $r view] eq "layout" ? "[dict get $r row] [dict get $r verdict]" : [continue]}}]
+    set area [lmap r $v {expr {[dict get $r row] eq "area_layout" ? [dict get $r value] : [continue]}}]
+    list $rc $lay [expr {$area > 5e-9 && $area < 0.04e-6}]
+} -result {0 {{layout_drc pass} {layout_lvs pass} {ring_check pass} {area_layout pass}} 1}
+
 # Two cuts a connection where room allows (tests/cases/layout/vias.py counts them): no Via2,
 # Via3, Via4 or TopVia1 connection of one cut; a Via1 of one cut only on a diffusion lower than
 # 0.77 um (a source/drain strip too short for two cuts along it).

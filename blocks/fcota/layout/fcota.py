@@ -72,6 +72,19 @@ BANDS = [
     ("well", "F2", "MDF M4 M3 M3 M4 MDF"),
 ]
 CAPS = ["CC1", "CS1", "CC2", "CS2"]
+# The MIM nets' riser lanes, left to right in groups (2.5 um between groups): the sense caps'
+# output, CMFB and output symmetric about CMFB; each refresh cap's two plates side by side.
+LANES = [["OUTP", "CMFB", "OUTN"], ["CS1T", "CS1B"], ["CS2T", "CS2B"]]
+# Clock nets: in a band, their tracks lie above the others beyond a shield track of the
+# band's tie net, so that no clock track runs beside a signal track (the CMFB's top plates
+# CS1T, CS2T float between their switches' phases: a clock edge coupled onto one moves the
+# output common mode).
+CLOCKS = ["PHI1", "PHI1B", "PHI2", "PHI2B"]
+# Signal tracks of a band in a given order, bottom to top (the band's other nets follow in
+# the order found): in band C the CMFB node lies between the refresh caps' top plates, as far
+# from the outputs as the band allows, and the outputs equally placed about the cascodes'
+# sources (a track beside CMFB over the band's length couples some 15 fF into it).
+TRACK_ORDER = {"C": ["OUTP", "SP", "VBNC", "SN", "OUTN", "VCM", "CS1B", "CS2B", "IBIAS", "CS1T", "CMFB", "CS2T"]}
 NETLABELS = ["FN", "FP", "SN", "SP", "NT", "VBP", "VBPC", "VBNC", "CMFB", "CS1T", "CS1B", "CS2T", "CS2B"]
 
 # ---------------------------------------------------------------- dimensions (nm)
@@ -319,8 +332,19 @@ def band_tracks(b):
         for n in [u["nets"]["g"]] + [t[0] for t in unit_terms(u)[2]]:
             if n not in nets:
                 nets.append(n)
-    return nets
+    # the tie net first, then the signals, then (when the band has clocks) the shield and
+    # the clocks
+    sup = tie[b["type"]]
+    sig = [n for n in nets if n != sup and n not in CLOCKS]
+    pref = [n for n in TRACK_ORDER.get(b["name"], []) if n in sig]
+    sig = pref + [n for n in sig if n not in pref]
+    clk = [n for n in nets if n in CLOCKS]
+    out = ([sup] if sup in nets else []) + sig
+    if clk:
+        out += [sup + SHIELD] + clk
+    return out
 
+SHIELD = "~shield"   # the track key suffix of a band's shield track (its net: the tie net)
 for b in bands:
     b["nets"] = band_tracks(b)
     ntr = len(b["nets"])
@@ -417,9 +441,7 @@ for b in bands:
 track_y = {}
 for b in bands:
     base = b["y"] + 300 + TRK_P // 2
-    # nets ordered as found (left to right); the supply first
-    nets = sorted(b["nets"], key=lambda n: (n not in ("VSS", "VDD"), b["nets"].index(n)))
-    for i, n in enumerate(nets):
+    for i, n in enumerate(b["nets"]):
         track_y[(b["name"], n)] = base + i * TRK_P
 ext = {}
 def extend(key, x):
@@ -495,16 +517,19 @@ for b in bands:
 
 for b in bands:
     sup = tie[b["type"]]
-    key = (b["name"], sup)
-    if key not in track_y:
-        continue
-    yt = track_y[key]
-    ring_names = {"sub": ["sub"], "pair": ["pair", "sub"], "well": ["well"]}[b["region"]]
-    for rn in ring_names:
-        xr = rings[rn]["x_left"]
-        cuts("via1", "m1", "m2", xr, yt, 2, False)
-        cuts("via2", "m2", "m3", xr, yt, 2, False)
-        extend(key, xr)
+    for key in ((b["name"], sup), (b["name"], sup + SHIELD)):
+        if key not in track_y:
+            continue
+        yt = track_y[key]
+        ring_names = {"sub": ["sub"], "pair": ["pair", "sub"], "well": ["well"]}[b["region"]]
+        for rn in ring_names:
+            xr = rings[rn]["x_left"]
+            cuts("via1", "m1", "m2", xr, yt, 2, False)
+            cuts("via2", "m2", "m3", xr, yt, 2, False)
+            extend(key, xr)
+        if key[1].endswith(SHIELD):
+            # the shield runs the band's whole width
+            extend(key, max(u["abs"][0] + u["act"][2] for u in b["units"]))
 
 # the MIMs: a column right of the rings; every MIM net's riser in a lane beside them
 xr_max = max(rings["sub"]["outer"][2], rings["well"]["outer"][2])
@@ -514,15 +539,23 @@ for c in CAPS:
         n = devs[c][k]
         if n not in cap_nets:
             cap_nets.append(n)
-lane_x = {n: xr_max + 2000 + i * RSR_P for i, n in enumerate(cap_nets)}
-cap_x = xr_max + 2000 + len(cap_nets) * RSR_P + 2500
+if sorted(cap_nets) != sorted(n for g in LANES for n in g):
+    fail("the MIM nets %s are not the lanes' %s" % (sorted(cap_nets), LANES))
+lane_x = {}
+xl = xr_max + 2000
+for g in LANES:
+    for n in g:
+        lane_x[n] = xl
+        xl += RSR_P
+    xl += 2500 - RSR_P
+cap_x = xl + 2500
 risers = {}
 for n in cap_nets:
     risers[n] = lane_x[n]
 # other nets in more than one band: a riser near the mean x of their terminals
 want = {}
 for n, bl in where.items():
-    if n in risers or n in ("VSS", "VDD") or len(bl) < 2:
+    if n in risers or n in ("VSS", "VDD") or n.endswith(SHIELD) or len(bl) < 2:
         continue
     xs = [x for (net, x, yv, bn) in terms if net == n]
     want[n] = sum(xs) / float(len(xs))

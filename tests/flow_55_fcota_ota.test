@@ -1,15 +1,11 @@
-# DRAFT, not run: all.tcl runs tests/*.test, and this file ends in .test.draft. It waits for
-# the OTA's layout (the issue "Layout of the folded-cascode OTA", items 1 to 4): rename it to
-# tests/flow_50_fcota.test once `noble-settle layout fcota` and `noble-settle rings` exist, and
-# hold its CI time against the hour (the figures it prints).
-#
-# The OTA fcota from layout to the amplifier around its extraction, as a user runs it: layout,
-# DRC, LVS, the ring-and-dummy check, the extraction (the extracted netlist against the
-# schematic device by device and net by net, and the .op of both under the OTA's own
+# The amplifier around the OTA's extraction (after flow_50_fcota_layout.test drew the OTA and
+# ran DRC, LVS and the ring-and-dummy check): the extraction (the extracted netlist against
+# the schematic device by device and net by net, and the .op of both under the OTA's own
 # closed-loop bias, blocks/fcota/fcota.spec), the amplifier's benches in view ota (the
 # schematic amplifier around the extracted OTA) in CI's short form, and the verdict with view
 # ota beside pre. Then the cases a designer expects to fail, each in a build folder of its own
-# that holds a damaged copy of the extraction (the layout steps' own faults are in their tests).
+# that holds a damaged copy of the extraction (the layout steps' own faults are in
+# flow_50_fcota_layout.test).
 source [file join [file dirname [info script]] common.tcl]
 source [file join $::tests_dir flow.tcl]
 
@@ -19,23 +15,6 @@ proc timed {what args} {
     puts "wall time of noble-settle [join $args { }] ($what): [expr {[clock seconds] - $t0}] s"
     return $r
 }
-
-test flow-fcota-layout "noble-settle layout fcota: the OTA's GDS" -body {
-    lassign [timed layout layout fcota] rc out
-    list $rc [file exists [::noble::env::build fcota layout fcota.gds]]
-} -result {0 1}
-
-test flow-fcota-drc "noble-settle drc fcota: the kit's full deck (density and fill off on this unfinished cell, antenna on), zero counted" -body {
-    lindex [timed DRC drc fcota] 0
-} -result 0
-
-test flow-fcota-lvs "noble-settle lvs fcota: match with pins and device sizes, the declared pin order" -body {
-    lindex [timed LVS lvs fcota] 0
-} -result 0
-
-test flow-fcota-rings "noble-settle rings fcota: every ring closed, contacted and on its net; every matched row with its dummies; the centroids coincide" -body {
-    lindex [timed rings rings fcota] 0
-} -result 0
 
 # The extraction keeps every internal net of the OTA by name (fcota.spec: extract nets), checks
 # each net's devices, the MIMs, and the .op of the extracted netlist against the schematic's
