@@ -101,28 +101,45 @@ X6 OUT VSS cap_cmim}} $::ext_small]
     list [lsearch -inline -regexp [split $t \n] {^XM3 }] [lsearch -inline -regexp [split $t \n] {^\* XM4:}] [llength [lsearch -all -regexp [split $t \n] {^XM4 }]]
 } -result {{XM3 OUT VSS VDD VDD sg13_hv_pmos w=6e-06 l=1u ng=2 m=1 as=1.2e-12 ad=1.2e-12 ps=8e-06 pd=8e-06 pre_layout=0} {* XM4: in parallel with XM3 in the schematic (same model, L and nets), their units in its line} 0}
 
-test view-merge-standin "the OTA's stand-in (each device one unit a finger, every other one flipped) merges back into the schematic's 32 MOS devices: names, nets, model, L, NG and W" -body {
+test view-merge-standin "the OTA's stand-in (each device one unit a finger, every other one flipped) merges back into the schematic's MOS devices: names, nets, model, L, NG and W; devices in parallel in the schematic (the dummies MDS, MDM) in the first one's line" -body {
     set sch [::noble::bench::subckt_text [::noble::extract::cdl_to_sim [ota_cdl]] fcota]
     set t [::noble::bench::named_after [fcota_standin [ota_cdl] exact] $sch fcota]
     set byname [dict create]
     foreach dev [dict get [::noble::lvs::the_subckt [::noble::lvs::parse_netlist $t] fcota] devices] {
         dict set byname [dict get $dev name] [::noble::lvs::device_form $dev]
     }
-    set bad {}
+    # the schematic's MOS devices in groups of the same model, L and nets (in order)
+    set groups [dict create]
     set n 0
     foreach dev [dict get [::noble::lvs::the_subckt [::noble::lvs::parse_netlist $sch] fcota] devices] {
         set f [::noble::lvs::device_form $dev]
         if {![string match sg13_hv_* [dict get $f model]]} continue
         incr n
-        set name [dict get $dev name]
+        dict lappend groups [list [dict get $f model] [dict get $f params l] [dict get $f nets]] [list [dict get $dev name] $f]
+    }
+    set bad {}
+    set parallel {}
+    dict for {key members} $groups {
+        lassign [lindex $members 0] name f
+        set w 0.0; set ng 0
+        foreach m $members {
+            set w [expr {$w + [::noble::lvs::spice_number [dict get [lindex $m 1] params w]]}]
+            incr ng [dict get [lindex $m 1] params ng]
+        }
+        foreach m [lrange $members 1 end] {
+            lappend parallel [lindex $m 0]
+            if {[dict exists $byname [lindex $m 0]]} { lappend bad "[lindex $m 0] has a line of its own" }
+            if {![regexp -line "^\\* [lindex $m 0]: in parallel with $name " $t]} { lappend bad "[lindex $m 0] not named in a comment" }
+        }
         if {![dict exists $byname $name]} { lappend bad "$name missing"; continue }
         set g [dict get $byname $name]
         foreach k {nets model} { if {[dict get $g $k] ne [dict get $f $k]} { lappend bad "$name $k" } }
-        foreach k {l ng} { if {[dict get $g params $k] ne [dict get $f params $k]} { lappend bad "$name $k" } }
-        if {![::noble::match::close [::noble::lvs::spice_number [dict get $g params w]] [::noble::lvs::spice_number [dict get $f params w]] 1e-9]} { lappend bad "$name w" }
+        if {[dict get $g params l] ne [dict get $f params l]} { lappend bad "$name l" }
+        if {[dict get $g params ng] != $ng} { lappend bad "$name ng" }
+        if {![::noble::match::close [::noble::lvs::spice_number [dict get $g params w]] $w 1e-9]} { lappend bad "$name w" }
     }
-    list [regexp {(\d+) drawn MOS units in (\d+) devices} $t -> u d] $u $d $n $bad
-} -result {1 246 32 32 {}}
+    list [regexp {(\d+) drawn MOS units in (\d+) devices} $t -> u d] $u $d $n $parallel $bad
+} -result {1 268 37 38 XMMDM {}}
 
 # ------------------------------------------------------------------ every amp4 bench deck
 

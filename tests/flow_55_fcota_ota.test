@@ -8,6 +8,7 @@
 # flow_50_fcota_layout.test).
 source [file join [file dirname [info script]] common.tcl]
 source [file join $::tests_dir flow.tcl]
+source [file join $::tests_dir damage.tcl]
 
 proc timed {what args} {
     set t0 [clock seconds]
@@ -131,5 +132,31 @@ test flow-fcota-fail-load "200 fF more on each OTA input: the feedback factor's 
     lassign [ns_project $::root_dir $d check amp4] rc2 out2
     list $rc $rc2 [case_rows $d beta_agree FAIL]
 } -result {0 1 {tt_typ ss_wcs ff_bcs}}
+
+# Planted layout faults carried through to the amplifier's rows: a damaged copy of the OTA's
+# layout (tests/cases/faults, as flow_50_fcota_layout.test plants them for DRC and LVS),
+# extracted in the case's build folder, the view's benches at tt_typ alone, the check.
+proc layout_case {name kind args} {
+    set d [view_case $name]
+    file mkdir [file join $d fcota layout]
+    puts [::damage::fault $kind [::noble::env::build fcota layout fcota.gds] [file join $d fcota layout fcota.gds] {*}$args]
+    # the extraction's own checks fail on the damage; its netlist is written before them
+    ns_project $::root_dir $d extract fcota
+    return $d
+}
+
+test flow-fcota-fault-missized "the tail M0 drawn with half its fingers: the view's supply current misses the tool's prediction (5 %) at tt_typ" -body {
+    set d [layout_case missized missized inst M0 halve fingers]
+    lassign [ns_project $::root_dir $d bench amp4 --view ota --corners tt_typ --benches loopgain,supply] rc out
+    lassign [ns_project $::root_dir $d check amp4] rc2 out2
+    list $rc $rc2 [case_rows $d agree:idd~pred.idd FAIL]
+} -result {0 1 tt_typ}
+
+test flow-fcota-fault-open "CC1's top plate left floating (its TopVia1 cuts removed): the view's output common-mode error fails at tt_typ" -body {
+    set d [layout_case open open which 0]
+    lassign [ns_project $::root_dir $d bench amp4 --view ota --corners tt_typ --benches gain] rc out
+    lassign [ns_project $::root_dir $d check amp4] rc2 out2
+    list $rc $rc2 [expr {"tt_typ" in [case_rows $d cm_error FAIL]}]
+} -result {0 1 1}
 
 cleanupTests

@@ -58,4 +58,12 @@ test signoff-report-mc "the report's figure tables of amp4: per Monte Carlo set 
         [llength [lmap l $lines {expr {[regexp {sigma \S+ mV \(95 % interval \S+ mV \.\. \S+ mV\), 3 sigma \S+ mV, \|mean\| \+ 3 sigma \S+ mV; worst cm \S+ mV at seed \d+ \(run \S+\)} $l] ? 1 : [continue]}}]] \
         [regexp -line {^\| offset_seed \|} $t] [regexp -line {^\| ge_1 \|} $t]
 } -cleanup { unset ::env(NOBLE_BUILD); removeDirectory signoff4 } -result {3 {tt_mc ss_mc ff_mc} 3 0 1}
+test signoff-report-parts-fcota "the OTA's reports: its verdict and a layout report of the layout, DRC, LVS, ring check and extraction; the spine's and amp4's as before" -body {
+    lassign [::noble::signoff::report_parts fcota] dir parts
+    set names {}
+    foreach {n t f} $parts { lappend names $n [llength $f] }
+    lassign [::noble::signoff::report_parts amp4] - p2
+    list $dir $names [lindex $parts 5] [lmap {n t f} $p2 {set n}]
+} -result {{blocks fcota reports} {verdict.md 1 layout.md 5} {fcota/layout/layout.txt fcota/drc/drc.txt fcota/lvs/lvs.txt fcota/rings/report.txt fcota/extract/extract.txt} {sizing.md verdict.md}}
+
 cleanupTests

@@ -101,7 +101,15 @@ proc ::noble::signoff::report_parts {block} {
         if {[file exists [file join [::noble::env::root] requests $block.req]]} {
             lappend parts sizing.md "$block: sizing" [list $block/size/report.md]
         }
-        lappend parts verdict.md "$block: pre-layout verdict (no layout yet)" [list $block/verdict.txt]
+        if {[dict exists $spec rings]} {
+            # laid out on its own (fcota): the verdict with the layout's rows, and the layout's
+            # reports
+            lappend parts verdict.md "$block: verdict (the layout's rows in view layout)" [list $block/verdict.txt]
+            lappend parts layout.md "$block: layout (area, DRC, LVS, the ring-and-dummy check, extraction)" \
+                [lmap f {layout/layout.txt drc/drc.txt lvs/lvs.txt rings/report.txt extract/extract.txt} {string cat $block/ $f}]
+        } else {
+            lappend parts verdict.md "$block: pre-layout verdict (no layout yet)" [list $block/verdict.txt]
+        }
         return [list [list blocks $block reports] $parts]
     }
     set parts [list sizing.md "$block: sizing" [list $block/size/report.md] \
