@@ -509,10 +509,11 @@ test extract-spine-half-ch {spine: CH drawn at half its area (planted fault) is 
 # script tests/cases/faults/mim.py, through the whole extraction check.
 proc spine_check {name gds} {
     set spec [::noble::spec::load [::noble::spec::file_of spine]]
+    set x [::noble::extract::settings $spec]
     return [::noble::extract::check -source $gds -block spine -pins [dict get $spec pins] \
         -outdir [::noble::env::build tests extract-spine $name] \
-        -schematic [::noble::env::build spine extract schematic spine.spice] -nets X -capnets {X P VOUT} \
-        -bias [::noble::extract::spine_bias [dict get $spec supply]]]
+        -schematic [::noble::env::build spine extract schematic spine.spice] -nets [dict get $x nets] \
+        -capnets [dict get $x capnets] -bias [dict get $x bias] -hold [dict get $x hold]]
 }
 proc spine_mim_copy {shape args} {
     set g [::noble::env::build tests extract-spine mim-$shape.gds]
