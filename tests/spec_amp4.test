@@ -396,10 +396,13 @@ test amp4-agree-settle "ge_1 5.1e-5 from the settling bench's 1 V step fails the
     set g [::noble::spec::derive $amp ge_settle tt_typ $base_m $base_p]
     list [failing [verdict_of [edit $base_m tt_typ ge_1 [expr {$g + 5.1e-5}]]]] [failing [verdict_of [edit $base_m tt_typ ge_1 [expr {$g - 4.9e-5}]]]]
 } -result {{{agree:ge_1~ge_settle tt_typ FAIL}} {}}
-test amp4-ge-settle "ge_settle: 1 - vod_step (1 - settle_err), worked from the formula" -body {
+test amp4-ge-settle "ge_settle: 1 - (vod_step - vos_out)(1 - settle_err), worked from the formula" -body {
     # 1 - 0.998 x (1 - 2e-4) = 1 - 0.9978004 = 2.1996e-3
-    ::noble::spec::derive $amp ge_settle tt_typ [edits $base_m tt_typ {vod_step 0.998 settle_err 2e-4}] $base_p
-} -match float -result {2.1996e-3 rel 1e-9}
+    # with vos_out +0.3 mV: 1 - 0.9977 x 0.9998 = 1 - 0.99750046 = 2.49954e-3; -0.3 mV: 1.89966e-3
+    lmap o {0 3e-4 -3e-4} {
+        format %.6g [::noble::spec::derive $amp ge_settle tt_typ [edits $base_m tt_typ [list vod_step 0.998 settle_err 2e-4 vos_out $o]] $base_p]
+    }
+} -result {0.0021996 0.00249954 0.00189966}
 # --- the OTA on its own (blocks/fcota/fcota.spec) -------------------------------------------
 set ota [::noble::spec::load [file join $::root_dir blocks fcota fcota.spec]]
 set ota_m [::noble::spec::read_figures [case_path spec fcota figures.txt]]

@@ -596,10 +596,13 @@ proc ::noble::spec::derive {spec figure corner measured predicted} {
         }
         ge_settle {
             # The 1 V step's gain error from the settling bench: its settled step's static error
-            # with the dynamic error left at the end of a regular phase.
+            # with the dynamic error left at the end of a regular phase, net of the output offset
+            # at zero input (vos_out, the gain bench's at the same pair), as ge_1 is: a layout's
+            # offset of 0.27 mV would otherwise read as 0.027 % of gain error.
             set v [value $measured $corner vod_step]
             set e [value $measured $corner settle_err]
-            return [expr {1.0 - $v * (1.0 - $e)}]
+            set o [value $measured $corner vos_out]
+            return [expr {1.0 - ($v - $o) * (1.0 - $e)}]
         }
         default {
             # pred.NAME: the tool's prediction of NAME at the corner.

@@ -81,10 +81,13 @@ LANES = [["OUTP", "CMFB", "OUTN"], ["CS1T", "CS1B"], ["CS2T", "CS2B"]]
 # output common mode).
 CLOCKS = ["PHI1", "PHI1B", "PHI2", "PHI2B"]
 # Signal tracks of a band in a given order, bottom to top (the band's other nets follow in
-# the order found): in band C the CMFB node lies between the refresh caps' top plates, as far
-# from the outputs as the band allows, and the outputs equally placed about the cascodes'
-# sources (a track beside CMFB over the band's length couples some 15 fF into it).
-TRACK_ORDER = {"C": ["OUTP", "SP", "VBNC", "SN", "OUTN", "VCM", "CS1B", "CS2B", "IBIAS", "CS1T", "CMFB", "CS2T"]}
+# the order found). In band C the switches' diffusions are low, so their via pads sit near
+# the band's bottom: the nets that hold charge between clock edges (the refresh caps' top
+# plates CS1T, CS2T, the CMFB node between them) and the bias node IBIAS that SD samples take
+# the lowest tracks, so that their stubs are short beside the switches' gate stubs, which rise
+# to the clock tracks at the top (the clock edges coupled onto them moved the output common
+# mode); the outputs lie far from CMFB, placed alike about the cascodes' VBNC.
+TRACK_ORDER = {"C": ["CS1T", "CMFB", "CS2T", "IBIAS", "CS1B", "CS2B", "VCM", "OUTP", "SP", "VBNC", "SN", "OUTN"]}
 NETLABELS = ["FN", "FP", "SN", "SP", "NT", "VBP", "VBPC", "VBNC", "CMFB", "CS1T", "CS1B", "CS2T", "CS2B"]
 
 # ---------------------------------------------------------------- dimensions (nm)
