@@ -13,6 +13,8 @@ source [file join $::tests_dir damage.tcl]
 #                                                               must fail with a FAIL row
 #   mim       C_H's MIM cut to an L shape of 59 % of its area   the extraction check must fail
 #             (Magic still writes the whole square)             it, naming the MIM
+#   ring_side the substrate ring's right side removed with its   the ring-and-dummy check must
+#             contacts (DRC and LVS passed such a copy)          fail it; LVS stays clean
 set main_gds [::noble::env::build spine layout spine.gds]
 
 proc fault_build {kind args} {
@@ -78,4 +80,19 @@ test fault-mim-extract "C_H cut to an L shape: noble-settle extract spine fails 
     list $rc [regexp {reason\s+the MIM drawn in cell spine_CH at [^\n]* is not a rectangle} $out] \
         [regexp {reason\s+MIM \S+ \(X-P\) extracted w=\S+ l=\S+: w\*l \S+ um2 against the area \S+ um2 of the MIM drawn in cell spine_CH} $out]
 } -result {1 1 1}
+# The substrate ring's outer box, from the ring check's report of the main layout.
+proc spine_sub_ring {} {
+    lassign [ns rings spine] rc out
+    if {![regexp -line {^ring sub: .*\n  drawn: p tie polygon \(([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+)\)} $out -> a b c d]} {
+        error "test: the ring check's report of the spine names no substrate ring"
+    }
+    return "$a,$b,$c,$d"
+}
+test fault-ring-side "the substrate ring's right side removed with its contacts: the ring check fails it (not closed), LVS stays clean" -body {
+    set dir [fault_build ring_cut ring [spine_sub_ring] side right stretch whole]
+    lassign [ns_in $dir rings spine --gds [file join $dir spine layout spine.gds]] rc out
+    lassign [ns_in $dir lvs spine] lrc lout
+    list $rc [regexp -line {^reason: .*ring sub} $out] $lrc
+} -result {1 1 0}
+
 cleanupTests

@@ -630,7 +630,8 @@ proc ::noble::layout::build {block args} {
 #   layout_lvs   LVS with the project's checks: the line "verdict   pass" of lvs/lvs.txt
 #   ring_check   the ring-and-dummy check: the last line "verdict pass" of rings/report.txt
 #   area_layout  the layout's bounding-box area (layout.txt) against the specification's
-#                stretch row, 0.04 mm2 or less (a stretch row: it gates nothing)
+#                stretch row, 0.04 mm2 or less (a stretch row: it gates nothing), for a block
+#                whose spec holds the sizing's estimate of it (row area_stretch: the OTA)
 # A missing report, or one without its verdict line, is a MISSING row; any other verdict FAIL.
 namespace eval ::noble::layout {
     variable rows {
@@ -673,6 +674,11 @@ proc ::noble::layout::verdict_rows {block spec} {
             }
         }
         lappend out $v
+    }
+    # the area row, for a block judged by the specification's area stretch row (its spec
+    # holds the estimate's row area_stretch: the OTA)
+    if {![llength [lsearch -all -inline -exact [lmap r [dict get $spec rows] {dict get $r name}] area_stretch]]} {
+        return $out
     }
     set v [dict create row area_layout view layout corner $block figure area limit $area_limit kind max value "" verdict MISSING \
         stretch 1 note "stretch row: gates nothing"]

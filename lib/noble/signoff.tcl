@@ -1,17 +1,24 @@
-# Sign-off of a block: layout, DRC, LVS, extraction, the benches on the extracted netlist,
-# and the verdict table over both views. Every step runs that can (a step whose input is
+# Sign-off of a block: layout, DRC, LVS, the ring-and-dummy check (a block whose spec declares
+# its rings), extraction, the benches on the extracted netlist, and the verdict table over
+# the views. Every step runs that can (a step whose input is
 # missing fails on its own); the summary names each step's outcome, and any failed step
 # or missed row makes the whole sign-off an error.
 namespace eval ::noble::signoff {}
 
 proc ::noble::signoff::steps {block} {
-    return [list \
+    set s [list \
         layout  [list ::noble::cli::layout $block] \
         drc     [list ::noble::cli::drc $block] \
-        lvs     [list ::noble::cli::lvs $block] \
+        lvs     [list ::noble::cli::lvs $block]]
+    # the ring-and-dummy check, for a block whose spec declares its rings
+    if {![catch {::noble::spec::load [::noble::spec::file_of $block]} spec] && [dict exists $spec rings]} {
+        lappend s rings [list ::noble::cli::rings $block]
+    }
+    lappend s \
         extract [list ::noble::cli::extract $block] \
         bench-post [list ::noble::cli::bench $block --view post] \
-        check   [list ::noble::cli::check $block]]
+        check   [list ::noble::cli::check $block]
+    return $s
 }
 
 proc ::noble::signoff::run {block} {
