@@ -350,7 +350,7 @@ pairs in the same run, against the stretch row's 0.01 % (met at three pairs; it 
 nothing); its settled step's static error with that dynamic error is held against the gain
 bench's ge_1 (within 5e-5). The OTA's area is estimated by the sizing (device footprints
 times 2.5 for wiring, wells and rings, plus the CMFB caps): 0.009 mm² against the stretch row's
-0.04 mm², until the layout gives the real one.
+0.04 mm²; the layout's own (its bounding box) is a row of fcota's verdict (view layout).
 
 The sized design, its figures and the verdict of the last recorded run are in
 `blocks/amp4/reports/` (and the OTA's in `blocks/fcota/reports/`), each naming the run that made
@@ -398,8 +398,12 @@ coupling cap between every pair of its nets), the five benches took 44.8 s a pai
 three sets are 63 runs). Scaled to the CI machine's pre figures (55 s and 185 s a pair) that is
 some 200 s of one core for the five benches at three pairs, against some 650 s more for the
 noise bench there and 1100 s for the Monte Carlo. `make bench BLOCK=amp4 VIEW=ota` runs every
-bench at every pair and the three sets. The flow test that runs the OTA from layout to this
-verdict is written and waits for the layout (`tests/flow_50_fcota.test.draft`).
+bench at every pair and the three sets. The flow tests run the OTA from layout to this verdict:
+`tests/flow_50_fcota_layout.test` (layout, DRC, LVS, the ring-and-dummy check, the via cuts,
+the layout's rows of fcota's verdict, and the layout faults), `tests/flow_55_fcota_ota.test`
+(extraction, view ota in CI's short form, the verdict and the unmet list, and the cases that
+must fail: a missing or damaged extraction, the tail mis-sized and CC1's top plate left open
+in the layout, carried through to the amplifier's rows).
 
 Sizing benchmark: `noble-settle size requests/amp4.req` (one process, one core; it prints its
 wall time as its last figure line) took 95.4 s in `bash .ci/run` on a clean clone of 633ce7f
@@ -462,7 +466,18 @@ took 50 min 52 s (`make test` 3013 s).
   `lib/noble/extract.tcl` says how caps and polygons are paired). LVS alone also fails
   netlist copies with one W or L just past the deck's tolerance (both sides) and with two
   ports swapped in the subcircuit line (the project's pin-order check; the kit's deck
-  matches pins by name).
+  matches pins by name). The substrate ring's right side removed with its contacts (DRC and
+  LVS pass such a copy): the ring-and-dummy check fails it (the spine's spec declares its
+  rings).
+- Planted faults on copies of the OTA's layout (`tests/flow_50_fcota_layout.test`): a spacing
+  cut (DRC fails M3.b alone), an OUTP–OUTN short and CC1's TopVia1 cuts removed (LVS), the
+  tail M0 with half its fingers (LVS fails on M0's parameters; `tests/flow_55_fcota_ota.test`
+  carries it through the extraction to the amplifier's rows: the supply current misses the
+  prediction), one device's W and L just past the LVS tolerance and two ports swapped (LVS
+  alone), and the ring-and-dummy check's own: the pair's ring cut open (LVS stays clean), one
+  of the pair's dummies removed, and the pair drawn A B / A B by a deliberate-bug patch to a
+  copy of the layout script (`tests/cases/layout/fcota-pattern.patch`; DRC and LVS stay
+  clean): the check alone fails each.
 - The tables' agreement (`noble-settle agree`): damaged copies must fail it (a column scaled
   by 2, a pmos table with a sign flipped in three ways, the pmos tables in place of the nmos
   ones, one corner's gate capacitance 2.5 % high, a garbled and a missing `.op` output); the
