@@ -491,7 +491,7 @@ took 50 min 52 s (`make test` 3013 s).
 | path | what |
 |---|---|
 | `bin/noble-settle` | the CLI; each subcommand is a proc `::noble::cli::NAME` |
-| `lib/noble/*.tcl` | the Tcl package `noble`, one concern a file, each with `tests/<concern>.test` |
+| `lib/noble/*.tcl` | the Tcl package `noble`, one concern a file, each with `tests/<concern>.test`; `lib/noble/rings.py`, the ring-and-dummy check's KLayout Python (`rings.tcl` runs it) |
 | `requests/` | sizing requests (`amp4.req` is the default request; `spine.req` the spine's) |
 | `benches/vcvs/` | the ideal-VCVS deck of the formula check |
 | `blocks/<block>/` | one block: schematic and symbol, benches `<block>_tb-<analysis>.sch`, layout scripts, CACE datasheet, spec file, short reports |
