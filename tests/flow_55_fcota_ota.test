@@ -39,7 +39,7 @@ test flow-fcota-bench-ota "noble-settle bench amp4 --view ota --ci: five benches
     set nr [::noble::spec::read_runs [::noble::env::build amp4 ota notrun.txt]]
     set named [::noble::env::slurp [::noble::env::build amp4 ota netlist fcota.spice]]
     list $rc [lsort -unique [lmap r $f {lindex $r 0}]] [lsort -unique [lmap n $nr {lindex $n 0}]] \
-        [regexp {drawn MOS units in \d+ devices\n\* \(32 of them the schematic's} $named]
+        [expr {[regexp {drawn MOS units in (\d+) devices\n\* \((\d+) of them the schematic's} $named -> nd ns] && $nd == $ns && $nd >= 32}]
 } -result {0 {ff_bcs ss_wcs tt_typ} {gain loopgain mc noise settle supply tau} 1}
 
 test flow-fcota-figures "the figures of view ota beside view pre at the three pairs (printed for the note)" -body {
