@@ -243,8 +243,8 @@ test rings-spec-garbled "spec keys that do not parse are an error before anythin
     judge good $s
 } -returnCodes error -match glob -result {*ring pair: tie must be p or n, not 'q'*}
 
-test rings-spec-none "a spec without rings and matched groups is an error (the spine's)" -body {
-    ::noble::rings::check [gds good] TOP [::noble::spec::load [::noble::spec::file_of spine]] [tdir work spine]
+test rings-spec-none "a spec without rings and matched groups is an error (the amplifier's)" -body {
+    ::noble::rings::check [gds good] TOP [::noble::spec::load [::noble::spec::file_of amp4]] [tdir work amp4]
 } -returnCodes error -match glob -result {*declares no rings and no matched groups*}
 
 test rings-checkfile-garbled "the script refuses a check file with a line it does not parse, a ring without its gap, or a group of one device" -body {

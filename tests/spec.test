@@ -202,8 +202,8 @@ test spec-layout-fcota "the OTA's spec declares its three rings and six matched 
         [lsort -unique [lmap {k v} $g {dict get $v form}]] [dict get $r contact_gap] [dict get $r centroid_grid]
 } -result {{sub {others any tie p net VSS holds nmos} well {others any tie n net VDD holds pmos} pair {others dummies tie p net VSS holds {gate INP INN}}} {pair psrc pcasc ncasc nsink ncmfb} {devices {M1 {g INP} M2 {g INN}} tie VSS form 2d} {M3 {g VBP d FN} M4 {g VBP d FP}} {2d row} 2.0 0.005}
 
-test spec-layout-none "a spec without rings and matched groups has no layout rules (the spine's): an error when asked" -body {
-    ::noble::spec::layout_rules $spine
+test spec-layout-none "a spec without rings and matched groups has no layout rules (the amplifier's): an error when asked" -body {
+    ::noble::spec::layout_rules [::noble::spec::load [::noble::spec::file_of amp4]]
 } -returnCodes error -match glob -result {*declares no rings and no matched groups*}
 
 # Each edit of the OTA's spec text must make the spec fail to load, with a message naming it.
@@ -245,7 +245,7 @@ foreach {from to want} $garbles {
 }
 test spec-layout-alone "ring_contact_gap without rings, or centroid_grid without matched, is an error" -setup {
     set d [makeDirectory speclay2]
-    set base [::noble::env::slurp [file join $::root_dir blocks spine spine.spec]]
+    set base [::noble::env::slurp [file join $::root_dir blocks amp4 amp4.spec]]
     set f1 [makeFile "$base\nring_contact_gap 2.0\n" a.spec $d]
     set f2 [makeFile "$base\ncentroid_grid 0.005\n" b.spec $d]
 } -body {

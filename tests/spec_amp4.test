@@ -111,15 +111,22 @@ test amp4-ge-stretch-neg "the stretch row on |ge_1|: -0.21 % at tt_bcs is judged
 } -result {{{gain_error_stretch tt_bcs FAIL}} 0}
 # The nominal output offset at zero input (the gain bench's vos_out, mismatch-free): 2 mV in
 # magnitude, each sign, one pair alone (vos_pre beside it, so that the settled reading holds).
+# An output offset V at pair C as a real one shows: the gain bench's zero-input output before
+# and after the steps, and the settling bench's settled step moved by the same V.
+proc with_offset {m c v} {
+    set vs [::noble::spec::value $m $c vod_step]
+    set vo [::noble::spec::value $m $c vos_out]
+    return [edits $m $c [list vos_out $v vos_pre $v vod_step [expr {$vs - $vo + $v}]]]
+}
 test amp4-vos-nominal "the nominal output offset 2.0001 mV at tt_wcs or -2.0001 mV at ss_bcs alone fails; +-2 mV passes" -body {
-    list [failing [verdict_of [edits $base_m tt_wcs {vos_out 2.0001e-3 vos_pre 2.0001e-3}]]] \
-         [failing [verdict_of [edits $base_m ss_bcs {vos_out -2.0001e-3 vos_pre -2.0001e-3}]]] \
-         [failing [verdict_of [edits $base_m tt_wcs {vos_out 2e-3 vos_pre 2e-3}]]] \
-         [failing [verdict_of [edits $base_m ss_bcs {vos_out -2e-3 vos_pre -2e-3}]]]
+    list [failing [verdict_of [with_offset $base_m tt_wcs 2.0001e-3]]] \
+         [failing [verdict_of [with_offset $base_m ss_bcs -2.0001e-3]]] \
+         [failing [verdict_of [with_offset $base_m tt_wcs 2e-3]]] \
+         [failing [verdict_of [with_offset $base_m ss_bcs -2e-3]]]
 } -result {{{vos_nominal tt_wcs FAIL}} {{vos_nominal ss_bcs FAIL}} {} {}}
 test amp4-vos-nominal-half-input "-28 mV (one input device at half width, the fault draw's survivor) at every pair fails at every pair" -body {
     set m $base_m
-    foreach c $corners { set m [edits $m $c {vos_out -28e-3 vos_pre -28e-3}] }
+    foreach c $corners { set m [with_offset $m $c -28e-3] }
     lsort -unique [lmap x [failing [verdict_of $m]] {lrange $x 0 0}]
 } -result {vos_nominal}
 test amp4-pm "phase margin just under 60 degrees at ff_typ alone fails (pm_alt beside it, so only the row fails)" -body {
