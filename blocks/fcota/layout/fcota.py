@@ -354,7 +354,6 @@ for b in bands:
     b["top_rel"] = max(b["h"] + 180, 300 + ntr * TRK_P)   # above the diffusion bottom
     b["bot_rel"] = -(BAR_OFF + BAR)                         # the gate bar's bottom
 
-y = 0
 regions = {}
 order = []
 for b in bands:
@@ -567,8 +566,7 @@ for n, x in sorted(want.items(), key=lambda kv: kv[1]):
     x = max(snap(x), last + RSR_P)
     risers[n] = x
     last = x
-# a riser must not land on another riser's lane
-lanes = sorted(lane_x.values())
+# no two risers closer than their pitch (the spread above and the lanes keep them apart)
 for n, x in risers.items():
     for m, xm in risers.items():
         if m != n and abs(x - xm) < RSR_P - 1:
