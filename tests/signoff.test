@@ -3,9 +3,10 @@ source [file join [file dirname [info script]] common.tcl]
 # Sign-off orchestration and report gathering, on a made-up block whose steps are stubs.
 # (The real sign-off of the spine runs in flow_20_signoff.test.)
 
-test signoff-steps "sign-off runs layout, drc, lvs, the ring check (the spine's spec declares rings), extract, the post-layout benches and the check, in that order; a block without a spec has no ring check" -body {
-    list [lmap {name cmd} [::noble::signoff::steps spine] { set name }] [lmap {name cmd} [::noble::signoff::steps fake] { set name }]
-} -result {{layout drc lvs rings extract bench-post check} {layout drc lvs extract bench-post check}}
+test signoff-steps "sign-off runs layout, drc, lvs, the ring check (the spine's spec declares rings), extract, the post-layout benches and the check, in that order; a block without a spec has no ring check; the OTA (no view post) no post-layout benches" -body {
+    list [lmap {name cmd} [::noble::signoff::steps spine] { set name }] [lmap {name cmd} [::noble::signoff::steps fake] { set name }] \
+        [lmap {name cmd} [::noble::signoff::steps fcota] { set name }]
+} -result {{layout drc lvs rings extract bench-post check} {layout drc lvs extract bench-post check} {layout drc lvs rings extract check}}
 
 test signoff-failing-step "a failing step is reported and fails the sign-off; the other steps still run" -setup {
     set d [makeDirectory signoff1]

@@ -10,14 +10,19 @@ proc ::noble::signoff::steps {block} {
         layout  [list ::noble::cli::layout $block] \
         drc     [list ::noble::cli::drc $block] \
         lvs     [list ::noble::cli::lvs $block]]
-    # the ring-and-dummy check, for a block whose spec declares its rings
-    if {![catch {::noble::spec::load [::noble::spec::file_of $block]} spec] && [dict exists $spec rings]} {
+    # the ring-and-dummy check, for a block whose spec declares its rings; the benches on the
+    # extracted netlist, for a block with a view post (the OTA fcota has none: its extraction
+    # is benched inside the amplifier, `noble-settle bench amp4 --view ota`)
+    set spec {}
+    catch {::noble::spec::load [::noble::spec::file_of $block]} spec
+    if {[dict exists $spec rings]} {
         lappend s rings [list ::noble::cli::rings $block]
     }
-    lappend s \
-        extract [list ::noble::cli::extract $block] \
-        bench-post [list ::noble::cli::bench $block --view post] \
-        check   [list ::noble::cli::check $block]
+    lappend s extract [list ::noble::cli::extract $block]
+    if {![dict exists $spec views] || "post" in [dict get $spec views]} {
+        lappend s bench-post [list ::noble::cli::bench $block --view post]
+    }
+    lappend s check [list ::noble::cli::check $block]
     return $s
 }
 

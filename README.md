@@ -43,7 +43,7 @@ Make prerequisites (the tables, the sizing, the pre-layout benches), for either 
 | `make rings` | `noble-settle rings BLOCK`: the ring-and-dummy check of the layout (`lib/noble/rings.py`, KLayout Python) against the spec's `rings` and `matched`: each guard ring found on its net, closed, contacted all along, holding its devices; each matched group's equal units, a tied-off dummy of the same L and finger width at both ends of every row, centroids within `centroid_grid`; the report in `build/BLOCK/rings/report.txt`, non-zero exit on any miss |
 | `make bench-post` | the same benches on the extracted netlist |
 | `make check` | every figure against the block's limits, per corner pair and view: the verdict table |
-| `make signoff BLOCK=spine` | tables, sizing and pre-layout benches when missing, then layout, DRC, LVS, extraction, post-layout benches and the verdict; non-zero exit on a miss (amp4 has no layout yet: its sign-off fails at the layout step) |
+| `make signoff BLOCK=spine` | tables, sizing and pre-layout benches when missing, then layout, DRC, LVS, the ring-and-dummy check, extraction, post-layout benches and the verdict; non-zero exit on a miss (amp4 has no layout yet: its sign-off fails at the layout step; the OTA's, after `make` has sized and benched amp4: `noble-settle signoff fcota`, its layout, DRC, LVS, ring check, extraction and verdict, the extraction benched inside the amplifier by `make bench VIEW=ota`) |
 | `make unmet` | the unmet list, one requirement a line |
 
 CI runs `bash .ci/run` on a clean clone: it installs what the project uses, runs `make test`
