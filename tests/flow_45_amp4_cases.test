@@ -17,7 +17,8 @@ source [file join $::tests_dir flow.tcl]
 #   c1_stopped   the same with the noise bench stopped (a deck that quits before its first
 #                analysis): the gain row is still judged and fails, the failed run is a FAIL row,
 #                the check fails
-#   low_current  the design the tool chooses from tests/cases/amp4/low-current.req (settling
+#   low_current  the design the tool chooses from tests/cases/amp4/low-current.req (its OTA also
+#                laid out, DRC, LVS and the ring check clean) (settling
 #                6e-3, k_fold 1.0, bias_ratio 0.05, gmid_in {6 32 1}: 65.7 uA on the 2026-12-18
 #                tables): the noise bench must complete at ss_wcs and ff_bcs
 
@@ -181,4 +182,15 @@ test case-low-current "the 65.7 uA design of the low-current request: its noise 
     puts "low-current request: idd [expr {[info exists idd] ? $idd : "?"}] uA; noise_tr [lmap c {ss_wcs ff_bcs} {case_value $d amp4 noise $c}] V"
     list [expr {[info exists idd] && $idd < 80}] $brc [case_misses $d amp4 {noise noise_agree trnoise_check run:noise} {ss_wcs ff_bcs}]
 } -result {1 0 {}}
+# The OTA's layout of another design the tool chooses: the same script draws it from the
+# copy's schematic (other widths, lengths and fingers), DRC-clean, LVS-clean, its rings and
+# matched groups passing the ring-and-dummy check.
+test case-low-current-layout "the low-current design's OTA laid out: DRC zero, LVS match, the ring-and-dummy check passes" -body {
+    set d [::noble::env::build faults low_current]
+    set r {}
+    foreach step {layout drc lvs rings} { lappend r [lindex [ns_case $d $step fcota] 0] }
+    puts [::noble::env::slurp [file join $d fcota layout layout.txt]]
+    set r
+} -result {0 0 0 0}
+
 cleanupTests
