@@ -17,10 +17,10 @@ source [file join $::tests_dir flow.tcl]
 #   c1_stopped   the same with the noise bench stopped (a deck that quits before its first
 #                analysis): the gain row is still judged and fails, the failed run is a FAIL row,
 #                the check fails
-#   low_current  the design the tool chooses from tests/cases/amp4/low-current.req (its OTA also
-#                laid out, DRC, LVS and the ring check clean) (settling
+#   low_current  the design the tool chooses from tests/cases/amp4/low-current.req (settling
 #                6e-3, k_fold 1.0, bias_ratio 0.05, gmid_in {6 32 1}: 65.7 uA on the 2026-12-18
-#                tables): the noise bench must complete at ss_wcs and ff_bcs
+#                tables): the noise bench must complete at ss_wcs and ff_bcs; its OTA laid out
+#                must be DRC- and LVS-clean and pass the ring-and-dummy check
 
 # A fresh copy for case NAME; returns its build folder (the copy is NAME/project).
 proc case_copy {name} {
