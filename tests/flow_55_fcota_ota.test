@@ -147,14 +147,14 @@ proc layout_case {name kind args} {
 
 test flow-fcota-fault-missized "the tail M0 drawn with half its fingers: the view's supply current misses the tool's prediction (5 %) at tt_typ" -body {
     set d [layout_case missized missized inst M0 halve fingers]
-    lassign [ns_project $::root_dir $d bench amp4 --view ota --corners tt_typ --benches loopgain,supply] rc out
+    lassign [ns_project $::root_dir $d bench amp4 --view ota --corners tt_typ --no-mc --benches loopgain,supply] rc out
     lassign [ns_project $::root_dir $d check amp4] rc2 out2
     list $rc $rc2 [case_rows $d agree:idd~pred.idd FAIL]
 } -result {0 1 tt_typ}
 
 test flow-fcota-fault-open "CC1's top plate left floating (its TopVia1 cuts removed): the view's output common-mode error fails at tt_typ" -body {
     set d [layout_case open open which 0]
-    lassign [ns_project $::root_dir $d bench amp4 --view ota --corners tt_typ --benches gain] rc out
+    lassign [ns_project $::root_dir $d bench amp4 --view ota --corners tt_typ --no-mc --benches gain] rc out
     lassign [ns_project $::root_dir $d check amp4] rc2 out2
     list $rc $rc2 [expr {"tt_typ" in [case_rows $d cm_error FAIL]}]
 } -result {0 1 1}
