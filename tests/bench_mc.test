@@ -11,13 +11,17 @@ set amp [dict replace [::noble::spec::load [file join $::root_dir blocks amp4 am
 lassign [::noble::bench::analyses $amp] cb mb req
 
 # Made-up runs of every set: {analysis label seed dir figures set}. Offsets of set S at seed k
-# from OFFS (k = 0..19), vos_op = offset - MISS, the nominal runs' vos_out NOMOUT, vos_op 0.
+# from OFFS (k = 0..19), vos_op = offset - MISS (and the five more draws vos_d1 .. vos_d5 the
+# same), the nominal runs' vos_out NOMOUT, vos_op 0.
 proc fake_done {offs miss cms {nomout 2e-5}} {
     set done {}
     foreach set {tt_mc ss_mc ff_mc} {
-        lappend done [list mc $set-nom "" /x [dict create vos_out $nomout cm_out 0.003 vos_op 0.0 vos_prev $nomout cm_prev 0.003] $set]
+        lappend done [list mc $set-nom "" /x [dict create vos_out $nomout cm_out 0.003 vos_op 0.0 vos_prev $nomout cm_prev 0.003 \
+            vos_d1 0.0 vos_d2 0.0 vos_d3 0.0 vos_d4 0.0 vos_d5 0.0] $set]
         foreach s [::noble::spec::mc_seeds $::amp short] o $offs m $miss c $cms {
-            lappend done [list mc $set-$s $s /x [dict create vos_out $o cm_out $c vos_op [expr {$o - $m}] vos_prev $o cm_prev $c] $set]
+            set op [expr {$o - $m}]
+            lappend done [list mc $set-$s $s /x [dict create vos_out $o cm_out $c vos_op $op vos_prev $o cm_prev $c \
+                vos_d1 $op vos_d2 $op vos_d3 $op vos_d4 $op vos_d5 $op] $set]
         }
     }
     return $done
@@ -28,9 +32,9 @@ test bench-mc-rows "each set writes its form, nominal figures and charge step, t
     set r [::noble::bench::set_rows $amp [fake_done [alt 1e-3 20] [lrepeat 20 1e-5] [lrepeat 20 0.004]] $mb $req short]
     set rows [dict get $r rows]
     set tt [lsearch -all -inline -exact -index 0 $rows tt_mc]
-    list [lrange $tt 0 4] [lrange $tt 5 12] [llength [::noble::spec::values $rows ss_mc offset]] \
+    list [lrange $tt 0 4] [lrange $tt 5 17] [llength [::noble::spec::values $rows ss_mc offset]] \
         [::noble::spec::values $rows ff_mc offset_seed] [lmap x [lrange $tt end-8 end] {lindex $x 1}]
-} -result {{{tt_mc mc_long 0} {tt_mc offset_nom 2e-5} {tt_mc vos_op_nom 0.0} {tt_mc cm_nom 0.003} {tt_mc offset_inj 2e-5}} {{tt_mc offset_seed 11} {tt_mc offset -0.001} {tt_mc offset_pred -0.00099} {tt_mc cm_out 0.004} {tt_mc vos_op -0.00101} {tt_mc vos_prev -0.001} {tt_mc cm_prev 0.004} {tt_mc offset_seed 12}} 20 {11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30} {offset_mean offset_sigma offset_3sigma offset_m3s offset_sigma_lo offset_sigma_hi offset_pred_err cm_worst cm_worst_seed}}
+} -result {{{tt_mc mc_long 0} {tt_mc offset_nom 2e-5} {tt_mc vos_op_nom 0.0} {tt_mc cm_nom 0.003} {tt_mc offset_inj 2e-5}} {{tt_mc offset_seed 11} {tt_mc offset -0.001} {tt_mc offset_pred -0.00099} {tt_mc cm_out 0.004} {tt_mc vos_op -0.00101} {tt_mc vos_prev -0.001} {tt_mc cm_prev 0.004} {tt_mc vos_d1 -0.00101} {tt_mc vos_d2 -0.00101} {tt_mc vos_d3 -0.00101} {tt_mc vos_d4 -0.00101} {tt_mc vos_d5 -0.00101} {tt_mc offset_seed 12}} 20 {11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30} {offset_mean offset_sigma offset_3sigma offset_m3s offset_sigma_lo offset_sigma_hi offset_pred_err cm_worst cm_worst_seed}}
 
 test bench-mc-pred "offset_pred = vos_op of the run + inj, inj = vos_out - vos_op of the set's nominal run" -body {
     set r [::noble::bench::set_rows $amp [fake_done [alt 1e-3 20] [lrepeat 20 1e-5] [lrepeat 20 0.004] 3e-5] $mb $req short]
@@ -116,7 +120,7 @@ test bench-mc-deck "amp4_tb-mc netlists with the declared pins, zero input, one 
         [expr {[lindex $at 0] >= 0 && [lindex $at 0] < [lindex $at 1] && [lindex $at 1] < [lindex $at 2] && [lindex $at 2] < [lindex $at 3]}] \
         [regexp -line {^\.ic } $text] $echoes [dict get $req mc] \
         [regexp -line {^setseed 23$} [::noble::bench::set_seed $text 23]]
-} -cleanup { removeDirectory mcdeck } -result {1 1 1 1 1 0 {vos_out cm_out vos_op vos_prev cm_prev} {vos_out cm_out vos_op vos_prev cm_prev} 1}
+} -cleanup { removeDirectory mcdeck } -result {1 1 1 1 1 0 {vos_out cm_out vos_op vos_prev cm_prev vos_d1 vos_d2 vos_d3 vos_d4 vos_d5} {vos_out cm_out vos_op vos_prev cm_prev vos_d1 vos_d2 vos_d3 vos_d4 vos_d5} 1}
 
 # Every clocked bench of the amplifier starts from the operating point of the pair that runs:
 # the CMFB node held at the SC CMFB's DC relation (Ecmop through Scmop) until the first clock

@@ -197,15 +197,18 @@ test amp4-mc-19-note "the note says how many runs the spec asks for the form tha
     set v [verdict_of [drop_run $base_m ss_mc 4]]
     lindex [lsearch -all -inline -regexp [lmap x $v {list [dict get $x row] [dict get $x corner] [dict get $x note]}] {^offset ss_mc}] 0 2
 } -result {ss_mc: 19 Monte Carlo runs, the spec asks 20 (short form)}
-test amp4-mc-one-figure "one offset of a set missing: the rows that use it are MISSING" -body {
+test amp4-mc-one-figure "one offset of a set missing: the rows that use it are MISSING (the offset model's row takes the operating-point draws)" -body {
     failing [verdict_of [edit_run $base_m tt_mc offset 3 ""]]
-} -result {{offset tt_mc MISSING} {offset_model tt_mc MISSING} {agree:offset~offset_pred tt_mc MISSING} {agree:offset~vos_prev tt_mc MISSING}}
+} -result {{offset tt_mc MISSING} {agree:offset~offset_pred tt_mc MISSING} {agree:offset~vos_prev tt_mc MISSING}}
+test amp4-mc-one-draw "one run's fourth more draw (vos_d4) missing or garbled: the offset model's row MISSING there alone" -body {
+    list [failing [verdict_of [edit_run $base_m ss_mc vos_d4 7 ""]]] [failing [verdict_of [edit_run $base_m ss_mc vos_d4 7 x]]]
+} -result {{{offset_model ss_mc MISSING}} {{offset_model ss_mc MISSING}}}
 test amp4-mc-cm-missing "one cm_out of a set missing: cm_error_mc and its agreement MISSING" -body {
     failing [verdict_of [edit_run $base_m ff_mc cm_out 19 ""]]
 } -result {{cm_error_mc ff_mc MISSING} {agree:cm_out~cm_prev ff_mc MISSING}}
 test amp4-mc-garbled "a garbled offset (not a number) in a set: MISSING, never a pass" -body {
     failing [verdict_of [edit_run $base_m tt_mc offset 0 abc]]
-} -result {{offset tt_mc MISSING} {offset_model tt_mc MISSING} {agree:offset~offset_pred tt_mc MISSING} {agree:offset~vos_prev tt_mc MISSING}}
+} -result {{offset tt_mc MISSING} {agree:offset~offset_pred tt_mc MISSING} {agree:offset~vos_prev tt_mc MISSING}}
 test amp4-mc-garbled-file "a garbled Monte Carlo figures file (a line cut short, a value not a number) is an error" -setup {
     set d [makeDirectory mcgarb]
     set text [::noble::env::slurp [case_path spec amp4 mc.txt]]
@@ -229,7 +232,8 @@ test amp4-mc-long "a long-form set: the 60 seeds_long with mc_long 1 are judged 
     foreach s $long {
         set o [expr {1e-3 * sin($s)}]
         lappend m [list tt_mc offset_seed $s] [list tt_mc offset $o] [list tt_mc offset_pred $o] [list tt_mc vos_prev $o] \
-            [list tt_mc cm_out 0.005] [list tt_mc cm_prev 0.005]
+            [list tt_mc cm_out 0.005] [list tt_mc cm_prev 0.005] [list tt_mc vos_op $o]
+        foreach k {1 2 3 4 5} { lappend m [list tt_mc vos_d$k [expr {1e-3 * sin($s + $k)}]] }
     }
     list [failing [verdict_of $m]] [failing [verdict_of [drop_run $m tt_mc 59]]]
 } -result {{} {{offset tt_mc MISSING} {cm_error_mc tt_mc MISSING} {offset_model tt_mc MISSING} {agree:offset~offset_pred tt_mc MISSING} {agree:offset~vos_prev tt_mc MISSING} {agree:cm_out~cm_prev tt_mc MISSING}}}
@@ -297,9 +301,10 @@ test amp4-mc-summary "the summary of a set: mean, sigma with its 95 % interval, 
 
 # --- the tool's offset sigma against each set's sample sigma (row offset_model) -------------
 # offset_model_err = (vos_sigma predicted at the set's nominal pair - the set's sample sigma) /
-# the sample sigma, just past 45 % on each side in one set alone.
+# the sample sigma (the runs' operating-point draws, vos_op and vos_d1 .. vos_d5), just past 45 %
+# on each side in one set alone.
 proc pred_sigma {set e} {
-    set sig [::noble::pick::sigma [::noble::spec::values $::base_m $set offset]]
+    set sig [::noble::pick::sigma [::noble::spec::offset_model_sample $::amp $::base_m $set]]
     set nom [dict get $::amp mc sets $set nominal]
     return [edit_p $::base_p $nom vos_sigma [expr {$sig * (1.0 + $e)}]]
 }

@@ -133,4 +133,26 @@ echo noble: cm_out $&c6
 echo noble: vos_op $vos_op
 echo noble: vos_prev $&o5
 echo noble: cm_prev $&c5
+* five more mismatch draws at the operating point alone (each reset draws anew, from the
+* seed above): the sample of the tool's offset sigma model, six draws a run
+reset
+op
+let vd = v(voutp) - v(voutn)
+echo noble: vos_d1 $&vd
+reset
+op
+let vd = v(voutp) - v(voutn)
+echo noble: vos_d2 $&vd
+reset
+op
+let vd = v(voutp) - v(voutn)
+echo noble: vos_d3 $&vd
+reset
+op
+let vd = v(voutp) - v(voutn)
+echo noble: vos_d4 $&vd
+reset
+op
+let vd = v(voutp) - v(voutn)
+echo noble: vos_d5 $&vd
 .endc"}

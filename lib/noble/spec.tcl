@@ -505,6 +505,14 @@ proc ::noble::spec::rel_err {name corner measured predicted {pname ""}} {
 # (with the reason) unless the set holds exactly the spec's runs for the form that ran: the
 # row "SET mc_long 0|1" names the form, the rows "SET offset_seed N" must be that form's seeds
 # (no run missing, none twice, none foreign), and FIGURE must have one value a run.
+# The sample of the offset model's row (offset_model_err) of a Monte Carlo set: every run's
+# operating-point offset vos_op and its more draws vos_d1 .. vos_d5 (the set's runs times six).
+proc ::noble::spec::offset_model_sample {spec figs set} {
+    set out {}
+    foreach f {vos_op vos_d1 vos_d2 vos_d3 vos_d4 vos_d5} { lappend out {*}[mc_values $spec $figs $set $f] }
+    return $out
+}
+
 proc ::noble::spec::mc_values {spec figs set figure} {
     if {![mc_has_sets $spec]} {
         if {$set ne "mc"} { error "no Monte Carlo set $set" }
@@ -571,10 +579,11 @@ proc ::noble::spec::derive {spec figure corner measured predicted} {
             return [::noble::pick::worst_magnitude [mc_values $spec $measured $corner cm_out]]
         }
         offset_model_err {
-            # The tool's offset sigma at the set's nominal corner pair against the set's sample
-            # sigma: (predicted - measured) / measured.
+            # The tool's offset sigma at the set's nominal corner pair against the sample sigma
+            # of the set's operating-point draws (offset_model_sample): (predicted - measured)
+            # / measured.
             if {![mc_has_sets $spec]} { error "offset_model_err needs the sets form of mc" }
-            set sig [::noble::pick::sigma [mc_values $spec $measured $corner offset]]
+            set sig [::noble::pick::sigma [offset_model_sample $spec $measured $corner]]
             set p [value $predicted [dict get $spec mc sets $corner nominal] vos_sigma]
             if {$sig <= 0 || $p <= 0} { error "offset sigma must be positive (measured $sig, predicted $p)" }
             return [expr {($p - $sig) / $sig}]
