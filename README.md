@@ -204,8 +204,9 @@ Monte Carlo set the output offset (|mean| + 3 sigma, 5 mV), the common-mode erro
 (30 mV) and the tool's offset sigma within 45 % of the set's sample sigma (the project's: the
 95 % interval of a 20-run sigma spans -24 % to +46 % of it). That sample is the runs'
 operating-point offsets, each run's own draw and five more drawn after its transient (120
-draws a set in the short form), since the 20 transient draws alone swing with the draw: with the
-layout units and dummies in the OTA's schematic (2026-12-18), seeds 11 to 30 gave 0.62 mV
+draws a set in the short form), since the 20 transient draws alone swing with the draw: once the
+sizing made the matched devices' fingers multiples of their layout units (2026-12-18: the
+draws fell on the devices otherwise; the dummies alone did not move them), seeds 11 to 30 gave 0.62 mV
 against the tool's 0.97 mV (+56 %), seeds 31 to 70 gave 0.88 mV, and the 120 draws of the
 short form 0.99 mV (-2 %; `noble-settle bench amp4 --view pre --mc-only` in the working build
 of the OTA's layout issue). The figures' independent checks:
