@@ -145,18 +145,19 @@ proc layout_case {name kind args} {
     return $d
 }
 
-test flow-fcota-fault-missized "the tail M0 drawn with half its fingers: the view's supply current misses the tool's prediction (5 %) at tt_typ" -body {
+# (the folded cascode's supply current is the folding sources' and the bias branches': the
+# tail's half moves the loop gain, not the current)
+test flow-fcota-fault-missized "the tail M0 drawn with half its fingers: the view's loop gain misses the tool's prediction (35 %) at tt_typ" -body {
     set d [layout_case missized missized inst M0 halve fingers]
     lassign [ns_project $::root_dir $d bench amp4 --view ota --corners tt_typ --no-mc --benches loopgain,supply] rc out
     lassign [ns_project $::root_dir $d check amp4] rc2 out2
-    list $rc $rc2 [case_rows $d agree:idd~pred.idd FAIL]
+    list $rc $rc2 [case_rows $d agree:t_lf~pred.t_lf FAIL]
 } -result {0 1 tt_typ}
 
-test flow-fcota-fault-open "CC1's top plate left floating (its TopVia1 cuts removed): the view's output common-mode error fails at tt_typ" -body {
+test flow-fcota-fault-open "CC1's top plate left floating (its TopVia1 cuts removed): the view's gain bench cannot run (no DC path to the plate), its run fails the check at tt_typ" -body {
     set d [layout_case open open which 0]
     lassign [ns_project $::root_dir $d bench amp4 --view ota --corners tt_typ --no-mc --benches gain] rc out
     lassign [ns_project $::root_dir $d check amp4] rc2 out2
-    list $rc $rc2 [expr {"tt_typ" in [case_rows $d cm_error FAIL]}]
-} -result {0 1 1}
-
+    list $rc [regexp {singular matrix} $out] $rc2 [case_rows $d run:gain FAIL]
+} -result {1 1 1 tt_typ}
 cleanupTests

@@ -479,8 +479,9 @@ took 50 min 52 s (`make test` 3013 s).
 - Planted faults on copies of the OTA's layout (`tests/flow_50_fcota_layout.test`): a spacing
   cut (DRC fails M3.b alone), an OUTP–OUTN short and CC1's TopVia1 cuts removed (LVS), the
   tail M0 with half its fingers (LVS fails on M0's parameters; `tests/flow_55_fcota_ota.test`
-  carries it through the extraction to the amplifier's rows: the supply current misses the
-  prediction), one device's W and L just past the LVS tolerance and two ports swapped (LVS
+  carries it through the extraction to the amplifier's rows: the loop gain misses the
+  prediction; CC1's top plate left floating stops the gain bench, whose failed run fails the
+  check), one device's W and L just past the LVS tolerance and two ports swapped (LVS
   alone), and the ring-and-dummy check's own: the pair's ring cut open (LVS stays clean), one
   of the pair's dummies removed, and the pair drawn A B / A B by a deliberate-bug patch to a
   copy of the layout script (`tests/cases/layout/fcota-pattern.patch`; DRC and LVS stay
