@@ -361,8 +361,9 @@ times 2.5 for wiring, wells and rings, plus the CMFB caps): 0.009 mm² against t
 
 The sized design, its figures and the verdict of the last recorded run are in
 `blocks/amp4/reports/` (and the OTA's in `blocks/fcota/reports/`), each naming the run that made
-it (the clean-clone CI run of 633ce7f: the noise bench at three pairs, its rows at the other six
-NOT RUN; the nine pairs' noise figures are in the table above). The long form of the
+it (the clean-clone CI run of f7db0c7: the noise bench at three pairs, its rows at the other six
+NOT RUN; the nine pairs' noise figures are in the table above; the OTA's layout report, area,
+DRC, LVS, ring check and extraction, in `blocks/fcota/reports/layout.md`). The long form of the
 amplifier's benches (`make bench-long`, four times the time
 steps a clock period, the noise bench's transients four times as long, the Monte Carlo's 60
 seeds) runs behind a make target; CI runs the short form, with the noise bench at three pairs
@@ -418,7 +419,10 @@ wall time as its last figure line) took 95.4 s in `bash .ci/run` on a clean clon
 sizing took 66.7 s in the run of 2377c08 on the same machine two hours earlier, and 42.5 s in
 the run of 2127d28 on 2026-12-17: the machine's speed moved that much between runs); its scan
 sizes 416 points in the first stage and 32 in the second. The whole `bash .ci/run` of 633ce7f
-took 50 min 52 s (`make test` 3013 s).
+took 50 min 52 s (`make test` 3013 s); that of f7db0c7, with the OTA's layout flow
+(`flow_50`: 3 min 49 s; `flow_55`, with the amplifier's view ota in CI's short form: some 4 min)
+and the low-current design's OTA laid out, 42 min 16 s (`make test` 2511 s; its sizing of
+amp4 took 55.9 s: the machine was faster that hour).
 
 ## Gates
 

@@ -1,6 +1,6 @@
 # spine: signoff
 
-Made by `bash .ci/run` on a clean clone of 633ce7f (2026-12-18, 2 cores with `taskset -c 0,1`, empty HOME; 857 passed, 0 failed, make test 3013 s; the amplifier's benches in CI's short form: the noise bench at tt_typ, ss_wcs and ff_bcs), at commit 633ce7f; gathered by `noble-settle report spine`.
+Made by `bash .ci/run` on a clean clone of f7db0c7 (2026-12-18, empty HOME, taskset -c 0,1; 42 min 16 s), at commit f7db0c7; gathered by `noble-settle report spine`.
 
 ## signoff.txt
 
@@ -9,6 +9,7 @@ signoff of spine
 layout      ok
 drc         ok
 lvs         ok
+rings       ok
 extract     ok
 bench-post  ok
 check       ok
@@ -21,7 +22,7 @@ check       ok
 # report spine_spine_full.lyrdb: 893 rule categories
 # rule count
 total 0
-seconds 33.028
+seconds 22.793
 verdict clean
 ```
 
@@ -55,6 +56,8 @@ cap       VOUT   12.89 fF (parasitic C elements on the net, coupling counted in 
           to: X 5.18, P 2.22, VSS 2.03, NT 1.37 fF (largest four)
 mim       X16 (X-P) w=25.77u l=25.77u ngspice 1000.3 fF, model constants 1000.3 fF, drawn 1000.3 fF; parasitic between its nets 2.33 fF
 plate     lone MIM 25.77u x 25.77u: Metal5 727.4 um2, 107.9 um edge; Magic 8.16 fF to substrate, estimate 8.448 fF (eps*A/h + Sakurai-Tamaru edge fringe)
+mimdrawn  #0 cell spine_CH at (50.250, 0.575) um: rectangle 25.77 x 25.77 um, area 664.093 um2, perimeter 103.08 um, 400 Vmim
+mimshape  X16 (X-P) w*l 664.093 um2 against drawn #0 664.093 um2 (gate 1e-4 0); 2(w+l) 103.08 um against 103.08 um (gate 1e-4 0) (relative, absolute)
 op        supply current extracted 7.9625 uA, schematic 7.9625 uA
 verdict   pass
 ```
@@ -108,7 +111,10 @@ switch_phases          pre  unlisted gate       none                       phase
 switch_phases          post S1     gate       x17 pmos gate phi1b, x20 nmos gate phi1 phase nmos PHI1, pmos PHI1B pass     
 switch_phases          post S2     gate       x13 nmos gate phi1e        phase nmos PHI1E pass     
 switch_phases          post S3     gate       x9 pmos gate phi2b, x12 nmos gate phi2 phase nmos PHI2, pmos PHI2B pass     
-switch_phases          post unlisted gate       none                       phase every clock-gated device in a named switch pass
+switch_phases          post unlisted gate       none                       phase every clock-gated device in a named switch pass     
+layout_drc             layout spine  report     clean                      report clean pass     
+layout_lvs             layout spine  report     pass                       report pass pass     
+ring_check             layout spine  report     pass                       report pass pass
 ```
 
 ## measured figures, pre

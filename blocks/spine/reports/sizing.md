@@ -1,6 +1,6 @@
 # spine: sizing
 
-Made by `bash .ci/run` on a clean clone of 633ce7f (2026-12-18, 2 cores with `taskset -c 0,1`, empty HOME; 857 passed, 0 failed, make test 3013 s; the amplifier's benches in CI's short form: the noise bench at tt_typ, ss_wcs and ff_bcs), at commit 633ce7f; gathered by `noble-settle report spine`.
+Made by `bash .ci/run` on a clean clone of f7db0c7 (2026-12-18, empty HOME, taskset -c 0,1; 42 min 16 s), at commit f7db0c7; gathered by `noble-settle report spine`.
 
 
 Made by `noble-settle size spine.req` from the gm/ID tables of grid `short`.
